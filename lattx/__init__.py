@@ -1,0 +1,1 @@
+"""lattx layout generator for IHP SG13G2."""
