@@ -1,6 +1,6 @@
 """The cells lattx builds, with their sizes."""
 
-from lattx.primitives import transistor_row
+from lattx.primitives import output_leg, transistor_row
 
 CELLS = {
     "hv_nmos_row_2": (transistor_row.generate,
@@ -16,3 +16,12 @@ CELLS = {
                        {"device": "sg13_hv_pmos", "fingers": 16, "finger_width": 2.0,
                         "length": 0.45}),
 }
+
+# Leg sizing of the output-stage study, candidate C4
+LEG = {"pullup_width": 10.0, "pullup_length": 0.4, "pulldown_width": 5.5, "pulldown_length": 0.8,
+       "ballast_width": 3.5, "ballast_length": 10.1, "clamp_length": 0.45}
+
+CELLS["output_leg_quarter"] = (output_leg.generate,
+                               dict(LEG, slices=12, clamp_fingers=4, clamp_width=11.25))
+CELLS["output_leg_full"] = (output_leg.generate,
+                            dict(LEG, slices=48, clamp_fingers=18, clamp_width=10.0))

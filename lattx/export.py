@@ -22,9 +22,15 @@ def _layer(layout, layer):
     return layout.layer(number, datatype)
 
 
-def _box(xy):
+def _box(xy, hextension=0, vextension=0):
     (x0, y0), (x1, y1) = xy
-    return pya.Box(int(min(x0, x1)), int(min(y0, y1)), int(max(x0, x1)), int(max(y0, y1)))
+    return pya.Box(int(min(x0, x1) - hextension), int(min(y0, y1) - vextension),
+                   int(max(x0, x1) + hextension), int(max(y0, y1) + vextension))
+
+
+def _rect_box(rect):
+    """Physical box of a rect, whose extensions grow it as laygo2 routes do."""
+    return _box(rect.xy, rect.hextension or 0, rect.vextension or 0)
 
 
 def _trans(instance):
@@ -49,7 +55,7 @@ def _device(layout, cell, instance, device_templates):
 def _virtual(layout, cell, instance):
     trans = _trans(instance)
     for element in instance.native_elements.values():
-        cell.shapes(_layer(layout, element.layer)).insert(_box(element.xy).transformed(trans))
+        cell.shapes(_layer(layout, element.layer)).insert(_rect_box(element).transformed(trans))
 
 
 def write(design, layout, cellname, device_templates):
@@ -68,7 +74,7 @@ def write(design, layout, cellname, device_templates):
             text = pya.Text(str(element.netname), pya.Trans(box.center().x, box.center().y))
             cell.shapes(_layer(layout, layer)).insert(text)
         elif isinstance(element, Rect):
-            cell.shapes(_layer(layout, element.layer)).insert(_box(element.xy))
+            cell.shapes(_layer(layout, element.layer)).insert(_rect_box(element))
         else:
             raise TypeError(f"{element.name}: {type(element).__name__} cannot be exported")
     return cell

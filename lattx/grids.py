@@ -44,8 +44,12 @@ def _lower_upper(first, second):
 def routing(name):
     """Routing grid of one metal pair, with its via."""
     vertical, horizontal = PAIRS[name]
-    vtrack = TRACKS[vertical]
-    htrack = TRACKS[horizontal]
+    vtrack = dict(TRACKS[vertical])
+    htrack = dict(TRACKS[horizontal])
+
+    # TopVia1 pads need the TopMetal1 pitch on the lower metal too
+    if "TopMetal1" in (vertical, horizontal):
+        vtrack["pitch"] = htrack["pitch"] = TRACKS["TopMetal1"]["pitch"]
     xgrid = OneDimGrid(name=f"{name}_x", scope=[0, vtrack["pitch"]], elements=[0])
     ygrid = OneDimGrid(name=f"{name}_y", scope=[0, htrack["pitch"]], elements=[0])
     lower, upper = _lower_upper(vertical, horizontal)

@@ -52,14 +52,21 @@ METAL_RULES = {
 WIDE_METAL_NM = 10000
 WIDE_SPACE_NM = 600
 
-# Cut size, space and enclosures (side, end) by the metals below and above, in nm
+# Cut size, space, enclosures (side, end) by the metals below and above, and the
+# wider space of arrays with more than the given rows and columns, in nm
 CUT_RULES = {
-    "Cont": {"size": 160, "space": 180, "below": (70, 70), "above": (0, 50)},
-    "Via1": {"size": 190, "space": 220, "below": (10, 50), "above": (5, 50)},
-    "Via2": {"size": 190, "space": 220, "below": (5, 50), "above": (5, 50)},
-    "Via3": {"size": 190, "space": 220, "below": (5, 50), "above": (5, 50)},
-    "Via4": {"size": 190, "space": 220, "below": (5, 50), "above": (5, 50)},
-    "TopVia1": {"size": 420, "space": 420, "below": (100, 100), "above": (420, 420)},
+    "Cont": {"size": 160, "space": 180, "below": (70, 70), "above": (0, 50),
+             "array": (4, 200)},
+    "Via1": {"size": 190, "space": 220, "below": (10, 50), "above": (5, 50),
+             "array": (3, 290)},
+    "Via2": {"size": 190, "space": 220, "below": (5, 50), "above": (5, 50),
+             "array": (3, 290)},
+    "Via3": {"size": 190, "space": 220, "below": (5, 50), "above": (5, 50),
+             "array": (3, 290)},
+    "Via4": {"size": 190, "space": 220, "below": (5, 50), "above": (5, 50),
+             "array": (3, 290)},
+    "TopVia1": {"size": 420, "space": 420, "below": (100, 100), "above": (420, 420),
+                "array": (None, 420)},
 }
 
 # Devices drawn by the SG13_dev PCells

@@ -118,6 +118,11 @@ def cut_array(cut, width, height):
     pitch = rules["size"] + rules["space"]
     columns = max(1, (width - rules["size"]) // pitch + 1)
     rows = max(1, (height - rules["size"]) // pitch + 1)
+    most, wide_space = rules["array"]
+    if most is not None and columns > most and rows > most:
+        pitch = rules["size"] + wide_space
+        columns = max(1, (width - rules["size"]) // pitch + 1)
+        rows = max(1, (height - rules["size"]) // pitch + 1)
     return int(columns), int(rows), pitch
 
 

@@ -1,0 +1,50 @@
+# lattx build and checks
+
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+export KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
+
+PYTHON ?= /usr/bin/python3
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+CELLS := hv_nmos_row_2 hv_nmos_row_16 hv_pmos_row_2 hv_pmos_row_16 \
+         output_leg_quarter output_leg_full
+SOURCES := $(wildcard lattx/*.py lattx/primitives/*.py)
+GDS := $(CELLS:%=build/gds/%.gds)
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all layout netlists check test signoff study clean
+
+all: layout netlists
+
+layout: build/gds/.stamp
+
+# generate every layout in one KLayout run
+build/gds/.stamp: $(SOURCES)
+	@mkdir -p build/gds
+	klayout -zz -r lattx/generate.py -rd out=build/gds
+	@touch $@
+
+netlists: $(NETLISTS)
+
+# netlist one schematic as a subcircuit
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o build/netlist $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+check: test signoff
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+# every configuration, run whole; the verdict is signoff's
+signoff: all
+	signoff run signoff/primitives.toml
+	signoff run signoff/tx_driver.toml
+
+study:
+	$(MAKE) -C benches/study -j2
+
+clean:
+	rm -rf build

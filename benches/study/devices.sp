@@ -1,0 +1,52 @@
+Switch device probe
+
+.include corner.inc
+
+* Every device has two 5 um fingers. Leakage per micron changes with finger width.
+vsupply vdd 0 {vdd}
+
+* measure on-resistance at 0.1 V
+vn060 dn060 0 0.1
+xn060 dn060 vdd 0 0 sg13_hv_nmos w=10u l=0.6u ng=2
+vn080 dn080 0 0.1
+xn080 dn080 vdd 0 0 sg13_hv_nmos w=10u l=0.8u ng=2
+vn100 dn100 0 0.1
+xn100 dn100 vdd 0 0 sg13_hv_nmos w=10u l=1.0u ng=2
+vp040 dp040 0 {vdd - 0.1}
+xp040 dp040 0 vdd vdd sg13_hv_pmos w=10u l=0.40u ng=2
+vp045 dp045 0 {vdd - 0.1}
+xp045 dp045 0 vdd vdd sg13_hv_pmos w=10u l=0.45u ng=2
+
+* measure off leakage at vdd
+vl060 dl060 0 {vdd}
+xl060 dl060 0 0 0 sg13_hv_nmos w=10u l=0.6u ng=2
+vl080 dl080 0 {vdd}
+xl080 dl080 0 0 0 sg13_hv_nmos w=10u l=0.8u ng=2
+vl100 dl100 0 {vdd}
+xl100 dl100 0 0 0 sg13_hv_nmos w=10u l=1.0u ng=2
+
+.control
+set num_threads=1
+op
+
+* scale to one micron of width
+let nmos_l060_ron = 1e-2*abs(0.1/i(vn060))
+let nmos_l080_ron = 1e-2*abs(0.1/i(vn080))
+let nmos_l100_ron = 1e-2*abs(0.1/i(vn100))
+let pmos_l040_ron = 1e-2*abs(0.1/i(vp040))
+let pmos_l045_ron = 1e-2*abs(0.1/i(vp045))
+let nmos_l060_leak = 1e11*abs(i(vl060))
+let nmos_l080_leak = 1e11*abs(i(vl080))
+let nmos_l100_leak = 1e11*abs(i(vl100))
+
+echo "nmos_l060_ron_kohm_um = $&nmos_l060_ron"
+echo "nmos_l080_ron_kohm_um = $&nmos_l080_ron"
+echo "nmos_l100_ron_kohm_um = $&nmos_l100_ron"
+echo "pmos_l040_ron_kohm_um = $&pmos_l040_ron"
+echo "pmos_l045_ron_kohm_um = $&pmos_l045_ron"
+echo "nmos_l060_leak_pa_um = $&nmos_l060_leak"
+echo "nmos_l080_leak_pa_um = $&nmos_l080_leak"
+echo "nmos_l100_leak_pa_um = $&nmos_l100_leak"
+.endc
+
+.end

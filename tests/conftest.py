@@ -1,0 +1,35 @@
+"""Shared fixtures of the lattx tests."""
+
+import os
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+
+def kit_env():
+    env = dict(os.environ)
+    env.setdefault("PDK_ROOT", "/opt/pdk")
+    env["PDK"] = "ihp-sg13g2"
+    env["KLAYOUT_PATH"] = os.path.join(env["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
+    return env
+
+
+@pytest.fixture
+def generator(tmp_path):
+    """Run the generator in KLayout on some cells, with optional overrides."""
+    def run(cells, params=""):
+        command = ["klayout", "-zz", "-r", os.path.join(ROOT, "lattx", "generate.py"),
+                   "-rd", f"cells={cells}", "-rd", f"out={tmp_path}"]
+        if params:
+            command += ["-rd", f"params={params}"]
+        print("run:", " ".join(command))
+        result = subprocess.run(command, cwd=ROOT, env=kit_env(), capture_output=True,
+                                text=True, timeout=600)
+        print(result.stdout, result.stderr)
+        return result
+    run.out = tmp_path
+    return run

@@ -1,0 +1,78 @@
+"""Generator runs in KLayout: bad parameters stop it, good ones draw the cells."""
+
+import os
+
+import klayout.db as kdb
+import pytest
+
+PIN_LAYERS = {(8, 2): "Metal1", (10, 2): "Metal2", (30, 2): "Metal3", (126, 2): "TopMetal1"}
+
+
+def labels(path, cell):
+    layout = kdb.Layout()
+    layout.read(str(path))
+    top = layout.cell(cell)
+    assert top is not None, f"{path} has no cell {cell}"
+    found = {}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        for shape in top.shapes(index).each(kdb.Shapes.STexts):
+            found[shape.text.string] = (info.layer, info.datatype)
+    return layout, top, found
+
+
+def count_shapes(layout, top, layer, datatype):
+    index = layout.find_layer(layer, datatype)
+    region = kdb.Region(top.begin_shapes_rec(index)).merged()
+    return region.count()
+
+
+@pytest.mark.parametrize("params, name", [
+    ("fingers=0", "fingers"),
+    ("fingers=-4", "fingers"),
+    ("finger_width=2.003", "finger_width"),
+    ("length=0.445", "length"),
+    ("device=nokit_nmos", "device"),
+])
+def test_bad_row_parameter_stops(generator, params, name):
+    result = generator("hv_nmos_row_2", params)
+    assert result.returncode == 2
+    assert f"parameter {name}=" in result.stderr
+    assert not os.path.exists(generator.out / "hv_nmos_row_2.gds")
+
+
+@pytest.mark.parametrize("params, name", [
+    ("slices=0", "slices"),
+    ("clamp_fingers=3", "clamp_fingers"),
+    ("ballast_width=0.4", "ballast_width"),
+])
+def test_bad_leg_parameter_stops(generator, params, name):
+    result = generator("output_leg_quarter", params)
+    assert result.returncode == 2
+    assert f"parameter {name}=" in result.stderr
+
+
+def test_unknown_cell_stops(generator):
+    result = generator("nokit_cell")
+    assert result.returncode == 2
+    assert "parameter cell='nokit_cell'" in result.stderr
+
+
+def test_row_ports_and_fingers(generator):
+    result = generator("hv_pmos_row_16")
+    assert result.returncode == 0
+    layout, top, found = labels(generator.out / "hv_pmos_row_16.gds", "hv_pmos_row_16")
+    assert found == {"D": (10, 2), "S": (10, 2), "G": (8, 2), "B": (8, 2)}
+    gates = kdb.Region(top.begin_shapes_rec(layout.find_layer(5, 0))) & \
+        kdb.Region(top.begin_shapes_rec(layout.find_layer(1, 0)))
+    assert gates.merged().count() == 16
+
+
+def test_leg_ports_and_slices(generator):
+    result = generator("output_leg_quarter")
+    assert result.returncode == 0
+    layout, top, found = labels(generator.out / "output_leg_quarter.gds", "output_leg_quarter")
+    assert found == {"out": (126, 2), "vdd": (30, 2), "vss": (30, 2), "gp": (8, 2),
+                     "gn": (8, 2), "gc": (8, 2)}
+    # one ballast body per slice, ten slices
+    assert count_shapes(layout, top, 128, 0) == 10

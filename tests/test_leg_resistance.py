@@ -1,0 +1,74 @@
+"""Extracted leg resistance against a hand calculation."""
+
+import csv
+import os
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from conftest import ROOT, kit_env
+
+# rppd at tt: sheet resistance and contact resistance per head, from the kit's model card
+SHEET_OHM = 260.0
+HEAD_OHM_UM = 35.0
+WIDTH_OFFSET_UM = 0.006
+
+# full leg as drawn
+SLICES = 48
+BALLAST_WIDTH_UM = 3.5
+BALLAST_LENGTH_UM = 10.1
+
+
+def ballast_ohm():
+    """Sheet resistance times squares plus both heads."""
+    width = BALLAST_WIDTH_UM + WIDTH_OFFSET_UM
+    return SHEET_OHM * BALLAST_LENGTH_UM / width + 2 * HEAD_OHM_UM / BALLAST_WIDTH_UM
+
+
+def switch_ohm(tmp_path):
+    """On-resistance of one slice's pull-up, from a lone kit device."""
+    env = kit_env()
+    shutil.copy(os.path.join(env["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"),
+                tmp_path / ".spiceinit")
+    deck = os.path.join(ROOT, "tests", "cases", "switch_ron.sp")
+    result = subprocess.run(["ngspice", "-b", deck], cwd=tmp_path, env=env, capture_output=True,
+                            text=True, timeout=300)
+    match = re.search(r"^switch_ohm = ([-+0-9.eE]+)$", result.stdout, re.M)
+    assert result.returncode == 0 and match, result.stdout + result.stderr
+    return float(match.group(1))
+
+
+def extracted_ohm():
+    """Pull-up resistance of the extracted full leg at tt, simulated by signoff."""
+    command = ["signoff", "sim", "signoff/primitives.toml", "output_leg", "--corner", "tt"]
+    print("run:", " ".join(command))
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=900)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+    path = os.path.join(ROOT, "build", "signoff", "primitives.sim.output_leg", "spec",
+                        "values.csv")
+    with open(path) as handle:
+        for row in csv.DictReader(handle):
+            if row["row"] == "leg_full_pullup" and row["where"] == "tt":
+                assert row["netlist"] == "layout"
+                return float(row["value"])
+    pytest.fail(f"{path} has no leg_full_pullup figure at tt")
+
+
+def test_ballast_hand_calculation_matches_kit_formula():
+    # 260 ohm/sq over 10.1 / 3.506 squares plus 2 x 10 ohm of heads
+    assert ballast_ohm() == pytest.approx(769.0, abs=1.0)
+
+
+def test_full_leg_pullup_against_hand_calculation(tmp_path):
+    if not os.path.exists(os.path.join(ROOT, "build", "gds", "output_leg_full.gds")):
+        pytest.fail("build/gds/output_leg_full.gds is missing: run make first")
+    switch = switch_ohm(tmp_path)
+    hand = (ballast_ohm() + switch) / SLICES
+    extracted = extracted_ohm()
+    print(f"switch {switch:.1f} ohm, ballast {ballast_ohm():.1f} ohm per slice, "
+          f"hand {hand:.2f} ohm, extracted {extracted:.2f} ohm")
+    # wiring adds a little, so the extracted leg sits at or just above the hand figure
+    assert hand * 0.97 <= extracted <= hand * 1.10

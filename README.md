@@ -1,0 +1,45 @@
+# lattx
+
+lattx generates the pulsed transmit driver of a single-chip NMR probe on IHP SG13G2, together with the layout primitives it is built from. The driver takes a 1.2 V carrier, an enable and a 4-bit amplitude code, and drives a series R-L coil differentially from 3.3 V through an H-bridge of 16 segment units. Between pulses the bridge is stopped, the coil is clamped to vdd and the supply current is leakage only.
+
+The generator is Python on laygo2. It runs inside KLayout, where the kit's SG13_dev PCells draw every device, and it writes one GDS per cell under `build/gds/`. Schematics are drawn apart from the layout in xschem under `xschem/`, and the testbenches are ngspice decks under `benches/`.
+
+## Set-up
+
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout, xschem, ngspice, Magic and netgen on your `PATH`, and the sign-off command `signoff`. The generator needs laygo2 and matplotlib in the Python that KLayout embeds:
+
+    /usr/bin/python3 -m pip install --break-system-packages -r requirements.txt
+
+Two commands cover the work:
+
+| Command | What it does |
+|---|---|
+| `make` | builds every layout and netlists every schematic with the default sizes |
+| `make check` | runs the tests, then `signoff run` on every configuration |
+
+`make study` runs the output-stage sizing study of `doc/output_stage_study.md`. CI runs `.ci/run`, which installs what it uses, runs `make` and `make check` and prints the open items.
+
+## Sign-off
+
+`signoff` is the sign-off command this project needs. lattx writes none of the checks it makes. Two configurations are run, `signoff/primitives.toml` for the primitives and `signoff/tx_driver.toml` for the driver, and each includes its locked limits file. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every row, cell, fault and view of the specification that is not built or not met yet.
+
+## Cells
+
+| Cell | Contents |
+|---|---|
+| `hv_nmos_row_2`, `hv_nmos_row_16` | `sg13_hv_nmos` row, 2 um fingers, L 0.45 um, strapped, with its substrate tap (ports D, G, S, B) |
+| `hv_pmos_row_2`, `hv_pmos_row_16` | `sg13_hv_pmos` row, 2 um fingers, L 0.45 um, strapped, with its well tap (ports D, G, S, B) |
+| `output_leg_quarter`, `output_leg_full` | output leg of 12 or 48 slices and its clamp device (ports out, vdd, vss, gp, gn, gc) |
+
+A slice of the output leg is a pull-up `sg13_hv_pmos` (2 x 10 um, L 0.40 um), a pull-down `sg13_hv_nmos` (2 x 5.5 um, L 0.8 um) and one `rppd` ballast segment (3.5 um by 10.1 um) from their shared drain to the output. The clamp `sg13_hv_pmos` (L 0.45 um) ties the output to vdd. Its own rows (on-resistance, clamp resistance, resistance spread and leakage) are in `signoff/primitives.toml`.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| `lattx/` | generator: kit facts, templates, grids, exporter, primitives |
+| `xschem/` | schematics and symbols |
+| `benches/` | ngspice decks for sign-off, and `benches/study/` for the sizing study |
+| `signoff/` | configurations, locked copies of the specification, pending list |
+| `doc/` | sizing study and the design review table |
+| `tests/` | pytest, with `tests/cases/` for inputs written here |
