@@ -74,5 +74,6 @@ def test_leg_ports_and_slices(generator):
     layout, top, found = labels(generator.out / "output_leg_quarter.gds", "output_leg_quarter")
     assert found == {"out": (126, 2), "vdd": (30, 2), "vss": (30, 2), "gp": (8, 2),
                      "gn": (8, 2), "gc": (8, 2)}
-    # one ballast body per slice, ten slices
-    assert count_shapes(layout, top, 128, 0) == 10
+    # one ballast body per slice
+    from lattx import cells
+    assert count_shapes(layout, top, 128, 0) == cells.CELLS["output_leg_quarter"][1]["slices"]
