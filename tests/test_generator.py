@@ -27,29 +27,21 @@ def count_shapes(layout, top, layer, datatype):
     return region.count()
 
 
-@pytest.mark.parametrize("params, name", [
-    ("fingers=0", "fingers"),
-    ("fingers=-4", "fingers"),
-    ("finger_width=2.003", "finger_width"),
-    ("length=0.445", "length"),
-    ("device=nokit_nmos", "device"),
+@pytest.mark.parametrize("cell, params, name", [
+    ("hv_nmos_row_2", "fingers=0", "fingers"),
+    ("hv_nmos_row_2", "fingers=-4", "fingers"),
+    ("hv_nmos_row_2", "finger_width=2.003", "finger_width"),
+    ("hv_nmos_row_2", "length=0.445", "length"),
+    ("hv_nmos_row_2", "device=nokit_nmos", "device"),
+    ("output_leg_quarter", "slices=0", "slices"),
+    ("output_leg_quarter", "clamp_fingers=3", "clamp_fingers"),
+    ("output_leg_quarter", "ballast_width=0.4", "ballast_width"),
 ])
-def test_bad_row_parameter_stops(generator, params, name):
-    result = generator("hv_nmos_row_2", params)
+def test_bad_parameter_stops(generator, cell, params, name):
+    result = generator(cell, params)
     assert result.returncode == 2
     assert f"parameter {name}=" in result.stderr
-    assert not os.path.exists(generator.out / "hv_nmos_row_2.gds")
-
-
-@pytest.mark.parametrize("params, name", [
-    ("slices=0", "slices"),
-    ("clamp_fingers=3", "clamp_fingers"),
-    ("ballast_width=0.4", "ballast_width"),
-])
-def test_bad_leg_parameter_stops(generator, params, name):
-    result = generator("output_leg_quarter", params)
-    assert result.returncode == 2
-    assert f"parameter {name}=" in result.stderr
+    assert not os.path.exists(generator.out / f"{cell}.gds")
 
 
 def test_unknown_cell_stops(generator):

@@ -12,6 +12,7 @@ SEEDS := $(shell seq -w 1 20)
 
 SWEEP_FIGURES := peak_v min_step_ratio idd_max_ma leg_ohm up_share down_share seg_max_ma seg_idd_code_ma
 CODE_FIGURES := $(SWEEP_FIGURES) leak_ua clamp_ohm seg_limit_ma segment_ohm
+EXTRACTED_FIGURES := peak_v min_step_ratio idd_max_ma leg_ohm seg_max_ma seg_idd_code_ma
 LINEAR_FIGURES := $(SWEEP_FIGURES) hand_peak_v hand_idd_max_ma hand_ratio max_error_mv
 DEVICE_FIGURES := $(foreach n,060 080 100,nmos_l$(n)_ron_kohm_um nmos_l$(n)_leak_pa_um) $(foreach p,040 045,pmos_l$(p)_ron_kohm_um)
 NUMBER := [-+]?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?
@@ -22,8 +23,10 @@ CORNER_RUNS := $(foreach c,$(CANDIDATES),$(foreach k,$(CORNERS),$(BUILD)/$(c)/$(
 DEVICE_RUNS := $(foreach k,$(CORNERS),$(BUILD)/devices/$(k)/figures.txt)
 LINEAR_RUN := $(BUILD)/linear/tt/figures.txt
 MC_RUNS := $(foreach s,$(SEEDS),$(BUILD)/$(CHOSEN)/tt_mc$(s)/figures.txt)
+EXTRACTED_RUNS := $(foreach k,$(CORNERS),$(BUILD)/extracted/$(k)/figures.txt)
+EXTRACTED_LEG := ../../build/extracted/output_leg_full.spice
 
-.PHONY: all clean
+.PHONY: all clean FORCE
 
 all: $(BUILD)/summary.txt
 
@@ -34,6 +37,7 @@ define run
 	@cp $(SPICEINIT) $(@D)/.spiceinit
 	@if [ -n "$(2)" ]; then cp $(2) $(@D)/sizing.inc; fi
 	@cp $(3) $(@D)/corner.inc
+	@if [ -n "$(6)" ]; then cp $(6) $(@D)/; fi
 	@if [ -n "$(5)" ]; then echo ".options seed=$(5)" >> $(@D)/corner.inc; fi
 	@cd $(@D) && ngspice -b $(CURDIR)/$(1) > ngspice.log 2>&1 \
 	  || { echo "study: ngspice failed in $(@D)"; tail -n 20 ngspice.log; exit 1; }
@@ -61,12 +65,21 @@ $(BUILD)/$(CHOSEN)/tt_mc$(1)/figures.txt: codes.sp legs_kit.inc sizing_$(CHOSEN)
 endef
 $(foreach s,$(SEEDS),$(eval $(call seed_rule,$(s))))
 
+# extract the drawn full leg
+$(EXTRACTED_LEG): FORCE
+	$(MAKE) -C ../.. all
+	cd ../.. && signoff extract signoff/primitives.toml output_leg_full
+
+# run the chosen sizing on the extracted leg
+$(BUILD)/extracted/%/figures.txt: extracted.sp legs_extracted.inc sizing_$(CHOSEN).inc corner_%.inc $(COMMON) $(EXTRACTED_LEG)
+	$(call run,extracted.sp,sizing_$(CHOSEN).inc,corner_$*.inc,$(EXTRACTED_FIGURES),,$(EXTRACTED_LEG))
+
 # check the linear bridge
 $(LINEAR_RUN): linear.sp legs_linear.inc sizing_linear.inc corner_tt.inc $(COMMON)
 	$(call run,linear.sp,sizing_linear.inc,corner_tt.inc,$(LINEAR_FIGURES))
 
 # collect the figures
-$(BUILD)/summary.txt: $(DEVICE_RUNS) $(CORNER_RUNS) $(LINEAR_RUN) $(MC_RUNS)
+$(BUILD)/summary.txt: $(DEVICE_RUNS) $(CORNER_RUNS) $(LINEAR_RUN) $(MC_RUNS) $(EXTRACTED_RUNS)
 	@for file in $^; do \
 	  run=$${file#$(BUILD)/}; \
 	  sed "s|^|$${run%/figures.txt} |" $$file; \

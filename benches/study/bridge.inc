@@ -7,10 +7,8 @@ bgdp gdp 0 v = v(vdd)*(1 - v(clamp))*(1 - v(sel)*v(pha))
 bgun gun 0 v = v(vdd)*(1 - v(sel)*v(phb))
 bgdn gdn 0 v = v(vdd)*(1 - v(clamp))*(1 - v(sel)*v(phb))
 bgc gc 0 v = v(vdd)*(1 - v(clamp))
-xlegp outp gup gdp vdd leg
-xlegn outn gun gdn vdd leg
-xclampp outp gc vdd clamp
-xclampn outn gc vdd clamp
+xlegp outp gup gdp gc vdd leg
+xlegn outn gun gdn gc vdd leg
 .ends
 
 * supply and controls

@@ -17,10 +17,14 @@ let unit0_p = abs(i(v.xu0.xlegp.vsense))
 let unit0_n = abs(i(v.xu0.xlegn.vsense))
 let unit1_p = abs(i(v.xu1.xlegp.vsense))
 let unit1_n = abs(i(v.xu1.xlegn.vsense))
-let up_drop = v(vdd) - v(xu0.xlegp.d)
 let up_leg = v(vdd) - v(bp)
-let down_drop = v(xu0.xlegn.d)
 let down_leg = v(bn)
+
+* probe the shared drain where the leg has one
+if const.has_drain > 0
+  let up_drop = v(vdd) - v(xu0.xlegp.d)
+  let down_drop = v(xu0.xlegn.d)
+end
 
 * sweep phase b
 alter vpha dc=0
@@ -50,8 +54,12 @@ compose idd_peaks values $&idd_a $&idd_b
 let idd_max = 1e3*vecmax(idd_peaks)
 
 * split the full-code leg into switch and ballast
-let up_share = dc1.up_drop[15]/dc1.up_leg[15]
-let down_share = dc1.down_drop[15]/dc1.down_leg[15]
+if const.has_drain > 0
+  let up_share = dc1.up_drop[15]/dc1.up_leg[15]
+  let down_share = dc1.down_drop[15]/dc1.down_leg[15]
+  echo "up_share = $&up_share"
+  echo "down_share = $&down_share"
+end
 
 * infer leg resistance from full code
 let leg = 8*((const.supply - full_a)/dc1.idd[15] - 0.5)
@@ -70,8 +78,6 @@ echo "peak_v = $&peak"
 echo "min_step_ratio = $&ratio"
 echo "idd_max_ma = $&idd_max"
 echo "leg_ohm = $&leg"
-echo "up_share = $&up_share"
-echo "down_share = $&down_share"
 echo "seg_max_ma = $&seg_max"
 echo "seg_idd_code_ma = $&seg_idd"
 .endc
