@@ -105,9 +105,35 @@ The same code sweep was run with every switch replaced by an ideal 10 ohm resist
 
 Over all 16 codes the sweep differs from the formula by at most 1e-11 mV.
 
+## Extracted leg
+
+The chosen leg was drawn by the generator as `output_leg_full` (48 slices and the 180 um clamp), extracted with wire resistance by `signoff extract signoff/primitives.toml output_leg_full`, and the code sweep was run again with that netlist in all 32 legs (runs `extracted/<corner>` of the same study run, deck `extracted.sp`). Each extracted leg carries its own clamp, and the 0.25 ohm per output is kept.
+
+| Run | Full scale (V) | Min step ratio | Idd max (mA) | Leg (ohm) | Segment max (mA) |
+|---|---|---|---|---|---|
+| `extracted/tt` | 2.964 | 0.942 | 630 | 21.4 | 2.84 |
+| `extracted/ss_hot` | 2.642 | 0.868 | 460 | 26.3 | 2.00 |
+| `extracted/ss_cold` | 2.677 | 0.883 | 533 | 23.1 | 2.40 |
+| `extracted/ff_hot` | 3.246 | 0.845 | 716 | 20.4 | 3.36 |
+| `extracted/ff_cold` | 3.277 | 0.972 | 816 | 18.1 | 3.76 |
+
+The slice wiring adds about 0.5 ohm to each leg, and full scale at ss_hot drops by 6 mV to 2.642 V, which is 5.7 % above the row. The step ratio barely moves. The bridge leakage is not taken from this sweep, because the solver option that makes it converge (a 1 Tohm shunt on every node) would swamp it.
+
+The leg's own rows in `signoff/primitives.toml` hold the extracted leg at every corner. In the sign-off run of commit 24c8e08 (`signoff run signoff/primitives.toml`, SIGNOFF PASS) the worst figures of the full leg were:
+
+| Row | Worst figure | Corner | Limit |
+|---|---|---|---|
+| `leg_full_pullup` | 26.40 ohm | ss_hot | at most 28 ohm |
+| `leg_full_pulldown` | 26.23 ohm | ss_hot | at most 28 ohm |
+| `leg_full_spread` | 1.036 | ss_hot | at most 1.1 |
+| `leg_full_clamp` | 51.37 ohm | ss_hot | at most 56 ohm |
+| `leg_full_leakage` | 9.45 nA | ff_hot | at most 12.5 nA |
+
+The 28 ohm limits keep `(Rup + Rdn) / 16` at 3.5 ohm or less, which leaves about 2.1 ohm of the 5.6 ohm differential budget for the output buses and straps at ss_hot. The clamp limit is 3.5 ohm per side shared over 16 legs, and the leakage limit is the 0.4 uA bridge share over 32 legs. Two of these figures agree with the schematic study at one point each: 32 extracted legs leak 0.302 uA at ff_hot as in run `C4/ff_hot`, and 16 extracted clamps give 3.21 ohm per side at ss_hot against 3.02 ohm for the kit devices alone in `C4/ss_hot`, the difference being slice wiring. The test `tests/test_leg_resistance.py` also compares the extracted pull-up at tt with a hand calculation (769 ohm of ballast per slice from 260 ohm/sq and the kit's head resistance, plus a lone pull-up device simulated at the same corner) and requires agreement within -3 % and +10 %. In that run the extracted leg was 21.42 ohm against 21.02 ohm by hand.
+
 ## Running the study
 
-You run the study with `make -C benches/study -j2`. It makes 51 ngspice runs (5 device probes, 5 candidates at 5 corners, the linear check and 20 mismatch samples), one process and one thread each. On two cores this takes 15 to 17 s of wall time and about 30 s of CPU time. Each run has its own folder under `build/study`, with the kit's `.spiceinit` copied in at run time. `build/study/summary.txt` collects every printed figure and ends with the worst mismatch ratio. The make fails when ngspice fails or a figure is missing.
+You run the study with `make study` (or `make -C benches/study -j2`). It makes 56 ngspice runs (5 device probes, 5 candidates at 5 corners, the linear check, 20 mismatch samples and the extracted leg at 5 corners), one process and one thread each, after building the layouts and extracting the full leg. On two cores the schematic runs take 15 to 17 s of wall time, and the whole study took 6 min 47 s, almost all of it in the extracted sweeps (about 1 min 50 s each). Each run has its own folder under `build/study`, with the kit's `.spiceinit` copied in at run time. `build/study/summary.txt` collects every printed figure and ends with the worst mismatch ratio. The make fails when ngspice fails or a figure is missing.
 
 The sizings are in `benches/study/sizing_C1.inc` to `sizing_C5.inc`, and `CHOSEN` in the study Makefile selects the candidate that gets the mismatch samples. The gates are driven by ideal sources at 0 or vdd. The code is swept from 0 to 15 as a DC sweep, first in phase a and then in phase b, with the clamps off and the unselected units pulling both outputs low. The coil is the locked coil model, whose inductor is a short at DC, and a 0.25 ohm resistor is placed between each bridge output and the coil in every run. Power-down is one operating point with every bridge gate off and the clamps on, and the leakage is the current drawn from vdd. The clamp resistance comes from a separate group of 16 clamp devices with 0.1 V across them at the corner's vdd. Each leg device is one instance with m set to the slice count, which is exact for identical slices.
 
