@@ -3,9 +3,6 @@
 .param supply={vdd}
 .param drop=0.1
 
-* resolve fA leakage at the cold corners, far below the default abstol
-.option abstol=1e-16
-
 * full leg, pull-up on
 vupf_dd upf_vdd 0 {supply}
 vupf_out upf_out 0 {supply - drop}
