@@ -119,7 +119,7 @@ The chosen leg was drawn by the generator as `output_leg_full` (48 slices and th
 
 The slice wiring adds about 0.5 ohm to each leg, and full scale at ss_hot drops by 6 mV to 2.642 V, which is 5.7 % above the row. The step ratio barely moves. The bridge leakage is not taken from this sweep, because the solver option that makes it converge (a 1 Tohm shunt on every node) would swamp it.
 
-The leg's own rows in `signoff/primitives.toml` hold the extracted leg at every corner. In the sign-off run of commit 24c8e08 (`signoff run signoff/primitives.toml`, SIGNOFF PASS) the worst figures of the full leg were:
+The leg's own rows in `signoff/primitives.toml` hold the extracted leg at every corner. In the sign-off run of commit 0196d0a (`signoff run signoff/primitives.toml`, SIGNOFF PASS) the worst figures of the full leg were:
 
 | Row | Worst figure | Corner | Limit |
 |---|---|---|---|
