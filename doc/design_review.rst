@@ -16,12 +16,12 @@ The design review of the tx_driver plan found nine faults before any design work
      - The bridge is not linear with MOS switches alone.
      - high
      - Each leg gets an ``rppd`` ballast segment per slice that carries two thirds or more of the leg resistance.
-     - The output-stage study (``make study``), code sweep at five corners, smallest step ratio 0.842 for the chosen leg. The leg's own row ``leg_full_spread`` in ``signoff/primitives.toml`` holds the pull-up resistance at half supply within 10 % of its small-signal value on the extracted leg. The driver's ``monotonic`` and ``monotonic_mc`` rows are not built yet.
+     - The output-stage study (``make study``), code sweep at five corners. The chosen leg's smallest step ratio is 0.842 (study run of 2026-12-19, ``C4/ff_hot``) and 0.845 with the extracted leg (``extracted/ff_hot``). The leg's own row ``leg_full_spread`` in ``signoff/primitives.toml`` holds the pull-up resistance at half supply within 10 % of its small-signal value on the extracted leg. The driver's ``monotonic`` and ``monotonic_mc`` rows are not built yet.
    * - R2
      - Power-down leakage was budgeted 6 to 10 times too low.
      - high
      - The coil is clamped to vdd by a PMOS clamp pair, and pull-downs use a long channel. The study chose L 0.8 um, which leaks least for a given on-resistance.
-     - The study's power-down run at ff_hot (0.302 uA for 32 legs against 0.4 uA), and the rows ``leg_full_leakage`` and ``leg_quarter_leakage`` on the extracted legs. The driver's ``powerdown`` row is not built yet.
+     - The study's power-down run (0.302 uA for 32 legs against 0.4 uA, run ``C4/ff_hot``), and the rows ``leg_full_leakage`` and ``leg_quarter_leakage`` on the extracted legs. The driver's ``powerdown`` row is not built yet.
    * - R3
      - The halved-segment fault could not fail the monotonic row.
      - high
@@ -36,7 +36,7 @@ The design review of the tx_driver plan found nine faults before any design work
      - The coil's flyback at the closing edge counts as a 49th pulse.
      - high
      - The dead time is bounded, and the clamp takes the coil current as the bridge lets go. Each clamp side is at most 3.5 ohm at the slow corners.
-     - The study's clamp run (3.02 ohm per side at ss_hot) and the rows ``leg_full_clamp`` and ``leg_quarter_clamp`` (at most 56 ohm per full leg, 3.5 ohm per side of 16 legs). The dead-time bound and the burst rows are not built yet.
+     - The study's clamp run (3.02 ohm per side, run ``C4/ss_hot``) and the rows ``leg_full_clamp`` and ``leg_quarter_clamp`` (at most 56 ohm per full leg, 3.5 ohm per side of 16 legs). The dead-time bound and the burst rows are not built yet.
    * - R6
      - A stopped carrier or a power-up state drives DC into the coil.
      - medium
@@ -51,12 +51,12 @@ The design review of the tx_driver plan found nine faults before any design work
      - CI could not finish in 60 minutes on 2 cores.
      - high
      - Shorter benches and a 1 ns maximum step, rebalanced from the first timed extracted run.
-     - The CI wall time is recorded at each landing. The driver's benches are not built yet.
+     - ``.ci/run`` prints the wall time of each step. The driver's benches are not built yet, and the first timed extracted driver run is still to come.
    * - R9
      - The peak row had under 10 % margin, and the buses were sized for the wrong current.
      - medium
      - Legs are sized with the wcs resistor and 0.5 ohm of wiring headroom, and buses for the mid-code divider current.
-     - The study's peak run at ss_hot (2.648 V, 5.9 % above the row) and the rows ``leg_full_pullup`` and ``leg_full_pulldown`` (at most 28 ohm per full leg). The study found a mid-code supply current of up to 0.84 A, above the 0.6 A the buses were planned for. The buses are not built yet.
+     - The study's peak run (2.648 V, 5.9 % above the row, run ``C4/ss_hot``, and 2.642 V with the extracted leg) and the rows ``leg_full_pullup`` and ``leg_full_pulldown`` (at most 28 ohm per full leg). The study found a mid-code supply current of up to 0.84 A (run ``C4/ff_cold``), above the 0.6 A the buses were planned for. The buses are not built yet.
 
 Second review
 -------------

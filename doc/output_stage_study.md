@@ -145,3 +145,4 @@ The sizings are in `benches/study/sizing_C1.inc` to `sizing_C5.inc`, and `CHOSEN
 - Transients. Only settled DC states were solved, so the clamp hand-over, the flyback, turn-on and turn-off are not covered.
 - Self-heating of the ballast, which the kit model leaves off, and the temperature rise during a burst.
 - The skewed corners sf and fs, and the halved-segment fault.
+- Current density in the drawn slice wiring. A segment carries up to 3.8 mA while a burst runs, through a 0.4 um Metal2 drain wire and one row of eight Via1 cuts on its head, and nothing here holds that against the kit's electromigration limits.
