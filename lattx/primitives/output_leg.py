@@ -17,9 +17,9 @@ def _mos_params(sizes, fingers=2):
     return {"w": sizes["finger_width"] * fingers, "l": sizes["length"], "ng": fingers}
 
 
-def _probe(templates, device, params):
+def _active(templates, device, params):
     instance = templates[device].generate(name="probe", params=params)
-    return draw.box_of(instance.pins["ACTIVE"]), instance.size
+    return draw.box_of(instance.pins["ACTIVE"])
 
 
 def generate(name, slices, pullup_width, pullup_length, pulldown_width, pulldown_length,
@@ -46,9 +46,9 @@ def generate(name, slices, pullup_width, pullup_length, pulldown_width, pulldown
     up_params = _mos_params(pullup)
     down_params = _mos_params(pulldown)
     clamp_params = _mos_params(clamp, clamp_fingers)
-    clamp_active, _ = _probe(templates, "sg13_hv_pmos", clamp_params)
-    up_active, _ = _probe(templates, "sg13_hv_pmos", up_params)
-    down_active, _ = _probe(templates, "sg13_hv_nmos", down_params)
+    clamp_active = _active(templates, "sg13_hv_pmos", clamp_params)
+    up_active = _active(templates, "sg13_hv_pmos", up_params)
+    down_active = _active(templates, "sg13_hv_nmos", down_params)
     ballast_probe = templates["rppd"].generate(name="probe", params=ballast)
     ballast_size = ballast_probe.size
     pitch = draw.snap(max(up_active[2] - up_active[0], down_active[2] - down_active[0],
