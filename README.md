@@ -37,7 +37,7 @@ A slice of the output leg is a pull-up `sg13_hv_pmos` (2 x 10 um, L 0.40 um), a 
 
 | Folder | Contents |
 |---|---|
-| `lattx/` | generator: kit facts, templates, grids, exporter, primitives |
+| `lattx/` | generator: kit facts, templates, grids, exporter, primitives, and the benches' post-processors under `lattx/measure/` |
 | `xschem/` | schematics and symbols |
 | `benches/` | ngspice decks for sign-off, and `benches/study/` for the sizing study |
 | `signoff/` | configurations, locked copies of the specification, pending list |
