@@ -7,7 +7,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
 PYTHON ?= /usr/bin/python3
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := hv_nmos_row_2 hv_nmos_row_16 hv_pmos_row_2 hv_pmos_row_16 \
-         output_leg_quarter output_leg_full
+         output_leg_quarter output_leg_full tapered_chain_3 tapered_chain_5
 SOURCES := $(wildcard lattx/*.py lattx/primitives/*.py)
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
@@ -32,6 +32,11 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/netlist $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# write the chain schematics and symbols from the generator's sizes
+xschem/tapered_chain_%.sch xschem/tapered_chain_%.sym: lattx/schematic.py lattx/cells.py \
+    lattx/primitives/chain.py lattx/primitives/logic.py
+	$(PYTHON) lattx/schematic.py tapered_chain_$*
 
 check: test signoff
 

@@ -1,6 +1,6 @@
 """The cells lattx builds, with their sizes."""
 
-from lattx.primitives import output_leg, transistor_row
+from lattx.primitives import chain, output_leg, transistor_row
 
 CELLS = {
     "hv_nmos_row_2": (transistor_row.generate,
@@ -25,3 +25,13 @@ CELLS["output_leg_quarter"] = (output_leg.generate,
                                dict(LEG, slices=12, clamp_fingers=4, clamp_width=11.25))
 CELLS["output_leg_full"] = (output_leg.generate,
                             dict(LEG, slices=48, clamp_fingers=18, clamp_width=10.0))
+
+# Working sizes of the chain test cells
+CHAINS = {
+    "tapered_chain_3": {"stages": 3, "taper": 4, "last_size": 20, "weak_ratio": 0.25,
+                        "idle_input": "high"},
+    "tapered_chain_5": {"stages": 5, "taper": 3, "last_size": 40, "weak_ratio": 0.25,
+                        "idle_input": "high"},
+}
+for _name, _params in CHAINS.items():
+    CELLS[_name] = (chain.generate, _params)

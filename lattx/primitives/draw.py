@@ -2,7 +2,7 @@
 
 import numpy as np
 from laygo2.object.database import Design
-from laygo2.object.physical import Pin, Rect
+from laygo2.object.physical import Instance, Pin, Rect, VirtualInstance
 
 from lattx import kit, templates
 
@@ -96,3 +96,68 @@ def strip_vias(design, instance, strips, bottom, top, height=None):
 def new_design(name):
     """Empty laygo2 design of a lattx cell."""
     return Design(name=name, libname="lattx")
+
+
+def active_of(template, params):
+    """Active box of a template variant with its lower-left corner at the origin."""
+    return box_of(template.generate(name="probe", params=params).pins["ACTIVE"])
+
+
+def extend_strips(design, instance, strips, edge):
+    """Run source or drain strips on Metal1 from the active out to a y coordinate."""
+    active = box_of(instance.pins["ACTIVE"])
+    for strip in strips:
+        left, _, right, _ = box_of(instance.pins[strip])
+        if edge > active[3]:
+            rect(design, "Metal1", left, active[3], right, edge)
+        else:
+            rect(design, "Metal1", left, edge, right, active[1])
+
+
+# Orientations as (x sign, y sign), as the exporter places them
+FLIPS = {"R0": (1, 1), "MX": (1, -1), "MY": (-1, 1), "R180": (-1, -1)}
+
+
+def _flip(transform):
+    if transform not in FLIPS:
+        raise ValueError(f"transform {transform} is not one of {', '.join(FLIPS)}")
+    return FLIPS[transform]
+
+
+def moved(box, x=0, y=0, transform="R0"):
+    """Box after a mirror or half turn about the origin and then an offset."""
+    sx, sy = _flip(transform)
+    left, bottom, right, top = box
+    xs = sorted((sx * left + x, sx * right + x))
+    ys = sorted((sy * bottom + y, sy * top + y))
+    return (int(xs[0]), int(ys[0]), int(xs[1]), int(ys[1]))
+
+
+def copy_design(target, source, templates, x=0, y=0, transform="R0", prefix=""):
+    """Copy the devices and shapes of one design into another, moved as by moved()."""
+    sx, sy = _flip(transform)
+    orientations = {flips: name for name, flips in FLIPS.items()}
+    for name, element in source.elements.items():
+        if isinstance(element, Instance):
+            if isinstance(element, VirtualInstance) or not element.params:
+                raise TypeError(f"{name}: only device instances can be copied")
+            params = dict(element.params)
+            device = params.pop("device")
+            fx, fy = _flip(element.transform)
+            instance = templates[device].generate(name=f"{prefix}{name}", params=params,
+                                                  transform=orientations[(fx * sx, fy * sy)])
+            instance.xy = np.array([sx * int(element.xy[0]) + x, sy * int(element.xy[1]) + y])
+            target.append(instance)
+            continue
+        (x0, y0), (x1, y1) = element.xy
+        left, bottom, right, top = moved((min(x0, x1), min(y0, y1), max(x0, x1),
+                                          max(y0, y1)), x, y, transform)
+        if isinstance(element, Pin):
+            target.append(Pin(xy=[[left, bottom], [right, top]], layer=list(element.layer),
+                              netname=element.netname, name=f"{prefix}{element.name}"))
+        elif isinstance(element, Rect):
+            target.append(Rect(xy=[[left, bottom], [right, top]], layer=list(element.layer),
+                               netname=element.netname, hextension=element.hextension,
+                               vextension=element.vextension))
+        else:
+            raise TypeError(f"{name}: {type(element).__name__} cannot be copied")

@@ -30,8 +30,37 @@ Two commands cover the work:
 | `hv_nmos_row_2`, `hv_nmos_row_16` | `sg13_hv_nmos` row, 2 um fingers, L 0.45 um, strapped, with its substrate tap (ports D, G, S, B) |
 | `hv_pmos_row_2`, `hv_pmos_row_16` | `sg13_hv_pmos` row, 2 um fingers, L 0.45 um, strapped, with its well tap (ports D, G, S, B) |
 | `output_leg_quarter`, `output_leg_full` | output leg of 12 or 48 slices and its clamp device (ports out, vdd, vss, gp, gn, gc) |
+| `tapered_chain_3`, `tapered_chain_5` | tapered inverter chain skewed for power-down, 3 or 5 stages (ports in, out, vdd, vss) |
 
 A slice of the output leg is a pull-up `sg13_hv_pmos` (2 x 10 um, L 0.40 um), a pull-down `sg13_hv_nmos` (2 x 5.5 um, L 0.8 um) and one `rppd` ballast segment (3.5 um by 10.1 um) from their shared drain to the output. The clamp `sg13_hv_pmos` (L 0.45 um) ties the output to vdd. Its own rows (on-resistance, clamp resistance, resistance spread and leakage) are in `signoff/primitives.toml`.
+
+## Logic stages
+
+Every gate chain of the driver is built from static CMOS stages in `sg13_hv_nmos` and `sg13_hv_pmos`. In the idle state each stage holds one device off with the full supply across it. That device is narrow and long (L 0.6 um NMOS, 1.0 um PMOS), and the device that is on while idle is short and strong (L 0.45 um NMOS, 0.40 um PMOS).
+
+`lattx/primitives/logic.py` draws a sequence of inverters and 2-input NANDs side by side, with a width, length and finger count for every device. The PMOS devices share one NWell under a well tap row and the NMOS devices sit over a substrate tap row. Tap columns are added between stages so that no device lies more than the latch-up reach from a tap. vdd and vss run on Metal3 across the cell. Each input and output is a vertical Metal2 wire, and stages are joined by Metal3 tracks in the channel between the two rows. The devices of one NAND stand in two columns, and the input named by `inner` has its NMOS next to the output.
+
+| Name | Use |
+|---|---|
+| `Mos(width, length, fingers)` | one device, total width and length in um |
+| `Inverter(pmos, nmos)`, `Nand2(pmos_a, pmos_b, nmos_a, nmos_b, inner)` | one stage |
+| `split(device, width, length, max_finger_width)` | a device of any width, rounded to the 5 nm grid, at least the kit minimum, in fingers of at most 40 um by default |
+| `generate(name, stages, templates, grids, links, tracks)` | draws the stages and returns a `Block` |
+| `Block.pin(stage, name)` | Metal2 wire of an input or of `out` |
+| `Block.rails`, `Block.tracks`, `Block.bbox` | Metal3 straps, y of the free channel tracks, outline |
+| `Block.place(design, x, y, transform, prefix)` | copies the block into another design, offset and mirrored (`MX`, `MY`) or turned (`R180`), and returns it with its pins moved |
+| `link(design, source, target, track)` | joins two Metal2 wires on a Metal3 track |
+
+By default each output is linked to the inner input of the next stage. Pass `links` as a list of (from stage, to stage, input, track) to choose others, and `tracks` to leave more channel tracks for the cell above.
+
+The tapered chain (`lattx/primitives/chain.py`) sizes its stages from the last one. Stage k of N drives `last_size / taper ** (N - 1 - k)` um of NMOS-equivalent width, and a PMOS of `pmos_ratio` (3.0) times that width drives alike. The idle level of the input alternates along the chain, starting at `idle_input`. A stage whose input is high while idle has the strong NMOS and a weak PMOS of `pmos_ratio * weak_ratio` times the stage size, and a stage whose input is low has the strong PMOS and a weak NMOS of `weak_ratio` times the size. `last_weak` sets the weak device of the last stage outright. The sizes of the two test cells are kept in `CHAINS` in `lattx/cells.py`, and their schematics and symbols are written from them by `lattx/schematic.py` when you run `make`.
+
+| Cell | Stages | Taper | Last stage | Weak ratio | Input while idle | Size |
+|---|---|---|---|---|---|---|
+| `tapered_chain_3` | 3 | 4 | 20 um | 0.25 | high | 10.48 um x 41.78 um |
+| `tapered_chain_5` | 5 | 3 | 40 um | 0.25 | high | 15.24 um x 86.78 um |
+
+The sizes are the outlines printed by `make layout` on 2026-12-20. Both cells pass DRC and LVS in `signoff run signoff/primitives.toml` of the same day. No bench measures the chains yet.
 
 ## Repository
 
