@@ -51,52 +51,68 @@ xc3 m2 m3 coil_x16
 xc4 m3 b coil_x16
 .ends
 
-* replicas of one slice at a hundredth of its width, gates on the unit's gate nets
-vshoot_p1 vdd rp1 0
-xrup1 rm1 xu1.gpu_p rp1 vdd sg13_hv_pmos w=1.6u l=0.40u ng=1
+* replicas of one slice at a hundredth of its width, gates on the unit's gate nets;
+* the smaller of their two channel currents, read from the model, is the crowbar
+* current without the gate's displacement current
+xrup1 rm1 xu1.gpu_p vdd vdd sg13_hv_pmos w=1.6u l=0.40u ng=1
 xrdn1 rm1 xu1.gpd_p 0 0 sg13_hv_nmos w=0.88u l=0.8u ng=1
-vshoot_n1 vdd rn1 0
-xrup2 rm2 xu1.gpu_n rn1 vdd sg13_hv_pmos w=1.6u l=0.40u ng=1
+xrup2 rm2 xu1.gpu_n vdd vdd sg13_hv_pmos w=1.6u l=0.40u ng=1
 xrdn2 rm2 xu1.gpd_n 0 0 sg13_hv_nmos w=0.88u l=0.8u ng=1
-vshoot_p8 vdd rp8 0
-xrup3 rm3 xu80.gpu_p rp8 vdd sg13_hv_pmos w=1.6u l=0.40u ng=1
+xrup3 rm3 xu80.gpu_p vdd vdd sg13_hv_pmos w=1.6u l=0.40u ng=1
 xrdn3 rm3 xu80.gpd_p 0 0 sg13_hv_nmos w=0.88u l=0.8u ng=1
-vshoot_n8 vdd rn8 0
-xrup4 rm4 xu80.gpu_n rn8 vdd sg13_hv_pmos w=1.6u l=0.40u ng=1
+xrup4 rm4 xu80.gpu_n vdd vdd sg13_hv_pmos w=1.6u l=0.40u ng=1
 xrdn4 rm4 xu80.gpd_n 0 0 sg13_hv_nmos w=0.88u l=0.8u ng=1
 
-* threshold probes at 0.1 V, 0.1 uA times W over L
-vgate gate 0 0
-egate gate_p 0 gate 0 -1
-vtpu dtpu 0 -0.1
-xtpu dtpu gate_p 0 0 sg13_hv_pmos w=10u l=0.40u ng=1
-vtpd dtpd 0 0.1
-xtpd dtpd gate 0 0 sg13_hv_nmos w=10u l=0.8u ng=1
-vtcl dtcl 0 -0.1
-xtcl dtcl gate_p 0 0 sg13_hv_pmos w=10u l=0.45u ng=1
+* threshold servos: each gate settles where its device carries 0.1 uA times W over L
+* with 0.1 V across, which the operating point solves without a sweep
+vrefn refn 0 0.1
+vrefp refp 0 -0.1
+itpd 0 dtpd 1.25u
+etpd gtpd 0 dtpd refn 1000
+xtpd dtpd gtpd 0 0 sg13_hv_nmos w=10u l=0.8u ng=1
+itpu dtpu 0 2.5u
+etpu gtpu 0 dtpu refp 1000
+xtpu dtpu gtpu 0 0 sg13_hv_pmos w=10u l=0.40u ng=1
+itcl dtcl 0 2.2222u
+etcl gtcl 0 dtcl refp 1000
+xtcl dtcl gtcl 0 0 sg13_hv_pmos w=10u l=0.45u ng=1
 
 .control
 set num_threads=1
 option method=gear
 
-* find the thresholds
-dc vgate 0 2 1m
-meas dc vt_pu find v(gate) when i(vtpu)=2.5e-6
-meas dc vt_pd find v(gate) when i(vtpd)=-1.25e-6
-meas dc vt_cl find v(gate) when i(vtcl)=2.2222e-6
+* record the thresholds from the operating point
+op
 let vdd = const.supply
+let vt_pu = -v(gtpu)
+let vt_pd = v(gtpd)
+let vt_cl = -v(gtcl)
 echo "vdd = $&vdd" > thresholds.txt
 echo "vt_pu = $&vt_pu" >> thresholds.txt
 echo "vt_pd = $&vt_pd" >> thresholds.txt
 echo "vt_cl = $&vt_cl" >> thresholds.txt
 
 * run the burst
+save all @n.xrup1.nsg13_hv_pmos[ids] @n.xrdn1.nsg13_hv_nmos[ids] @n.xrup2.nsg13_hv_pmos[ids] @n.xrdn2.nsg13_hv_nmos[ids] @n.xrup3.nsg13_hv_pmos[ids] @n.xrdn3.nsg13_hv_nmos[ids] @n.xrup4.nsg13_hv_pmos[ids] @n.xrdn4.nsg13_hv_nmos[ids]
 set wr_vecnames
 set wr_singlescale
 tran 10p 175n 0 0.2n
+* take the crowbar current of each replica pair
+let up = abs(@n.xrup1.nsg13_hv_pmos[ids])
+let down = abs(@n.xrdn1.nsg13_hv_nmos[ids])
+let shoot_p1 = (up + down - abs(up - down))/2
+let up = abs(@n.xrup2.nsg13_hv_pmos[ids])
+let down = abs(@n.xrdn2.nsg13_hv_nmos[ids])
+let shoot_n1 = (up + down - abs(up - down))/2
+let up = abs(@n.xrup3.nsg13_hv_pmos[ids])
+let down = abs(@n.xrdn3.nsg13_hv_nmos[ids])
+let shoot_p8 = (up + down - abs(up - down))/2
+let up = abs(@n.xrup4.nsg13_hv_pmos[ids])
+let down = abs(@n.xrdn4.nsg13_hv_nmos[ids])
+let shoot_n8 = (up + down - abs(up - down))/2
 wrdata switching.txt v(a) v(b) v(clamp) v(outp1) v(outn1) v(outp8) v(outn8)
 + v(xu1.gpu_p) v(xu1.gpd_p) v(xu1.gpu_n) v(xu1.gpd_n) v(xu1.gcl)
 + v(xu80.gpu_p) v(xu80.gpd_p) v(xu80.gpu_n) v(xu80.gpd_n) v(xu80.gcl)
-+ i(vshoot_p1) i(vshoot_n1) i(vshoot_p8) i(vshoot_n8)
++ shoot_p1 shoot_n1 shoot_p8 shoot_n8
 .endc
 .end

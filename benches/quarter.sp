@@ -39,44 +39,56 @@ xc3 m2 m3 coil_x16
 xc4 m3 b coil_x16
 .ends
 
-* replicas of one quarter-leg slice at a hundredth of its width
-vshoot_pq vdd rpq 0
-xrup1 rm1 xuq.gpu_p rpq vdd sg13_hv_pmos w=1.2u l=0.40u ng=1
+* replicas of one quarter-leg slice at a hundredth of its width;
+* the smaller of their two channel currents, read from the model, is the crowbar
+* current without the gate's displacement current
+xrup1 rm1 xuq.gpu_p vdd vdd sg13_hv_pmos w=1.2u l=0.40u ng=1
 xrdn1 rm1 xuq.gpd_p 0 0 sg13_hv_nmos w=0.8u l=0.8u ng=1
-vshoot_nq vdd rnq 0
-xrup2 rm2 xuq.gpu_n rnq vdd sg13_hv_pmos w=1.2u l=0.40u ng=1
+xrup2 rm2 xuq.gpu_n vdd vdd sg13_hv_pmos w=1.2u l=0.40u ng=1
 xrdn2 rm2 xuq.gpd_n 0 0 sg13_hv_nmos w=0.8u l=0.8u ng=1
 
-* threshold probes at 0.1 V, 0.1 uA times W over L
-vgate gate 0 0
-egate gate_p 0 gate 0 -1
-vtpu dtpu 0 -0.1
-xtpu dtpu gate_p 0 0 sg13_hv_pmos w=10u l=0.40u ng=1
-vtpd dtpd 0 0.1
-xtpd dtpd gate 0 0 sg13_hv_nmos w=10u l=0.8u ng=1
-vtcl dtcl 0 -0.1
-xtcl dtcl gate_p 0 0 sg13_hv_pmos w=10u l=0.45u ng=1
+* threshold servos: each gate settles where its device carries 0.1 uA times W over L
+* with 0.1 V across, which the operating point solves without a sweep
+vrefn refn 0 0.1
+vrefp refp 0 -0.1
+itpd 0 dtpd 1.25u
+etpd gtpd 0 dtpd refn 1000
+xtpd dtpd gtpd 0 0 sg13_hv_nmos w=10u l=0.8u ng=1
+itpu dtpu 0 2.5u
+etpu gtpu 0 dtpu refp 1000
+xtpu dtpu gtpu 0 0 sg13_hv_pmos w=10u l=0.40u ng=1
+itcl dtcl 0 2.2222u
+etcl gtcl 0 dtcl refp 1000
+xtcl dtcl gtcl 0 0 sg13_hv_pmos w=10u l=0.45u ng=1
 
 .control
 set num_threads=1
 option method=gear
 
-* find the thresholds
-dc vgate 0 2 1m
-meas dc vt_pu find v(gate) when i(vtpu)=2.5e-6
-meas dc vt_pd find v(gate) when i(vtpd)=-1.25e-6
-meas dc vt_cl find v(gate) when i(vtcl)=2.2222e-6
+* record the thresholds from the operating point
+op
 let vdd = const.supply
+let vt_pu = -v(gtpu)
+let vt_pd = v(gtpd)
+let vt_cl = -v(gtcl)
 echo "vdd = $&vdd" > thresholds.txt
 echo "vt_pu = $&vt_pu" >> thresholds.txt
 echo "vt_pd = $&vt_pd" >> thresholds.txt
 echo "vt_cl = $&vt_cl" >> thresholds.txt
 
 * run the burst
+save all @n.xrup1.nsg13_hv_pmos[ids] @n.xrdn1.nsg13_hv_nmos[ids] @n.xrup2.nsg13_hv_pmos[ids] @n.xrdn2.nsg13_hv_nmos[ids]
 set wr_vecnames
 set wr_singlescale
 tran 10p 175n 0 0.2n
+* take the crowbar current of each replica pair
+let up = abs(@n.xrup1.nsg13_hv_pmos[ids])
+let down = abs(@n.xrdn1.nsg13_hv_nmos[ids])
+let shoot_pq = (up + down - abs(up - down))/2
+let up = abs(@n.xrup2.nsg13_hv_pmos[ids])
+let down = abs(@n.xrdn2.nsg13_hv_nmos[ids])
+let shoot_nq = (up + down - abs(up - down))/2
 wrdata switching.txt v(a) v(b) v(clamp) v(outpq) v(outnq)
-+ v(xuq.gpu_p) v(xuq.gpd_p) v(xuq.gpu_n) v(xuq.gpd_n) v(xuq.gcl) i(vshoot_pq) i(vshoot_nq)
++ v(xuq.gpu_p) v(xuq.gpd_p) v(xuq.gpu_n) v(xuq.gpd_n) v(xuq.gcl) shoot_pq shoot_nq
 .endc
 .end
