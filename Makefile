@@ -7,7 +7,8 @@ export KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
 PYTHON ?= /usr/bin/python3
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := hv_nmos_row_2 hv_nmos_row_16 hv_pmos_row_2 hv_pmos_row_16 \
-         output_leg_quarter output_leg_full tapered_chain_3 tapered_chain_5
+         output_leg_quarter output_leg_full tapered_chain_3 tapered_chain_5 \
+         group_driver_1 group_driver_8 segment_unit_quarter segment_unit_full
 SOURCES := $(wildcard lattx/*.py lattx/primitives/*.py)
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
@@ -29,14 +30,23 @@ netlists: $(NETLISTS)
 # netlist one schematic as a subcircuit
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/netlist $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
-# write the chain schematics and symbols from the generator's sizes
-xschem/tapered_chain_%.sch xschem/tapered_chain_%.sym: lattx/schematic.py lattx/cells.py \
-    lattx/primitives/chain.py lattx/primitives/logic.py
+# the units netlist their legs as subcircuits
+build/netlist/segment_unit_%.spice: xschem/output_leg_%.sch xschem/output_leg_%.sym
+
+# write the stage schematics and symbols from the generator's sizes
+VIEW_SOURCES := lattx/schematic.py lattx/cells.py lattx/stages.py lattx/primitives/logic.py
+xschem/tapered_chain_%.sch xschem/tapered_chain_%.sym: $(VIEW_SOURCES) lattx/primitives/chain.py
 	$(PYTHON) lattx/schematic.py tapered_chain_$*
+
+xschem/group_driver_%.sch xschem/group_driver_%.sym: $(VIEW_SOURCES)
+	$(PYTHON) lattx/schematic.py group_driver_$*
+
+xschem/segment_unit_%.sch xschem/segment_unit_%.sym: $(VIEW_SOURCES) xschem/output_leg_%.sym
+	$(PYTHON) lattx/schematic.py segment_unit_$*
 
 check: test signoff
 

@@ -1,6 +1,7 @@
 """The cells lattx builds, with their sizes."""
 
-from lattx.primitives import chain, output_leg, transistor_row
+from lattx import stages
+from lattx.primitives import chain, group_driver, output_leg, transistor_row
 
 CELLS = {
     "hv_nmos_row_2": (transistor_row.generate,
@@ -35,3 +36,12 @@ CHAINS = {
 }
 for _name, _params in CHAINS.items():
     CELLS[_name] = (chain.generate, _params)
+
+# Group drivers of a one-unit and an eight-unit group
+GROUPS = {"group_driver_1": 1, "group_driver_8": 8}
+for _name, _units in GROUPS.items():
+    CELLS[_name] = (group_driver.generate, {"units": _units})
+
+# Segment units: the leg each holds and its last gate stages
+UNITS = {"segment_unit_full": ("output_leg_full", stages.UNIT_FULL),
+         "segment_unit_quarter": ("output_leg_quarter", stages.UNIT_QUARTER)}

@@ -1,9 +1,12 @@
 """Gate stages of the segment unit and the group driver."""
 
 import math
+from dataclasses import dataclass, field, replace
+
+from lattx.primitives import logic
 
 # Widest drawn finger of a stage device, in um
-MAX_FINGER = 40.0
+MAX_FINGER = logic.MAX_FINGER_WIDTH
 
 # Channel lengths, in um: strong devices short, idle-off devices long
 STRONG_N = 0.45
@@ -12,22 +15,20 @@ WEAK_N = 0.6
 WEAK_P = 1.0
 
 
-def stage(name, kind, inputs, output, pmos, nmos):
-    """One static CMOS stage.
+@dataclass(frozen=True)
+class Gate:
+    """One stage of a table: its devices and the nets on its input pins and output.
 
-    pmos and nmos list (width um, length um) per input, in the order of inputs.
-    For a NAND2 the first input's NMOS sits next to the output.
+    A Nand2's pin a is the input listed first (near), whose NMOS sits next to the output.
     """
-    return {"name": name, "kind": kind, "inputs": tuple(inputs), "output": output,
-            "pmos": [tuple(device) for device in pmos], "nmos": [tuple(device) for device in nmos]}
+    name: str
+    stage: object
+    inputs: dict = field(hash=False)
+    output: str
 
-
-def inverter(name, source, output, pmos, nmos):
-    return stage(name, "inv", (source,), output, [pmos], [nmos])
-
-
-def nand2(name, near, far, output, pmos, nmos):
-    return stage(name, "nand2", (near, far), output, pmos, nmos)
+    @property
+    def nets(self):
+        return dict(self.inputs, out=self.output)
 
 
 def fingers(width):
@@ -35,14 +36,32 @@ def fingers(width):
     return max(1, math.ceil(round(width / MAX_FINGER, 6)))
 
 
-def scaled(stages, factor):
-    """The same stages with every width multiplied by a factor."""
+def mos(width, length):
+    return logic.Mos(width=width, length=length, fingers=fingers(width))
+
+
+def inverter(name, source, output, pmos, nmos):
+    return Gate(name, logic.Inverter(pmos=mos(*pmos), nmos=mos(*nmos)), {"in": source}, output)
+
+
+def nand2(name, near, far, output, pmos, nmos):
+    """pmos and nmos list (width um, length um) of the near input first."""
+    stage = logic.Nand2(pmos_a=mos(*pmos[0]), pmos_b=mos(*pmos[1]), nmos_a=mos(*nmos[0]),
+                        nmos_b=mos(*nmos[1]), inner="a")
+    return Gate(name, stage, {"a": near, "b": far}, output)
+
+
+def scaled(gates, factor):
+    """The same gates with every width multiplied by a factor."""
+    def grow(device):
+        return mos(round(device.width * factor, 3), device.length)
+
     result = []
-    for item in stages:
-        copy = dict(item)
-        copy["pmos"] = [(round(width * factor, 3), length) for width, length in item["pmos"]]
-        copy["nmos"] = [(round(width * factor, 3), length) for width, length in item["nmos"]]
-        result.append(copy)
+    for gate in gates:
+        devices = {name: grow(getattr(gate.stage, name))
+                   for name in gate.stage.__dataclass_fields__
+                   if isinstance(getattr(gate.stage, name), logic.Mos)}
+        result.append(replace(gate, stage=replace(gate.stage, **devices)))
     return result
 
 

@@ -170,7 +170,8 @@ def generate(name, stages, templates, grids, links="chain", tracks=1):
     """Draw stages side by side over one substrate tap row and under one well tap row.
 
     links is "chain" (each output to the inner input of the next stage) or a list of
-    (from stage, to stage, input, track); tracks is the number of Metal3 channel tracks.
+    (from stage, to stage, input, track), where links from one stage may share a track;
+    tracks is the number of Metal3 channel tracks.
     """
     plan = check(stages)
     tracks = kit.count("tracks", tracks)
@@ -314,11 +315,11 @@ def generate(name, stages, templates, grids, links="chain", tracks=1):
             raise kit.ParameterError("links", (source, target, pin, track),
                                      f"stage {target} has no input {pin}")
         ends = sorted((pins[source]["out"][0], pins[target][pin][2]))
-        for other in used.get(track, []):
-            if ends[0] < other[1] + WIRE and other[0] < ends[1] + WIRE:
+        for other, other_source in used.get(track, []):
+            if other_source != source and ends[0] < other[1] + WIRE and other[0] < ends[1] + WIRE:
                 raise kit.ParameterError("links", (source, target, pin, track),
                                          f"overlaps another link on track {track}")
-        used.setdefault(track, []).append(ends)
+        used.setdefault(track, []).append((ends, source))
         link(design, pins[source]["out"], pins[target][pin], track_ys[track])
 
     # supply straps on Metal3 across the cell
