@@ -1,7 +1,7 @@
 """The cells lattx builds, with their sizes."""
 
 from lattx import stages
-from lattx.primitives import chain, group_driver, output_leg, transistor_row
+from lattx.primitives import chain, group_driver, output_leg, segment_unit, transistor_row
 
 CELLS = {
     "hv_nmos_row_2": (transistor_row.generate,
@@ -45,3 +45,5 @@ for _name, _units in GROUPS.items():
 # Segment units: the leg each holds and its last gate stages
 UNITS = {"segment_unit_full": ("output_leg_full", stages.UNIT_FULL),
          "segment_unit_quarter": ("output_leg_quarter", stages.UNIT_QUARTER)}
+for _name, (_leg, _gates) in UNITS.items():
+    CELLS[_name] = (segment_unit.generate, {"leg": CELLS[_leg][1], "gates": _gates})

@@ -133,8 +133,11 @@ def moved(box, x=0, y=0, transform="R0"):
     return (int(xs[0]), int(ys[0]), int(xs[1]), int(ys[1]))
 
 
-def copy_design(target, source, templates, x=0, y=0, transform="R0", prefix=""):
-    """Copy the devices and shapes of one design into another, moved as by moved()."""
+def copy_design(target, source, templates, x=0, y=0, transform="R0", prefix="", nets=None):
+    """Copy the devices and shapes of one design into another, moved as by moved().
+
+    nets renames the nets of pins; a pin whose net it maps to None is copied as bare metal.
+    """
     sx, sy = _flip(transform)
     orientations = {flips: name for name, flips in FLIPS.items()}
     for name, element in source.elements.items():
@@ -152,9 +155,14 @@ def copy_design(target, source, templates, x=0, y=0, transform="R0", prefix=""):
         (x0, y0), (x1, y1) = element.xy
         left, bottom, right, top = moved((min(x0, x1), min(y0, y1), max(x0, x1),
                                           max(y0, y1)), x, y, transform)
-        if isinstance(element, Pin):
+        net = element.netname
+        if isinstance(element, Pin) and nets is not None:
+            net = nets.get(net, net)
+        if isinstance(element, Pin) and net is not None:
             target.append(Pin(xy=[[left, bottom], [right, top]], layer=list(element.layer),
-                              netname=element.netname, name=f"{prefix}{element.name}"))
+                              netname=net, name=f"{prefix}{element.name}"))
+        elif isinstance(element, Pin):
+            target.append(Rect(xy=[[left, bottom], [right, top]], layer=list(element.layer)))
         elif isinstance(element, Rect):
             target.append(Rect(xy=[[left, bottom], [right, top]], layer=list(element.layer),
                                netname=element.netname, hextension=element.hextension,
