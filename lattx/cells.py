@@ -29,9 +29,9 @@ CELLS["output_leg_full"] = (output_leg.generate,
 # Working sizes of the chain test cells
 CHAINS = {
     "tapered_chain_3": {"stages": 3, "taper": 4, "last_size": 20, "weak_ratio": 0.25,
-                        "idle_input": "high"},
+                        "idle_input": "high", "last_weak": 20.0},
     "tapered_chain_5": {"stages": 5, "taper": 3, "last_size": 40, "weak_ratio": 0.25,
-                        "idle_input": "high"},
+                        "idle_input": "high", "last_weak": 60.0},
 }
 for _name, _params in CHAINS.items():
     CELLS[_name] = (chain.generate, _params)
