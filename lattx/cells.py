@@ -17,11 +17,14 @@ CELLS = {
                         "length": 0.45}),
 }
 
-# Leg sizing of the output-stage study, candidate C4
-LEG = {"pullup_width": 10.0, "pullup_length": 0.4, "pulldown_width": 5.5, "pulldown_length": 0.8,
-       "ballast_width": 3.5, "ballast_length": 10.1, "clamp_length": 0.45}
-
+# Leg sizing: wide fingers, one ballast per slice of two fingers
 CELLS["output_leg_quarter"] = (output_leg.generate,
-                               dict(LEG, slices=12, clamp_fingers=4, clamp_width=11.25))
+                               {"slices": 2, "pullup_width": 60.0, "pullup_length": 0.4,
+                                "pulldown_width": 40.0, "pulldown_length": 0.8,
+                                "ballast_width": 21.0, "ballast_length": 10.1,
+                                "clamp_fingers": 2, "clamp_width": 40.0, "clamp_length": 0.45})
 CELLS["output_leg_full"] = (output_leg.generate,
-                            dict(LEG, slices=48, clamp_fingers=18, clamp_width=10.0))
+                            {"slices": 6, "pullup_width": 80.0, "pullup_length": 0.4,
+                             "pulldown_width": 44.0, "pulldown_length": 0.8,
+                             "ballast_width": 28.0, "ballast_length": 10.1,
+                             "clamp_fingers": 4, "clamp_width": 45.0, "clamp_length": 0.45})

@@ -5,25 +5,25 @@ V {}
 S {}
 F {}
 E {}
-T {Output leg, quarter width: 12 slices of pull-up, pull-down and rppd ballast, clamp to vdd} 0 -420 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -240 0 0 {name=MUP[11:0]
+T {Output leg, quarter width: 2 slices of pull-up, pull-down and rppd ballast, clamp to vdd} 0 -420 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -240 0 0 {name=MUP[1:0]
 l=0.40u
-w=20u
+w=120u
 ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 -100 0 0 {name=MDOWN[11:0]
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 -100 0 0 {name=MDOWN[1:0]
 l=0.8u
-w=11u
+w=80u
 ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/rppd.sym} 360 -170 0 0 {name=RBALLAST[11:0]
-w=3.5e-6
+C {sg13g2_pr/rppd.sym} 360 -170 0 0 {name=RBALLAST[1:0]
+w=21e-6
 l=10.1e-6
 model=rppd
 body=vss
@@ -33,21 +33,21 @@ m=1
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 -240 0 0 {name=MCLAMP
 l=0.45u
-w=45u
-ng=4
+w=80u
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 220 -270 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 220 -240 0 1 {name=l2 lab=vdd}
-C {lab_pin.sym} 220 -210 0 1 {name=l3 lab=d[11:0]}
+C {lab_pin.sym} 220 -210 0 1 {name=l3 lab=d[1:0]}
 C {lab_pin.sym} 180 -240 0 0 {name=l4 lab=gp}
-C {lab_pin.sym} 220 -130 0 1 {name=l5 lab=d[11:0]}
+C {lab_pin.sym} 220 -130 0 1 {name=l5 lab=d[1:0]}
 C {lab_pin.sym} 220 -100 0 1 {name=l6 lab=vss}
 C {lab_pin.sym} 220 -70 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 180 -100 0 0 {name=l8 lab=gn}
-C {lab_pin.sym} 360 -200 0 1 {name=l9 lab=d[11:0]}
+C {lab_pin.sym} 360 -200 0 1 {name=l9 lab=d[1:0]}
 C {lab_pin.sym} 360 -140 0 1 {name=l10 lab=out}
 C {lab_pin.sym} 540 -270 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 540 -240 0 1 {name=l12 lab=vdd}

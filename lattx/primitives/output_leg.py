@@ -3,29 +3,34 @@
 from lattx import kit
 from lattx.primitives import draw
 
-SLICE_GAP = 600
-ROW_GAP = 2600
-TAP_GAP = 900
-WELL_MARGIN = 620
-OXIDE_MARGIN = 340
-DRAIN_WIRE = 400
-RAIL_INSET = 300
 EDGE = 1000
-
-
-def _mos_params(sizes, fingers=2):
-    return {"w": sizes["finger_width"] * fingers, "l": sizes["length"], "ng": fingers}
-
-
-def _active(templates, device, params):
-    instance = templates[device].generate(name="probe", params=params)
-    return draw.box_of(instance.pins["ACTIVE"])
+METAL_EDGE = 500
+SPACE = 240
+PAD = 290
+TIE_WIDTH = 1000
+TIE_GAP = 800
+SLICE_GAP = 600
+WELL_MARGIN = 620
+BAND = 5000
+BAND_GAP = 500
+GATE_BAND = 2400
+GATE_STRAP = 600
+GATE_LEFT = 100
+CLAMP_DROP = 1000
+BALLAST_GAP = 1000
+HEAD_OVER = 600
+HEAD_OUT = 500
+LANDING = 3000
+STRAP_END = 1000
+STRAP_RETURN = 1500
+REGION_GAP = 3000
+TOP_INSET = 820
 
 
 def generate(name, slices, pullup_width, pullup_length, pulldown_width, pulldown_length,
              ballast_width, ballast_length, clamp_fingers, clamp_width, clamp_length,
              templates, grids):
-    """Draw F slices of pull-up, pull-down and ballast, and the clamp to vdd.
+    """Draw the slices of pull-up, pull-down and ballast, and the clamp to vdd.
 
     Ports: out, vdd, vss, gp (pull-up gates), gn (pull-down gates), gc (clamp gate).
     """
@@ -40,158 +45,214 @@ def generate(name, slices, pullup_width, pullup_length, pulldown_width, pulldown
     ballast = {"w": kit.length_nm("ballast_width", ballast_width, 500),
                "l": kit.length_nm("ballast_length", ballast_length, 500)}
     design = draw.new_design(name)
-    grid = grids["placement"]
+    place = _placer(design, grids["placement"], templates)
 
-    # slice pitch from the widest column member
-    up_params = _mos_params(pullup)
-    down_params = _mos_params(pulldown)
+    # device variants and their drawn sizes
+    up_params = _mos_params(pullup, 2)
+    down_params = _mos_params(pulldown, 2)
     clamp_params = _mos_params(clamp, clamp_fingers)
-    clamp_active = _active(templates, "sg13_hv_pmos", clamp_params)
-    up_active = _active(templates, "sg13_hv_pmos", up_params)
-    down_active = _active(templates, "sg13_hv_nmos", down_params)
-    ballast_probe = templates["rppd"].generate(name="probe", params=ballast)
-    ballast_size = ballast_probe.size
-    pitch = draw.snap(max(up_active[2] - up_active[0], down_active[2] - down_active[0],
-                          ballast_size[0]) + SLICE_GAP, down=False)
+    up_active = _size(templates, "sg13_hv_pmos", up_params, "ACTIVE")
+    down_active = _size(templates, "sg13_hv_nmos", down_params, "ACTIVE")
+    clamp_active = _size(templates, "sg13_hv_pmos", clamp_params, "ACTIVE")
+    ballast_height = templates["rppd"].generate(name="probe", params=ballast).size[1]
 
-    # rows from the bottom: ballast, substrate tap, pull-down, pull-up, well tap
-    ballast_y = EDGE
-    ballast_top = ballast_y + ballast_size[1]
-    ptap_y = ballast_top + TAP_GAP
-    ptap_height = 780
-    down_y = ptap_y + ptap_height + TAP_GAP
-    down_top = down_y + (down_active[3] - down_active[1])
-    up_y = down_top + ROW_GAP
-    up_top = up_y + max(up_active[3] - up_active[1], clamp_active[3] - clamp_active[1])
-    ntap_y = up_top + TAP_GAP + WELL_MARGIN
-    ntap_height = 1000
+    # columns across the cell: clamp, tie, slices, tie
+    first = EDGE + clamp_active[0] + 2 * TIE_GAP + TIE_WIDTH
+    least_pitch = max(up_active[0], down_active[0]) + SLICE_GAP
+    width = max(ballast["w"] + 2 * EDGE,
+                first + slices * least_pitch + TIE_GAP + TIE_WIDTH + EDGE)
+    width = draw.snap(width, down=False)
+    pitch = draw.snap((width - EDGE - TIE_WIDTH - TIE_GAP - first) // slices)
+    centres = [first + index * pitch + pitch // 2 for index in range(slices)]
+    bounds = [first + index * pitch for index in range(slices + 1)]
+    bounds[-1] = width - METAL_EDGE
+    clamp_slot = (METAL_EDGE, first - SPACE // 2)
+    slots = [(bounds[i] + SPACE // 2, bounds[i + 1] - (SPACE // 2 if i < slices - 1 else 0))
+             for i in range(slices)]
 
-    columns = []
+    # rows from the bottom: ballasts, vdd band, pull-ups, gates, pull-downs, vss band
+    ballast_pitch = ballast_height + BALLAST_GAP
+    ballasts = []
     for index in range(slices):
-        centre = EDGE + index * pitch + pitch // 2
-        up = draw.place(design, grid, templates["sg13_hv_pmos"], f"up{index}",
-                        draw.snap(centre - (up_active[0] + up_active[2]) // 2),
-                        up_y - up_active[1], up_params)
-        down = draw.place(design, grid, templates["sg13_hv_nmos"], f"down{index}",
-                          draw.snap(centre - (down_active[0] + down_active[2]) // 2),
-                          down_y - down_active[1], down_params)
-        res = draw.place(design, grid, templates["rppd"], f"ballast{index}",
-                         draw.snap(centre - ballast_size[0] // 2), ballast_y, ballast)
-        columns.append((up, down, res))
-    slices_right = EDGE + slices * pitch
+        bottom = EDGE + (slices - 1 - index) * ballast_pitch
+        ballasts.append(place("rppd", f"ballast{index}", ballast, EDGE, bottom, "BODY"))
+    heads = [draw.box_of(res.pins["MINUS"]) for res in ballasts]
+    feet = [draw.box_of(res.pins["PLUS"]) for res in ballasts]
+    region_top = heads[0][3] + HEAD_OUT
+    region_bottom = feet[-1][1] - HEAD_OUT
+    vdd_band = (region_top + REGION_GAP, region_top + REGION_GAP + BAND)
+    up_bottom = vdd_band[1] + BAND_GAP
+    gate_row = up_bottom + max(up_active[1], clamp_active[1] + CLAMP_DROP)
+    down_bottom = gate_row + GATE_BAND
+    down_top = down_bottom + down_active[1]
+    vss_band = (down_top + BAND_GAP, down_top + BAND_GAP + BAND)
+    height = vss_band[1] + BAND_GAP
 
-    # clamp device right of the slices
-    clamp_x = draw.snap(slices_right + SLICE_GAP - clamp_active[0])
-    clamp_device = draw.place(design, grid, templates["sg13_hv_pmos"], "clamp", clamp_x,
-                              up_y - clamp_active[1], clamp_params)
+    # switches, clamp and well ties
+    ups = []
+    downs = []
+    for index, centre in enumerate(centres):
+        ups.append(place("sg13_hv_pmos", f"up{index}", up_params,
+                         draw.snap(centre - up_active[0] // 2), gate_row - up_active[1]))
+        downs.append(place("sg13_hv_nmos", f"down{index}", down_params,
+                           draw.snap(centre - down_active[0] // 2), down_bottom))
+    clamp_top = gate_row - CLAMP_DROP
+    clamp_device = place("sg13_hv_pmos", "clamp", clamp_params, EDGE,
+                         clamp_top - clamp_active[1])
+    tie_left = EDGE + clamp_active[0] + TIE_GAP
+    tie_right = width - EDGE - TIE_WIDTH
+    tie_height = gate_row - up_bottom
+    columns = [place("ntap1", f"tie{index}", {"w": TIE_WIDTH, "l": tie_height}, x, up_bottom)
+               for index, x in enumerate((tie_left, tie_right))]
+
+    # supply bands with their tap rows
+    tap_width = width - 2 * EDGE
+    well_tap = place("ntap1", "well_tap", {"w": tap_width, "l": 1000}, EDGE,
+                     (vdd_band[0] + vdd_band[1] - 1000) // 2)
+    substrate_tap = place("ptap1", "substrate_tap", {"w": tap_width, "l": 780}, EDGE,
+                          draw.snap((vss_band[0] + vss_band[1] - 780) // 2))
+    for band, tap, net in ((vdd_band, well_tap, "vdd"), (vss_band, substrate_tap, "vss")):
+        draw.stack(design, "Metal1", "Metal3", *draw.box_of(tap.pins["TAP"]))
+        for metal in ("Metal2", "Metal3"):
+            draw.rect(design, metal, 0, band[0], width, band[1])
+        draw.pin(design, "Metal3", 0, band[0], width, band[1], net)
+    for column in columns:
+        draw.stack(design, "Metal1", "Metal3", *draw.box_of(column.pins["TAP"]))
+
+    # sources to the bands, drains up to Metal5
+    up_drains = [_strips(design, up, 2) for up in ups]
+    down_drains = [_strips(design, down, 2) for down in downs]
+    clamp_drains = _strips(design, clamp_device, clamp_fingers)
+    up_y = (vdd_band[1], gate_row)
+    down_y = (down_bottom, vss_band[0])
+    _sources(design, [METAL_EDGE] + [d for drains in [clamp_drains] + up_drains for d in drains]
+             + [width - METAL_EDGE], (vdd_band[1], clamp_top), up_y, len(clamp_drains))
+    _sources(design, [METAL_EDGE] + [d for drains in down_drains for d in drains]
+             + [width - METAL_EDGE], down_y, down_y, 0)
     clamp_box = draw.box_of(clamp_device.pins["ACTIVE"])
-    right = clamp_box[2] + EDGE
+    for metal in ("Metal2", "Metal3"):
+        draw.rect(design, metal, METAL_EDGE, vdd_band[1], clamp_slot[1],
+                  clamp_box[1] - 2 * SPACE)
 
-    # substrate and well taps across the cell
-    tap_width = draw.snap(right - 2 * EDGE)
-    ptap = draw.place(design, grid, templates["ptap1"], "ptap", EDGE, ptap_y,
-                      {"w": tap_width, "l": ptap_height})
-    ntap = draw.place(design, grid, templates["ntap1"], "ntap", EDGE, ntap_y,
-                      {"w": tap_width, "l": ntap_height})
-    ptap_metal = draw.box_of(ptap.pins["TAP"])
-    ntap_metal = draw.box_of(ntap.pins["TAP"])
-
-    # gate contacts and straps
-    up_gates = []
-    down_gates = []
-    for up, down, _ in columns:
-        up_gates.append(draw.gate_contacts(design, up, ["G0", "G1"], top_side=False))
-        down_gates.append(draw.gate_contacts(design, down, ["G0", "G1"], top_side=True))
-    clamp_gate = draw.gate_contacts(design, clamp_device,
-                                    [f"G{i}" for i in range(clamp_fingers)], top_side=False)
-    gp = (up_gates[0][0], up_gates[0][1], up_gates[-1][2], up_gates[0][3])
-    gn = (down_gates[0][0], down_gates[0][1], down_gates[-1][2], down_gates[0][3])
-    for box, net in ((gp, "gp"), (gn, "gn"), (clamp_gate, "gc")):
-        draw.rect(design, "Metal1", *box)
-        draw.pin(design, "Metal1", *box, net)
-
-    # rails on Metal3
-    up_box = draw.box_of(columns[0][0].pins["ACTIVE"])
-    down_box = draw.box_of(columns[0][1].pins["ACTIVE"])
-    vdd_rail = (EDGE, up_box[1] + RAIL_INSET, right - EDGE, ntap_metal[3])
-    vss_rail = (EDGE, ptap_metal[1], right - EDGE, down_box[3] - RAIL_INSET)
-    draw.rect(design, "Metal3", *vdd_rail)
-    draw.rect(design, "Metal3", *vss_rail)
-    draw.pin(design, "Metal3", *vdd_rail, "vdd")
-    draw.pin(design, "Metal3", *vss_rail, "vss")
-
-    # output rail on Metal3 over the ballast heads, and TopMetal1 above it
-    foot = draw.box_of(columns[0][2].pins["PLUS"])
-    out_rail = (EDGE, foot[1] - 200, right - EDGE, foot[3] + 200)
-    draw.rect(design, "Metal3", *out_rail)
-    top_height = max(kit.METAL_RULES["TopMetal1"]["width"], out_rail[3] - out_rail[1])
-    top_rail = (EDGE, out_rail[1], right - EDGE, out_rail[1] + top_height)
-    draw.rect(design, "TopMetal1", *top_rail)
-    draw.pin(design, "TopMetal1", *top_rail, "out")
-    stack_step = 6000
-    for x in range(EDGE, right - EDGE - 3000, stack_step):
-        draw.stack(design, "Metal3", "TopMetal1", x, top_rail[1], x + 3000, top_rail[3])
-
-    # per-slice drain wire and ballast taps
-    half = DRAIN_WIRE // 2
-    for up, down, res in columns:
-        up_drain = draw.box_of(up.pins["SD1"])
-        down_drain = draw.box_of(down.pins["SD1"])
-        head = draw.box_of(res.pins["MINUS"])
-        foot = draw.box_of(res.pins["PLUS"])
-        centre = (up_drain[0] + up_drain[2]) // 2
-        wire = (draw.snap(centre - half), head[1], draw.snap(centre + half, False), up_drain[3])
-        draw.rect(design, "Metal2", *wire)
-        draw.strip_vias(design, up, ["SD1"], up_drain[1] + 200, up_drain[3] - 200)
-        draw.strip_vias(design, down, ["SD1"], down_drain[1] + 200, down_drain[3] - 200)
-        draw.via(design, "Metal1", "Metal2", head[0], head[1], head[2], head[3])
-        draw.stack(design, "Metal1", "Metal3", foot[0], foot[1], foot[2], foot[3])
-
-        # sources up to the rails
-        for strip in ("SD0", "SD2"):
-            box = draw.box_of(up.pins[strip])
-            _source(design, box, vdd_rail[1], up_box[3] - 200)
-            box = draw.box_of(down.pins[strip])
-            _source(design, box, down_box[1] + 200, vss_rail[3])
-
-    # clamp drains down to the output rail, sources to vdd
-    for index in range(clamp_fingers + 1):
-        box = draw.box_of(clamp_device.pins[f"SD{index}"])
-        if index % 2:
-            centre = (box[0] + box[2]) // 2
-            draw.strip_vias(design, clamp_device, [f"SD{index}"], box[1] + 200, box[3] - 200)
-            draw.rect(design, "Metal2", draw.snap(centre - half), out_rail[1],
-                      draw.snap(centre + half, False), box[3] - 200)
-            draw.via(design, "Metal2", "Metal3", draw.snap(centre - half), out_rail[1],
-                     draw.snap(centre + half, False), out_rail[3])
+    # gate straps, all reaching the left side
+    for devices, fingers, top_side, net in ((ups, 2, True, "gp"), (downs, 2, False, "gn"),
+                                            ([clamp_device], clamp_fingers, True, "gc")):
+        pads = [draw.gate_contacts(design, device, [f"G{i}" for i in range(fingers)], top_side)
+                for device in devices]
+        right = max(pad[2] for pad in pads)
+        if top_side:
+            strap = (GATE_LEFT, pads[0][1], right, pads[0][1] + GATE_STRAP)
         else:
-            _source(design, box, vdd_rail[1], clamp_box[3] - 200)
+            strap = (GATE_LEFT, pads[0][3] - GATE_STRAP, right, pads[0][3])
+        draw.rect(design, "Metal1", *strap)
+        draw.pin(design, "Metal1", *strap, net)
 
-    # taps up to the rails between the drain wires
-    for metal, rail in ((ptap_metal, vss_rail), (ntap_metal, vdd_rail)):
-        for index in range(slices + (metal is ntap_metal)):
-            left = EDGE + index * pitch - pitch // 2 + half + 400
-            right_edge = left + pitch - DRAIN_WIRE - 800
-            if index == 0:
-                left = metal[0]
-            if index == slices:
-                right_edge = metal[2]
-            draw.stack(design, "Metal1", "Metal3", left, metal[1], right_edge, metal[3])
+    # drain straps on Metal4 and Metal5 down to the ballast heads
+    strap_end = region_top + STRAP_END
+    outs = [(clamp_slot, clamp_top)]
+    for index, slot in enumerate(slots):
+        head = heads[slices - 1 - index]
+        landing = head[1] - HEAD_OVER - LANDING
+        draw.rect(design, "Metal4", slot[0], landing, slot[1], down_top)
+        draw.rect(design, "Metal5", slot[0], strap_end, slot[1], down_top)
+        draw.via(design, "Metal4", "Metal5", slot[0], strap_end, slot[1], strap_end + STRAP_RETURN)
+        draw.rect(design, "Metal3", slot[0], landing, slot[1], head[3])
+        draw.via(design, "Metal3", "Metal4", slot[0], landing, slot[1], head[3] + HEAD_OUT)
+        outs.append((slot, landing - 2 * SPACE))
+    clamp_bottom = clamp_box[1]
+    draw.rect(design, "Metal4", clamp_slot[0], region_bottom, clamp_slot[1], clamp_top)
+    draw.rect(design, "Metal5", clamp_slot[0], region_bottom, clamp_slot[1], clamp_top)
+    draw.via(design, "Metal4", "Metal5", clamp_slot[0], region_bottom, clamp_slot[1],
+             clamp_bottom - 2 * SPACE)
 
-    # thick oxide over every device and the well over the pull-ups
-    well_tie = draw.box_of(ntap.pins["ACTIVE"])
-    well = (min(well_tie[0], up_box[0]) - WELL_MARGIN, up_box[1] - WELL_MARGIN - 600,
-            max(well_tie[2], clamp_box[2]) + WELL_MARGIN, well_tie[3] + WELL_MARGIN)
-    draw.rect(design, "ThickGateOx", well[0], ballast_y - OXIDE_MARGIN, well[2], well[3])
-    draw.rect(design, "NWell", *well)
+    # ballast heads and feet strapped along their width
+    for index, (head, foot) in enumerate(zip(heads, feet)):
+        for box, over in ((head, -HEAD_OVER), (foot, HEAD_OVER)):
+            draw.via(design, "Metal1", "Metal2", *box)
+            strap = (EDGE, min(box[1] + over, box[1] - HEAD_OUT), EDGE + ballast["w"],
+                     max(box[3] + over, box[3] + HEAD_OUT))
+            for metal in ("Metal2", "Metal3"):
+                draw.rect(design, metal, *strap)
+            draw.via(design, "Metal2", "Metal3", *strap)
+
+        # feet up to the free columns on Metal4
+        riser_top = foot[3] + HEAD_OVER + LANDING
+        for slot, top in outs:
+            if top >= riser_top:
+                draw.rect(design, "Metal3", slot[0], foot[1] - HEAD_OUT, slot[1], riser_top)
+                draw.via(design, "Metal3", "Metal4", slot[0], foot[1] - HEAD_OUT, slot[1],
+                         riser_top)
+
+    # output plane on Metal5 and TopMetal1
+    for slot, top in outs[1:]:
+        draw.rect(design, "Metal4", slot[0], region_bottom, slot[1], top)
+        draw.via(design, "Metal4", "Metal5", slot[0], region_bottom, slot[1], top)
+    draw.rect(design, "Metal5", METAL_EDGE, region_bottom, width - METAL_EDGE, region_top)
+    plate = (TOP_INSET, region_bottom, width - TOP_INSET, region_top)
+    draw.via(design, "Metal5", "TopMetal1", *plate)
+    draw.rect(design, "TopMetal1", *plate)
+    draw.pin(design, "TopMetal1", *plate, "out")
+
+    # thick oxide over the cell and the well over the pull-ups
+    well_box = draw.box_of(well_tap.pins["ACTIVE"])
+    draw.rect(design, "NWell", 0, well_box[1] - WELL_MARGIN, width, gate_row + WELL_MARGIN)
+    draw.rect(design, "ThickGateOx", 0, 0, width, height)
     return design
 
 
-def _source(design, strip, bottom, top):
-    """Source strip up to a Metal3 rail over a y range."""
-    centre = (strip[0] + strip[2]) // 2
-    half = (kit.CUT_RULES["Via1"]["size"] + 2 * kit.CUT_RULES["Via1"]["below"][1]) // 2
-    left = draw.snap(centre - half)
-    right = draw.snap(centre + half, False)
-    draw.via(design, "Metal1", "Metal2", left, bottom, right, top)
-    draw.via(design, "Metal2", "Metal3", left, bottom, right, top)
+def _mos_params(sizes, fingers):
+    return {"w": sizes["finger_width"] * fingers, "l": sizes["length"], "ng": fingers}
+
+
+def _size(templates, device, params, pin):
+    """Width and height of a pin of a device variant."""
+    box = draw.box_of(templates[device].generate(name="probe", params=params).pins[pin])
+    return box[2] - box[0], box[3] - box[1]
+
+
+def _placer(design, grid, templates):
+    """Place devices by the lower-left corner of their active.
+
+    A ballast is placed by the left side of its body and the bottom of its drawn box.
+    """
+    def place(device, name, params, x, y, pin="ACTIVE"):
+        probe = templates[device].generate(name="probe", params=params)
+        box = draw.box_of(probe.pins[pin])
+        bottom = 0 if pin == "BODY" else box[1]
+        return draw.place(design, grid, templates[device], name, x - box[0], y - bottom, params)
+    return place
+
+
+def _strips(design, device, fingers):
+    """Via pads on the sources and stacked drain columns up to Metal5.
+
+    Returns the x span of each drain column.
+    """
+    active = draw.box_of(device.pins["ACTIVE"])
+    centres = []
+    for index in range(fingers + 1):
+        left, _, right, _ = draw.box_of(device.pins[f"SD{index}"])
+        centres.append((left + right) // 2)
+    spans = []
+    for index in range(0, fingers + 1, 2):
+        left = draw.snap(centres[index] - PAD // 2)
+        draw.via(design, "Metal1", "Metal2", left, active[1], left + PAD, active[3])
+        draw.via(design, "Metal2", "Metal3", left, active[1], left + PAD, active[3])
+    for index in range(1, fingers, 2):
+        left = draw.snap(centres[index - 1] + PAD // 2 + SPACE, down=False)
+        right = draw.snap(centres[index + 1] - PAD // 2 - SPACE)
+        draw.rect(design, "Metal1", left, active[1], right, active[3])
+        draw.stack(design, "Metal1", "Metal5", left, active[1], right, active[3])
+        spans.append((left, right))
+    return spans
+
+
+def _sources(design, edges, clamp_y, slice_y, clamp_columns):
+    """Source straps on Metal2 and Metal3 between the drain columns and the cell sides."""
+    gaps = [(edges[0], edges[1][0] - SPACE)]
+    gaps += [(a[1] + SPACE, b[0] - SPACE) for a, b in zip(edges[1:-2], edges[2:-1])]
+    gaps.append((edges[-2][1] + SPACE, edges[-1]))
+    for index, (left, right) in enumerate(gaps):
+        bottom, top = clamp_y if index < clamp_columns else slice_y
+        for metal in ("Metal2", "Metal3"):
+            draw.rect(design, metal, left, bottom, right, top)
