@@ -16,14 +16,10 @@ BAND_GAP = 500
 GATE_BAND = 2400
 GATE_STRAP = 600
 GATE_LEFT = 100
-CLAMP_DROP = 1000
 BALLAST_GAP = 1000
-HEAD_OVER = 600
+HEAD_OVER = 3000
 HEAD_OUT = 500
-LANDING = 3000
-STRAP_END = 1000
-STRAP_RETURN = 1500
-REGION_GAP = 3000
+REGION_GAP = 1500
 TOP_INSET = 820
 
 
@@ -82,7 +78,7 @@ def generate(name, slices, pullup_width, pullup_length, pulldown_width, pulldown
     region_bottom = feet[-1][1] - HEAD_OUT
     vdd_band = (region_top + REGION_GAP, region_top + REGION_GAP + BAND)
     up_bottom = vdd_band[1] + BAND_GAP
-    gate_row = up_bottom + max(up_active[1], clamp_active[1] + CLAMP_DROP)
+    gate_row = up_bottom + max(up_active[1], clamp_active[1] + GATE_STRAP + SPACE)
     down_bottom = gate_row + GATE_BAND
     down_top = down_bottom + down_active[1]
     vss_band = (down_top + BAND_GAP, down_top + BAND_GAP + BAND)
@@ -96,9 +92,8 @@ def generate(name, slices, pullup_width, pullup_length, pulldown_width, pulldown
                          draw.snap(centre - up_active[0] // 2), gate_row - up_active[1]))
         downs.append(place("sg13_hv_nmos", f"down{index}", down_params,
                            draw.snap(centre - down_active[0] // 2), down_bottom))
-    clamp_top = gate_row - CLAMP_DROP
-    clamp_device = place("sg13_hv_pmos", "clamp", clamp_params, EDGE,
-                         clamp_top - clamp_active[1])
+    clamp_device = place("sg13_hv_pmos", "clamp", clamp_params, EDGE, up_bottom)
+    clamp_top = up_bottom + clamp_active[1]
     tie_left = EDGE + clamp_active[0] + TIE_GAP
     tie_right = width - EDGE - TIE_WIDTH
     tie_height = gate_row - up_bottom
@@ -120,19 +115,22 @@ def generate(name, slices, pullup_width, pullup_length, pulldown_width, pulldown
         draw.stack(design, "Metal1", "Metal3", *draw.box_of(column.pins["TAP"]))
 
     # sources to the bands, drains up to Metal5
-    up_drains = [_strips(design, up, 2) for up in ups]
-    down_drains = [_strips(design, down, 2) for down in downs]
+    up_drains = [span for up in ups for span in _strips(design, up, 2)]
+    down_drains = [span for down in downs for span in _strips(design, down, 2)]
     clamp_drains = _strips(design, clamp_device, clamp_fingers)
-    up_y = (vdd_band[1], gate_row)
-    down_y = (down_bottom, vss_band[0])
-    _sources(design, [METAL_EDGE] + [d for drains in [clamp_drains] + up_drains for d in drains]
-             + [width - METAL_EDGE], (vdd_band[1], clamp_top), up_y, len(clamp_drains))
-    _sources(design, [METAL_EDGE] + [d for drains in down_drains for d in drains]
-             + [width - METAL_EDGE], down_y, down_y, 0)
+    well_metal = draw.box_of(well_tap.pins["TAP"])
+    substrate_metal = draw.box_of(substrate_tap.pins["TAP"])
+    for index, (left, right) in enumerate(_gaps(clamp_drains + up_drains, width)):
+        top = clamp_top if index < len(clamp_drains) else gate_row
+        metal_top = clamp_top if index <= len(clamp_drains) else gate_row
+        draw.rect(design, "Metal1", left, well_metal[1], right, metal_top)
+        for metal in ("Metal2", "Metal3"):
+            draw.rect(design, metal, left, vdd_band[1], right, top)
+    for left, right in _gaps(down_drains, width):
+        draw.rect(design, "Metal1", left, down_bottom, right, substrate_metal[3])
+        for metal in ("Metal2", "Metal3"):
+            draw.rect(design, metal, left, down_bottom, right, vss_band[0])
     clamp_box = draw.box_of(clamp_device.pins["ACTIVE"])
-    for metal in ("Metal2", "Metal3"):
-        draw.rect(design, metal, METAL_EDGE, vdd_band[1], clamp_slot[1],
-                  clamp_box[1] - 2 * SPACE)
 
     # gate straps, all reaching the left side
     for devices, fingers, top_side, net in ((ups, 2, True, "gp"), (downs, 2, False, "gn"),
@@ -148,48 +146,47 @@ def generate(name, slices, pullup_width, pullup_length, pulldown_width, pulldown
         draw.pin(design, "Metal1", *strap, net)
 
     # drain straps on Metal4 and Metal5 down to the ballast heads
-    strap_end = region_top + STRAP_END
+    over = min(HEAD_OVER, ballast["l"] // 2 - 1000)
+    head_straps = [(EDGE, head[1] - over, EDGE + ballast["w"], head[3] + HEAD_OUT)
+                   for head in heads]
+    foot_straps = [(EDGE, foot[1] - HEAD_OUT, EDGE + ballast["w"], foot[3] + over)
+                   for foot in feet]
     outs = [(clamp_slot, clamp_top)]
     for index, slot in enumerate(slots):
-        head = heads[slices - 1 - index]
-        landing = head[1] - HEAD_OVER - LANDING
-        draw.rect(design, "Metal4", slot[0], landing, slot[1], down_top)
-        draw.rect(design, "Metal5", slot[0], strap_end, slot[1], down_top)
-        draw.via(design, "Metal4", "Metal5", slot[0], strap_end, slot[1], strap_end + STRAP_RETURN)
-        draw.rect(design, "Metal3", slot[0], landing, slot[1], head[3])
-        draw.via(design, "Metal3", "Metal4", slot[0], landing, slot[1], head[3] + HEAD_OUT)
-        outs.append((slot, landing - 2 * SPACE))
-    clamp_bottom = clamp_box[1]
-    draw.rect(design, "Metal4", clamp_slot[0], region_bottom, clamp_slot[1], clamp_top)
-    draw.rect(design, "Metal5", clamp_slot[0], region_bottom, clamp_slot[1], clamp_top)
+        head = head_straps[slices - 1 - index]
+        for metal in ("Metal4", "Metal5"):
+            draw.rect(design, metal, slot[0], head[1], slot[1], down_top)
+        draw.via(design, "Metal3", "Metal4", slot[0], head[1], slot[1], head[3])
+        draw.via(design, "Metal4", "Metal5", slot[0], head[1], slot[1], head[3])
+        outs.append((slot, head[1] - 2 * SPACE))
+    for metal in ("Metal4", "Metal5"):
+        draw.rect(design, metal, clamp_slot[0], region_bottom, clamp_slot[1], clamp_top)
     draw.via(design, "Metal4", "Metal5", clamp_slot[0], region_bottom, clamp_slot[1],
-             clamp_bottom - 2 * SPACE)
+             clamp_box[1] - 2 * SPACE)
 
     # ballast heads and feet strapped along their width
-    for index, (head, foot) in enumerate(zip(heads, feet)):
-        for box, over in ((head, -HEAD_OVER), (foot, HEAD_OVER)):
+    for head, foot, straps in zip(heads, feet, zip(head_straps, foot_straps)):
+        for box, strap in zip((head, foot), straps):
             draw.via(design, "Metal1", "Metal2", *box)
-            strap = (EDGE, min(box[1] + over, box[1] - HEAD_OUT), EDGE + ballast["w"],
-                     max(box[3] + over, box[3] + HEAD_OUT))
             for metal in ("Metal2", "Metal3"):
                 draw.rect(design, metal, *strap)
             draw.via(design, "Metal2", "Metal3", *strap)
 
-        # feet up to the free columns on Metal4
-        riser_top = foot[3] + HEAD_OVER + LANDING
+        # feet up to the free columns
+        strap = straps[1]
         for slot, top in outs:
-            if top >= riser_top:
-                draw.rect(design, "Metal3", slot[0], foot[1] - HEAD_OUT, slot[1], riser_top)
-                draw.via(design, "Metal3", "Metal4", slot[0], foot[1] - HEAD_OUT, slot[1],
-                         riser_top)
+            if top >= strap[3]:
+                draw.via(design, "Metal3", "Metal4", slot[0], strap[1], slot[1], strap[3])
 
-    # output plane on Metal5 and TopMetal1
-    for slot, top in outs[1:]:
-        draw.rect(design, "Metal4", slot[0], region_bottom, slot[1], top)
-        draw.via(design, "Metal4", "Metal5", slot[0], region_bottom, slot[1], top)
-    draw.rect(design, "Metal5", METAL_EDGE, region_bottom, width - METAL_EDGE, region_top)
+    # free columns up to the output plate on TopMetal1
+    for slot, top in outs:
+        top = min(top, region_top)
+        if slot != clamp_slot:
+            for metal in ("Metal4", "Metal5"):
+                draw.rect(design, metal, slot[0], region_bottom, slot[1], top)
+            draw.via(design, "Metal4", "Metal5", slot[0], region_bottom, slot[1], top)
+        draw.via(design, "Metal5", "TopMetal1", slot[0], region_bottom, slot[1], top)
     plate = (TOP_INSET, region_bottom, width - TOP_INSET, region_top)
-    draw.via(design, "Metal5", "TopMetal1", *plate)
     draw.rect(design, "TopMetal1", *plate)
     draw.pin(design, "TopMetal1", *plate, "out")
 
@@ -224,9 +221,9 @@ def _placer(design, grid, templates):
 
 
 def _strips(design, device, fingers):
-    """Via pads on the sources and stacked drain columns up to Metal5.
+    """Via pads on the sources and a via stack up to Metal5 on each drain.
 
-    Returns the x span of each drain column.
+    Returns the x span of each drain stack.
     """
     active = draw.box_of(device.pins["ACTIVE"])
     centres = []
@@ -239,20 +236,14 @@ def _strips(design, device, fingers):
         draw.via(design, "Metal1", "Metal2", left, active[1], left + PAD, active[3])
         draw.via(design, "Metal2", "Metal3", left, active[1], left + PAD, active[3])
     for index in range(1, fingers, 2):
-        left = draw.snap(centres[index - 1] + PAD // 2 + SPACE, down=False)
-        right = draw.snap(centres[index + 1] - PAD // 2 - SPACE)
-        draw.rect(design, "Metal1", left, active[1], right, active[3])
-        draw.stack(design, "Metal1", "Metal5", left, active[1], right, active[3])
-        spans.append((left, right))
+        left = draw.snap(centres[index] - PAD // 2)
+        draw.stack(design, "Metal1", "Metal5", left, active[1], left + PAD, active[3])
+        spans.append((left, left + PAD))
     return spans
 
 
-def _sources(design, edges, clamp_y, slice_y, clamp_columns):
-    """Source straps on Metal2 and Metal3 between the drain columns and the cell sides."""
-    gaps = [(edges[0], edges[1][0] - SPACE)]
-    gaps += [(a[1] + SPACE, b[0] - SPACE) for a, b in zip(edges[1:-2], edges[2:-1])]
-    gaps.append((edges[-2][1] + SPACE, edges[-1]))
-    for index, (left, right) in enumerate(gaps):
-        bottom, top = clamp_y if index < clamp_columns else slice_y
-        for metal in ("Metal2", "Metal3"):
-            draw.rect(design, metal, left, bottom, right, top)
+def _gaps(drains, width):
+    """Source strap spans between the drain stacks and out to the cell sides."""
+    edges = [METAL_EDGE] + [edge for span in drains for edge in span] + [width - METAL_EDGE]
+    return [(left + (SPACE if index else 0), right - (SPACE if index < len(drains) else 0))
+            for index, (left, right) in enumerate(zip(edges[0::2], edges[1::2]))]
