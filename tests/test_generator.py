@@ -60,12 +60,41 @@ def test_row_ports_and_fingers(generator):
     assert gates.merged().count() == 16
 
 
-def test_leg_ports_and_slices(generator):
-    result = generator("output_leg_quarter")
+def pin_boxes(layout, top):
+    """Pin-purpose box under each port label."""
+    boxes = {}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if info.datatype != 2:
+            continue
+        shapes = top.shapes(index)
+        for text in shapes.each(kdb.Shapes.STexts):
+            point = kdb.Point(text.text.x, text.text.y)
+            for shape in shapes.each(kdb.Shapes.SBoxes):
+                if shape.box.contains(point):
+                    boxes[text.text.string] = shape.box
+    return boxes
+
+
+@pytest.mark.parametrize("cell", ["output_leg_quarter", "output_leg_full"])
+def test_leg_ports_and_slices(generator, cell):
+    result = generator(cell)
     assert result.returncode == 0
-    layout, top, found = labels(generator.out / "output_leg_quarter.gds", "output_leg_quarter")
+    layout, top, found = labels(generator.out / f"{cell}.gds", cell)
     assert found == {"out": (126, 2), "vdd": (30, 2), "vss": (30, 2), "gp": (8, 2),
                      "gn": (8, 2), "gc": (8, 2)}
+
     # one ballast body per slice
     from lattx import cells
-    assert count_shapes(layout, top, 128, 0) == cells.CELLS["output_leg_quarter"][1]["slices"]
+    assert count_shapes(layout, top, 128, 0) == cells.CELLS[cell][1]["slices"]
+
+    # supply straps span the cell, so that legs abutted side by side join
+    cell_box = top.bbox()
+    boxes = pin_boxes(layout, top)
+    for net in ("vdd", "vss"):
+        assert boxes[net].left == cell_box.left and boxes[net].right == cell_box.right, net
+
+    # gate straps reach the left side without touching the right one
+    for net in ("gp", "gn", "gc"):
+        assert boxes[net].left - cell_box.left <= 200, net
+        assert cell_box.right - boxes[net].right >= 500, net

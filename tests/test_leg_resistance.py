@@ -16,8 +16,8 @@ HEAD_OHM_UM = 35.0
 WIDTH_OFFSET_UM = 0.006
 
 # full leg as drawn
-SLICES = 48
-BALLAST_WIDTH_UM = 3.5
+SLICES = 6
+BALLAST_WIDTH_UM = 28.0
 BALLAST_LENGTH_UM = 10.1
 
 
@@ -58,8 +58,8 @@ def extracted_ohm():
 
 
 def test_ballast_hand_calculation_matches_kit_formula():
-    # 260 ohm/sq over 10.1 / 3.506 squares plus 2 x 10 ohm of heads
-    assert ballast_ohm() == pytest.approx(769.0, abs=1.0)
+    # 260 ohm/sq over 10.1 / 28.006 squares plus 2 x 1.25 ohm of heads
+    assert ballast_ohm() == pytest.approx(96.27, abs=0.05)
 
 
 def test_full_leg_pullup_against_hand_calculation(tmp_path):
