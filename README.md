@@ -29,9 +29,16 @@ Two commands cover the work:
 |---|---|
 | `hv_nmos_row_2`, `hv_nmos_row_16` | `sg13_hv_nmos` row, 2 um fingers, L 0.45 um, strapped, with its substrate tap (ports D, G, S, B) |
 | `hv_pmos_row_2`, `hv_pmos_row_16` | `sg13_hv_pmos` row, 2 um fingers, L 0.45 um, strapped, with its well tap (ports D, G, S, B) |
-| `output_leg_quarter`, `output_leg_full` | output leg of 12 or 48 slices and its clamp device (ports out, vdd, vss, gp, gn, gc) |
+| `output_leg_quarter`, `output_leg_full` | output leg of 2 or 6 slices and its clamp device (ports out, vdd, vss, gp, gn, gc) |
 
-A slice of the output leg is a pull-up `sg13_hv_pmos` (2 x 10 um, L 0.40 um), a pull-down `sg13_hv_nmos` (2 x 5.5 um, L 0.8 um) and one `rppd` ballast segment (3.5 um by 10.1 um) from their shared drain to the output. The clamp `sg13_hv_pmos` (L 0.45 um) ties the output to vdd. Its own rows (on-resistance, clamp resistance, resistance spread and leakage) are in `signoff/primitives.toml`.
+A slice of the output leg is a pull-up `sg13_hv_pmos`, a pull-down `sg13_hv_nmos` and one `rppd` ballast segment (b 0) from their shared drain to the output. The clamp `sg13_hv_pmos` ties the output to vdd. The quarter leg has a quarter of the full leg's conductance, not a quarter of its slices, so that every finger stays at 40 um or more.
+
+| Cell | Slices | Pull-up per slice | Pull-down per slice | Ballast per slice | Clamp | Size (um) |
+|---|---|---|---|---|---|---|
+| `output_leg_full` | 6 | 2 x 80 um, L 0.40 um | 2 x 44 um, L 0.8 um | 28 um by 10.1 um | 4 x 45 um, L 0.45 um | 30.0 x 213.6 |
+| `output_leg_quarter` | 2 | 2 x 60 um, L 0.40 um | 2 x 40 um, L 0.8 um | 21 um by 10.1 um | 2 x 40 um, L 0.45 um | 23.0 x 140.4 |
+
+From the bottom up, the leg holds the stack of ballasts under the `out` plate on TopMetal1, the vdd strap with its well tap, the pull-ups with the clamp at their left, the pull-downs and the vss strap with its substrate tap. The vdd and vss straps (Metal2 and Metal3, pins on Metal3) run across the whole cell width, so legs placed side by side join them. The gate straps `gp` and `gn` lie between the pull-ups and the pull-downs, and `gc` lies above the clamp. All three are on Metal1 and reach the left side only. Each slice's drain runs on Metal4 and Metal5 from its pull-down, over its pull-up, down to its own ballast head. The leg's own rows (on-resistance, clamp resistance, resistance spread and leakage) are in `signoff/primitives.toml`.
 
 ## Repository
 
