@@ -5,16 +5,17 @@ export PDK := ihp-sg13g2
 BUILD := ../../build/study
 SPICEINIT := $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit
 
-CANDIDATES := C1 C2 C3 C4 C5
+CANDIDATES := C1 C2 C3 C4 C5 W1 W2
 CORNERS := tt ss_hot ss_cold ff_hot ff_cold
-CHOSEN := C4
+CHOSEN := W1
 SEEDS := $(shell seq -w 1 20)
 
 SWEEP_FIGURES := peak_v min_step_ratio idd_max_ma leg_ohm up_share down_share seg_max_ma seg_idd_code_ma
 CODE_FIGURES := $(SWEEP_FIGURES) leak_ua clamp_ohm seg_limit_ma segment_ohm
 EXTRACTED_FIGURES := peak_v min_step_ratio idd_max_ma leg_ohm seg_max_ma seg_idd_code_ma
 LINEAR_FIGURES := $(SWEEP_FIGURES) hand_peak_v hand_idd_max_ma hand_ratio max_error_mv
-DEVICE_FIGURES := $(foreach n,060 080 100,nmos_l$(n)_ron_kohm_um nmos_l$(n)_leak_pa_um) $(foreach p,040 045,pmos_l$(p)_ron_kohm_um)
+DEVICE_FIGURES := $(foreach n,060 080 100,nmos_l$(n)_ron_kohm_um nmos_l$(n)_leak_pa_um) $(foreach p,040 045,pmos_l$(p)_ron_kohm_um) \
+                  down_w44_ron_kohm_um down_w44_leak_pa_um up_w80_ron_kohm_um clamp_w45_ron_kohm_um
 NUMBER := [-+]?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?
 
 COMMON := sweep.inc bridge.inc ../../signoff/tx_driver.coil.sp
@@ -25,6 +26,14 @@ LINEAR_RUN := $(BUILD)/linear/tt/figures.txt
 MC_RUNS := $(foreach s,$(SEEDS),$(BUILD)/$(CHOSEN)/tt_mc$(s)/figures.txt)
 EXTRACTED_RUNS := $(foreach k,$(CORNERS),$(BUILD)/extracted/$(k)/figures.txt)
 EXTRACTED_LEG := ../../build/extracted/output_leg_full.spice
+
+# Set EXTRACTED=no to leave the extracted sweep out while the chosen leg is not drawn yet, and
+# the summary says so. By default the sweep runs, and a failed extraction fails the study.
+EXTRACTED ?= yes
+ifeq ($(filter yes no,$(EXTRACTED)),)
+$(error EXTRACTED must be yes or no, not '$(EXTRACTED)')
+endif
+SUMMARY_RUNS := $(DEVICE_RUNS) $(CORNER_RUNS) $(LINEAR_RUN) $(MC_RUNS) $(if $(filter yes,$(EXTRACTED)),$(EXTRACTED_RUNS))
 
 .PHONY: all clean FORCE
 
@@ -79,13 +88,14 @@ $(LINEAR_RUN): linear.sp legs_linear.inc sizing_linear.inc corner_tt.inc $(COMMO
 	$(call run,linear.sp,sizing_linear.inc,corner_tt.inc,$(LINEAR_FIGURES))
 
 # collect the figures
-$(BUILD)/summary.txt: $(DEVICE_RUNS) $(CORNER_RUNS) $(LINEAR_RUN) $(MC_RUNS) $(EXTRACTED_RUNS)
-	@for file in $^; do \
+$(BUILD)/summary.txt: $(SUMMARY_RUNS) FORCE
+	@for file in $(SUMMARY_RUNS); do \
 	  run=$${file#$(BUILD)/}; \
 	  sed "s|^|$${run%/figures.txt} |" $$file; \
 	done > $@.part
 	@worst=$$(sed -n 's/^min_step_ratio = //p' $(MC_RUNS) | sort -g | head -n 1); \
 	  echo "$(CHOSEN)/tt_mc worst min_step_ratio = $$worst" >> $@.part
+	@if [ "$(EXTRACTED)" = no ]; then echo "extracted sweep left out (EXTRACTED=no)" >> $@.part; fi
 	@mv $@.part $@
 	@echo "study: summary in $@"
 

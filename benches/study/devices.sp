@@ -2,7 +2,8 @@ Switch device probe
 
 .include corner.inc
 
-* Every device has two 5 um fingers. Leakage per micron changes with finger width.
+* The length probes have two 5 um fingers each. Per micron figures change with finger width,
+* so the drawn probes use exactly the fingers of the chosen leg.
 vsupply vdd 0 {vdd}
 
 * measure on-resistance at 0.1 V
@@ -17,6 +18,14 @@ xp040 dp040 0 vdd vdd sg13_hv_pmos w=10u l=0.40u ng=2
 vp045 dp045 0 {vdd - 0.1}
 xp045 dp045 0 vdd vdd sg13_hv_pmos w=10u l=0.45u ng=2
 
+* measure the drawn fingers at 0.1 V
+vdown ddown 0 0.1
+xdown ddown vdd 0 0 sg13_hv_nmos w=88u l=0.8u ng=2
+vup dup 0 {vdd - 0.1}
+xup dup 0 vdd vdd sg13_hv_pmos w=160u l=0.40u ng=2
+vclamp dclamp 0 {vdd - 0.1}
+xclamp dclamp 0 vdd vdd sg13_hv_pmos w=180u l=0.45u ng=4
+
 * measure off leakage at vdd
 vl060 dl060 0 {vdd}
 xl060 dl060 0 0 0 sg13_hv_nmos w=10u l=0.6u ng=2
@@ -24,6 +33,8 @@ vl080 dl080 0 {vdd}
 xl080 dl080 0 0 0 sg13_hv_nmos w=10u l=0.8u ng=2
 vl100 dl100 0 {vdd}
 xl100 dl100 0 0 0 sg13_hv_nmos w=10u l=1.0u ng=2
+vldown dldown 0 {vdd}
+xldown dldown 0 0 0 sg13_hv_nmos w=88u l=0.8u ng=2
 
 .control
 set num_threads=1
@@ -38,6 +49,10 @@ let pmos_l045_ron = 1e-2*abs(0.1/i(vp045))
 let nmos_l060_leak = 1e11*abs(i(vl060))
 let nmos_l080_leak = 1e11*abs(i(vl080))
 let nmos_l100_leak = 1e11*abs(i(vl100))
+let down_ron = 88e-3*abs(0.1/i(vdown))
+let up_ron = 160e-3*abs(0.1/i(vup))
+let clamp_ron = 180e-3*abs(0.1/i(vclamp))
+let down_leak = 1e12/88*abs(i(vldown))
 
 echo "nmos_l060_ron_kohm_um = $&nmos_l060_ron"
 echo "nmos_l080_ron_kohm_um = $&nmos_l080_ron"
@@ -47,6 +62,10 @@ echo "pmos_l045_ron_kohm_um = $&pmos_l045_ron"
 echo "nmos_l060_leak_pa_um = $&nmos_l060_leak"
 echo "nmos_l080_leak_pa_um = $&nmos_l080_leak"
 echo "nmos_l100_leak_pa_um = $&nmos_l100_leak"
+echo "down_w44_ron_kohm_um = $&down_ron"
+echo "up_w80_ron_kohm_um = $&up_ron"
+echo "clamp_w45_ron_kohm_um = $&clamp_ron"
+echo "down_w44_leak_pa_um = $&down_leak"
 .endc
 
 .end
