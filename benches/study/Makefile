@@ -79,6 +79,12 @@ $(EXTRACTED_LEG): FORCE
 	$(MAKE) -C ../.. all
 	cd ../.. && signoff extract signoff/primitives.toml output_leg_full
 
+# check the drawn leg against the chosen slice count
+	@slices=$$(sed -n 's/^\.param slices=\([0-9]*\)$$/\1/p' sizing_$(CHOSEN).inc); \
+	  drawn=$$(grep -c -w rppd $@); \
+	  echo "study: $@ has $$drawn ballast segments, $(CHOSEN) has $$slices slices"; \
+	  [ -n "$$slices" ] && [ "$$drawn" = "$$slices" ]
+
 # run the chosen sizing on the extracted leg
 $(BUILD)/extracted/%/figures.txt: extracted.sp legs_extracted.inc sizing_$(CHOSEN).inc corner_%.inc $(COMMON) $(EXTRACTED_LEG)
 	$(call run,extracted.sp,sizing_$(CHOSEN).inc,corner_$*.inc,$(EXTRACTED_FIGURES),,$(EXTRACTED_LEG))
