@@ -57,7 +57,7 @@ C {lab_pin.sym} 520 -70 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 480 -100 0 0 {name=l16 lab=n1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -240 0 0 {name=MP2
 l=1u
-w=15u
+w=20u
 ng=1
 m=1
 model=sg13_hv_pmos

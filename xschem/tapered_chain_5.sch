@@ -105,8 +105,8 @@ C {lab_pin.sym} 1120 -70 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 1080 -100 0 0 {name=l32 lab=n3}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -240 0 0 {name=MP4
 l=1u
-w=30u
-ng=1
+w=60u
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X

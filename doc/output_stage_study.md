@@ -146,7 +146,17 @@ Over all 16 codes the sweep differs from the formula by at most 1e-11 mV.
 
 ## Extracted leg
 
-The code sweep on the extracted W1 leg is still to be run. It needs `output_leg_full` redrawn at 6 slices, which this branch does not hold yet. The run of 2026-12-20 therefore left it out by name (`EXTRACTED=no`), and no extracted figure below belongs to W1. `make study` runs the extracted sweep by default. It stops with an error when extraction fails or when the extracted leg does not hold exactly one ballast segment per slice of the chosen sizing.
+The W1 leg was drawn by the generator as `output_leg_full` (6 slices, 30.0 um by 213.6 um), extracted with wire resistance by `signoff extract signoff/primitives.toml output_leg_full`, and the code sweep was run again with that netlist in all 32 legs. The figures are from the study run of 2026-12-20 at commit 6fc0acf (`make study`, runs `extracted/<corner>`, deck `extracted.sp`). Each extracted leg carries its own clamp, and the 0.25 ohm per output is kept.
+
+| Run | Full scale (V) | Min step ratio | Idd max (mA) | Leg (ohm) | Segment max (mA) |
+|---|---|---|---|---|---|
+| `extracted/tt` | 2.962 | 0.950 | 625 | 21.5 | 22.4 |
+| `extracted/ss_hot` | 2.641 | 0.883 | 458 | 26.5 | 15.8 |
+| `extracted/ss_cold` | 2.675 | 0.880 | 529 | 23.3 | 19.1 |
+| `extracted/ff_hot` | 3.245 | 0.858 | 712 | 20.5 | 26.6 |
+| `extracted/ff_cold` | 3.275 | 0.971 | 808 | 18.3 | 29.7 |
+
+Full scale at ss_hot is 2.641 V, 7 mV below the schematic sweep (`W1/ss_hot`) and 5.6 % above the row. The drawn slice wiring adds about 0.7 ohm to each leg at ss_hot (26.5 ohm against 25.8 ohm in `W1/ss_hot`). The smallest step ratio is 0.858 at ff_hot. The whole study run, the extracted sweeps included, took 1 min 46 s of wall time on two cores.
 
 ### First-round leg (C4)
 
@@ -172,11 +182,11 @@ The leg's own rows in `signoff/primitives.toml` hold the extracted leg at every 
 | `leg_full_clamp` | 51.37 ohm | ss_hot | at most 56 ohm |
 | `leg_full_leakage` | 9.45 nA | ff_hot | at most 12.5 nA |
 
-The 28 ohm limits keep `(Rup + Rdn) / 16` at 3.5 ohm or less, which leaves about 2.1 ohm of the 5.6 ohm differential budget for the output buses and straps at ss_hot. The clamp limit is 3.5 ohm per side shared over 16 legs, and the leakage limit is the first-round bridge share of 0.4 uA over 32 legs. The power-down budget of the lattx architecture (section Power-down) now gives the bridge pull-downs 0.35 uA, which is 10.9 nA per leg, and the row has not been tightened to match. Two of these figures agree with the schematic study at one point each: 32 extracted legs leak 0.302 uA at ff_hot as in run `C4/ff_hot` of the first round, and 16 extracted clamps give 3.21 ohm per side at ss_hot against 3.02 ohm for the kit devices alone in `C4/ss_hot` of the first round, the difference being slice wiring. The test `tests/test_leg_resistance.py` also compares the extracted pull-up at tt with a hand calculation (769 ohm of ballast per slice from 260 ohm/sq and the kit's head resistance, plus a lone pull-up device simulated at the same corner) and requires agreement within -3 % and +10 %. In that run the extracted leg was 21.42 ohm against 21.02 ohm by hand.
+The 28 ohm limits keep `(Rup + Rdn) / 16` at 3.5 ohm or less, which leaves about 2.1 ohm of the 5.6 ohm differential budget for the output buses and straps at ss_hot. The clamp limit is 3.5 ohm per side shared over 16 legs, and the leakage limit is the first-round bridge share of 0.4 uA over 32 legs. The power-down budget of the lattx architecture (section Power-down) now gives the bridge pull-downs 0.35 uA, so the row now holds each full leg to 10.9 nA and each quarter leg to 2.73 nA. Two of these figures agree with the schematic study at one point each: 32 extracted legs leak 0.302 uA at ff_hot as in run `C4/ff_hot` of the first round, and 16 extracted clamps give 3.21 ohm per side at ss_hot against 3.02 ohm for the kit devices alone in `C4/ss_hot` of the first round, the difference being slice wiring. The test `tests/test_leg_resistance.py` also compares the extracted pull-up at tt with a hand calculation (769 ohm of ballast per slice from 260 ohm/sq and the kit's head resistance, plus a lone pull-up device simulated at the same corner) and requires agreement within -3 % and +10 %. In that run the extracted leg was 21.42 ohm against 21.02 ohm by hand.
 
 ## Running the study
 
-You run the study with `make study` (or `make -C benches/study -j2`). It makes 66 ngspice runs (5 device probes, 7 candidates at 5 corners, the linear check, 20 mismatch samples and the extracted leg at 5 corners), one process and one thread each, after building the layouts and extracting the full leg. With `EXTRACTED=no` the extracted sweep and the extraction are left out, and the summary says so. On two cores the 61 schematic runs took 31 to 36 s of wall time in the runs of 2026-12-20 (35.5 s at commit 5649f28). In the first round each extracted sweep of the 48-slice leg took about 1 min 50 s. Each run has its own folder under `build/study`, with the kit's `.spiceinit` copied in at run time. `build/study/summary.txt` collects every printed figure and ends with the worst mismatch ratio. The make fails when ngspice fails or a figure is missing.
+You run the study with `make study` (or `make -C benches/study -j2`). It makes 66 ngspice runs (5 device probes, 7 candidates at 5 corners, the linear check, 20 mismatch samples and the extracted leg at 5 corners), one process and one thread each, after building the layouts and extracting the full leg. With `EXTRACTED=no` the extracted sweep and the extraction are left out, and the summary says so. It stops with an error when extraction fails or when the extracted leg does not hold exactly one ballast segment per slice of the chosen sizing. On two cores the 61 schematic runs took 31 to 36 s of wall time in the runs of 2026-12-20 (35.5 s at commit 5649f28). In the first round each extracted sweep of the 48-slice leg took about 1 min 50 s. The whole study of 2026-12-20 at commit 6fc0acf, with the extracted W1 sweep, took 1 min 46 s of wall time. Each run has its own folder under `build/study`, with the kit's `.spiceinit` copied in at run time. `build/study/summary.txt` collects every printed figure and ends with the worst mismatch ratio. The make fails when ngspice fails or a figure is missing.
 
 The sizings are in `benches/study/sizing_C1.inc` to `sizing_C5.inc`, `sizing_W1.inc` and `sizing_W2.inc`, and `CHOSEN` in the study Makefile selects the candidate that gets the mismatch samples and the extracted sweep. The gates are driven by ideal sources at 0 or vdd. The code is swept from 0 to 15 as a DC sweep, first in phase a and then in phase b, with the clamps off and the unselected units pulling both outputs low. The coil is the locked coil model, whose inductor is a short at DC, and a 0.25 ohm resistor is placed between each bridge output and the coil in every run. Power-down is one operating point with every bridge gate off and the clamps on, and the leakage is the current drawn from vdd. The clamp resistance comes from a separate group of 16 clamp devices with 0.1 V across them at the corner's vdd. Each leg device is one instance with ng 2, the slice's per-finger width and m set to the slice count, which is exact for identical slices.
 
