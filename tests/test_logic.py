@@ -70,6 +70,8 @@ def test_chain_sizes_skew_every_stage(name):
         assert devices[weak].length == LENGTHS[(weak, "weak")]
         strong_width = size * (3.0 if strong == "p" else 1.0)
         weak_width = max(0.3, params["weak_ratio"] * size * (3.0 if weak == "p" else 1.0))
+        if index == params["stages"] - 1 and params.get("last_weak") is not None:
+            weak_width = params["last_weak"]
         for mos, width in ((devices[strong], strong_width), (devices[weak], weak_width)):
             assert mos.width == pytest.approx(width, abs=0.0025 * mos.fingers + 1e-9)
         for mos in devices.values():

@@ -93,7 +93,7 @@ def test_group_links_join_every_net():
     links, joins, tracks = group_driver.plan(gates)
     print(links, joins, tracks)
 
-    # every input of a driven net is linked from its driver
+    # check that every input of a driven net is linked from its driver
     drivers = {gate.output: index for index, gate in enumerate(gates)}
     wanted = {(drivers[net], index, pin) for index, gate in enumerate(gates)
               for pin, net in gate.inputs.items() if net in drivers}
@@ -101,7 +101,7 @@ def test_group_links_join_every_net():
     assert [(gates[s].nets[sp], gates[t].nets[tp]) for s, sp, t, tp, _ in joins] == \
         [("sel", "sel")]
 
-    # nets that overlap along x never share a track
+    # check that nets overlapping along x never share a track
     order = {(index, pin): position
              for position, (_, index, pin) in enumerate(group_driver.pins_along(gates))}
     spans = collections.defaultdict(list)
@@ -190,7 +190,54 @@ def test_group_layout(generator, name):
     wanted.update(vdd=PIN_LAYERS["Metal3"], vss=PIN_LAYERS["Metal3"])
     assert found == wanted
 
-    # one drawn finger per schematic finger, at its length and finger width
+    # count one drawn finger per schematic finger, at its length and width
     gates = drawn_gates(layout, top)
     print("drawn gates", dict(gates))
     assert gates == expected_gates(stages.group(cells.GROUPS[name]))
+
+
+def leg_gates(params):
+    """Drawn gate fingers of one output leg."""
+    found = collections.Counter()
+    for polarity, width, length, count in (
+            ("p", params["pullup_width"], params["pullup_length"], 2 * params["slices"]),
+            ("n", params["pulldown_width"], params["pulldown_length"], 2 * params["slices"]),
+            ("p", params["clamp_width"], params["clamp_length"], params["clamp_fingers"])):
+        found[(polarity, round(length, 3), round(width, 3))] += count
+    return found
+
+
+@pytest.mark.parametrize("name", ["segment_unit_full", "segment_unit_quarter"])
+def test_unit_layout(generator, name):
+    result = generator(name)
+    assert result.returncode == 0
+    layout = kdb.Layout()
+    layout.read(str(generator.out / f"{name}.gds"))
+    top = layout.cell(name)
+    found = labels(layout, top)
+    print(found)
+    wanted = {"outp": PIN_LAYERS["TopMetal1"], "outn": PIN_LAYERS["TopMetal1"],
+              "vdd": PIN_LAYERS["Metal3"], "vss": PIN_LAYERS["Metal3"]}
+    wanted.update({net: PIN_LAYERS["Metal2"] for net in ("pu_p", "pd_p_b", "pu_n", "pd_n_b", "cl")})
+    wanted.update({net: PIN_LAYERS["Metal1"] for net in GATE_NETS})
+    assert found == wanted
+
+    # count the fingers of the five drivers and of both legs
+    leg, gates = cells.UNITS[name]
+    drawn = drawn_gates(layout, top)
+    print("drawn gates", dict(drawn))
+    expected = expected_gates(gates)
+    for key, count in leg_gates(cells.CELLS[leg][1]).items():
+        expected[key] += 2 * count
+    assert drawn == expected
+
+    # check that the output and supply straps span the whole unit
+    box = top.bbox()
+    for layer, nets in ((126, ("outp", "outn")), (30, ("vdd", "vss"))):
+        metal = kdb.Region(top.begin_shapes_rec(layout.find_layer(layer, 0))).merged()
+        for shape in top.shapes(layout.find_layer(layer, 2)).each(kdb.Shapes.STexts):
+            if shape.text.string in nets:
+                piece = metal.interacting(kdb.Region(kdb.Box(shape.text.x - 1, shape.text.y - 1,
+                                                             shape.text.x + 1, shape.text.y + 1)))
+                print(shape.text.string, piece.bbox())
+                assert piece.bbox().left == box.left and piece.bbox().right == box.right

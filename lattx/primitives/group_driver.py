@@ -29,7 +29,7 @@ def plan(gates):
     for position, (net, index, pin) in enumerate(pins_along(gates)):
         spans.setdefault(net, []).append((position, index, pin))
 
-    # tracks by first fit, nets in order of their left end
+    # give tracks by first fit, nets in order of their left end
     shared = sorted((wires for wires in spans.values() if len(wires) > 1),
                     key=lambda wires: wires[0][0])
     ends = []
@@ -61,12 +61,12 @@ def generate(name, units, templates, grids):
                            tracks=tracks)
     design = block.design
 
-    # inputs shared by two stages
+    # join inputs shared by two stages
     for source, source_pin, target, target_pin, track in joins:
         logic.link(design, block.pin(source, source_pin), block.pin(target, target_pin),
                    block.tracks[track])
 
-    # ports on the driving output wire, or on the first input wire of an input net
+    # label ports on the driving output wire, or on the first wire of an input
     wires = {}
     for net, index, pin in pins_along(gates):
         if pin == "out" or net not in wires:

@@ -36,7 +36,7 @@ def extent(design):
 
 
 def generate(name, leg, gates, templates, grids):
-    """Draw leg p above leg n, their vss bands meeting, and the five drivers on the left.
+    """Draw leg n mirrored above leg p, their vss bands meeting, and the drivers on the left.
 
     leg holds the output leg's parameters and gates the five stages.Gate of the drivers.
     Ports: outp, outn, pu_p, pd_p_b, pu_n, pd_n_b, cl, vdd, vss.
@@ -48,7 +48,7 @@ def generate(name, leg, gates, templates, grids):
                                  f"must drive exactly {', '.join(wanted)}")
     design = draw.new_design(name)
 
-    # the leg and the two driver blocks, drawn alone
+    # draw the leg and the two driver blocks alone
     leg_design = output_leg.generate(f"{name}_leg", templates=templates, grids=grids, **leg)
     leg_pins = pins_of(leg_design)
     leg_box = extent(leg_design)
@@ -59,7 +59,7 @@ def generate(name, leg, gates, templates, grids):
     column = max(block.bbox[2] for block in blocks.values())
     width = column + leg_box[2]
 
-    # leg p at the bottom, leg n mirrored on top of it
+    # place leg p at the bottom and leg n mirrored on top of it
     placements = {"p": (0, "R0"), "n": (2 * height, "MX")}
     legs = {}
     for side, (y, transform) in placements.items():
@@ -70,7 +70,7 @@ def generate(name, leg, gates, templates, grids):
         legs[side] = {net: draw.moved(box, column, y, transform)
                       for net, box in leg_pins.items()}
 
-    # each block against its leg, the outputs' span centred on the leg's gate straps
+    # set each block against its leg, its outputs centred on the leg's gate straps
     placed = {}
     for side, block in blocks.items():
         transform = "MX" if placements[side][1] == "R0" else "R0"
@@ -85,7 +85,7 @@ def generate(name, leg, gates, templates, grids):
             raise kit.ParameterError("gates", BLOCKS[side],
                                      "give a channel lower than the leg's gate straps")
 
-    # gate wires: the last stage on Metal2, the one before it on Metal3
+    # run the last stage's output on Metal2 and the one before it on Metal3
     for side, block in placed.items():
         count = len(BLOCKS[side])
         land = (block.bbox[2] - logic.WELL_MARGIN - logic.TIE_SLOT, block.bbox[2] - LANDING_GAP)
@@ -98,7 +98,7 @@ def generate(name, leg, gates, templates, grids):
             draw.stack(design, "Metal1", metal, land[0], strap[1], land[1], strap[3])
             draw.rect(design, "Metal1", land[0], strap[1], strap[0] + LANDING, strap[3])
 
-    # clamp gate bus on Metal4 from the first stage of block p to both clamp straps
+    # bus the clamp gate on Metal4 from the first stage of block p to both clamp straps
     out = placed["p"].pin(0, "out")
     middle = (out[0] + out[2]) // 2
     bus = (draw.snap(middle - GCL_BUS // 2), draw.snap(middle + GCL_BUS // 2))
@@ -111,7 +111,7 @@ def generate(name, leg, gates, templates, grids):
         draw.stack(design, "Metal1", "Metal4", strap[0], strap[1], strap[0] + LANDING,
                    strap[3])
 
-    # supply straps across the unit, the blocks' rails joined to them on Metal3
+    # draw the supply straps across the unit and join the blocks' rails on Metal3
     bands = {(net, side): (0, legs[side][net][1], width, legs[side][net][3])
              for net in ("vdd", "vss") for side in ("p", "n")}
     vss = (0, min(bands[("vss", side)][1] for side in "pn"), width,
@@ -132,14 +132,14 @@ def generate(name, leg, gates, templates, grids):
             else:
                 draw.rect(design, "Metal3", rail[0], strap[3], right, rail[3])
 
-    # the two vdd straps joined on Metal5 along the left side
+    # join the two vdd straps on Metal5 along the left side
     low, high = bands[("vdd", "p")], bands[("vdd", "n")]
     join = (BUS_INSET, low[1], BUS_INSET + VDD_BUS, high[3])
     draw.rect(design, "Metal5", *join)
     for band in (low, high):
         draw.stack(design, "Metal3", "Metal5", join[0], band[1], join[2], band[3])
 
-    # output straps on TopMetal1 across the unit, each narrow enough to need no slit
+    # split the TopMetal1 output straps so that none needs a slit
     for side in "pn":
         plate = legs[side]["out"]
         count = -(-(plate[3] - plate[1] + STRAP_GAP) // (STRAP + STRAP_GAP))
@@ -151,13 +151,13 @@ def generate(name, leg, gates, templates, grids):
             if number == 0:
                 draw.pin(design, "TopMetal1", 0, bottom, width, top, f"out{side}")
 
-    # inputs on the stages' input wires
+    # label the inputs on the stages' input wires
     for side, nets in BLOCKS.items():
         for index, net in enumerate(nets):
             draw.pin(design, "Metal2", *placed[side].pin(index, "in"),
                      by_output[net].inputs["in"])
 
-    # well under the column beside each leg's own, so that no notch is left between them
+    # widen each leg's well over the column, so that no notch is left beside the blocks
     well = [draw.box_of(element) for element in leg_design.elements.values()
             if isinstance(element, Rect) and element.layer[0] == "NWell"]
     for side, (y, transform) in placements.items():
@@ -165,6 +165,6 @@ def generate(name, leg, gates, templates, grids):
             moved = draw.moved(box, column, y, transform)
             draw.rect(design, "NWell", 0, moved[1], column, moved[3])
 
-    # thick oxide over the whole unit
+    # cover the whole unit with thick oxide
     draw.rect(design, "ThickGateOx", 0, 0, width, 2 * height)
     return design

@@ -31,6 +31,8 @@ Two commands cover the work:
 | `hv_pmos_row_2`, `hv_pmos_row_16` | `sg13_hv_pmos` row, 2 um fingers, L 0.45 um, strapped, with its well tap (ports D, G, S, B) |
 | `output_leg_quarter`, `output_leg_full` | output leg of 2 or 6 slices and its clamp device (ports out, vdd, vss, gp, gn, gc) |
 | `tapered_chain_3`, `tapered_chain_5` | tapered inverter chain skewed for power-down, 3 or 5 stages (ports in, out, vdd, vss) |
+| `segment_unit_quarter`, `segment_unit_full` | two output legs and the last stage of each of their five gate chains |
+| `group_driver_1`, `group_driver_8` | gating and pre-drivers of a binary group of 1 or 8 units |
 
 A slice of the output leg is a pull-up `sg13_hv_pmos`, a pull-down `sg13_hv_nmos` and one `rppd` ballast segment (b 0) from their shared drain to the output. The clamp `sg13_hv_pmos` ties the output to vdd. The quarter leg has a quarter of the full leg's conductance, not a quarter of its slices, so that every finger stays at 40 um or more.
 
@@ -58,16 +60,55 @@ Every gate chain of the driver is built from static CMOS stages in `sg13_hv_nmos
 | `Block.place(design, x, y, transform, prefix)` | copies the block into another design, offset and mirrored (`MX`, `MY`) or turned (`R180`), and returns it with its pins moved |
 | `link(design, source, target, track)` | joins two Metal2 wires on a Metal3 track |
 
-By default each output is linked to the inner input of the next stage. Pass `links` as a list of (from stage, to stage, input, track) to choose others, and `tracks` to leave more channel tracks for the cell above.
+By default each output is linked to the inner input of the next stage. Pass `links` as a list of (from stage, to stage, input, track) to choose others, and `tracks` to leave more channel tracks for the cell above. Links from the same stage may share a track, so that a net that fans out needs only one.
 
 The tapered chain (`lattx/primitives/chain.py`) sizes its stages from the last one. Stage k of N drives `last_size / taper ** (N - 1 - k)` um of NMOS-equivalent width, and a PMOS of `pmos_ratio` (3.0) times that width drives alike. The idle level of the input alternates along the chain, starting at `idle_input`. A stage whose input is high while idle has the strong NMOS and a weak PMOS of `pmos_ratio * weak_ratio` times the stage size, and a stage whose input is low has the strong PMOS and a weak NMOS of `weak_ratio` times the size. `last_weak` sets the weak device of the last stage outright. The sizes of the two test cells are kept in `CHAINS` in `lattx/cells.py`, and their schematics and symbols are written from them by `lattx/schematic.py` when you run `make`.
 
 | Cell | Stages | Taper | Last stage | Weak ratio | Input while idle | Size |
 |---|---|---|---|---|---|---|
-| `tapered_chain_3` | 3 | 4 | 20 um | 0.25 | high | 10.48 um x 41.78 um |
-| `tapered_chain_5` | 5 | 3 | 40 um | 0.25 | high | 15.24 um x 86.78 um |
+| `tapered_chain_3` | 3 | 4 | 20 um | 0.25 | high | 10.48 um x 46.78 um |
+| `tapered_chain_5` | 5 | 3 | 40 um | 0.25 | high | 16.62 um x 86.78 um |
 
 The sizes are the outlines printed by `make layout` on 2026-12-20. Both cells pass DRC and LVS in `signoff run signoff/primitives.toml` of the same day. No bench measures the chains yet.
+
+## Segment units and group drivers
+
+The stages of the units and of the group drivers are listed once, in `lattx/stages.py`. Each entry is a `Gate`: a name, a `logic.Inverter` or `logic.Nand2` with its device sizes, the nets on its input pins and its output net. For a NAND the input listed first (pin `a`) is the inner one, whose NMOS sits next to the output. The group tables hold the sizes for one unit, and `group(n)` multiplies every width by n. A device gets one finger per 40 um of width. The layouts and the schematics are both drawn from these tables, so an edit there reaches both when you run `make`.
+
+| Name | Use |
+|---|---|
+| `stages.inverter(name, source, output, pmos, nmos)`, `stages.nand2(name, near, far, output, pmos, nmos)` | one table entry, devices as (width um, length um) |
+| `stages.scaled(gates, factor)`, `stages.group(units)` | the same stages with every width multiplied |
+| `stages.UNIT_FULL`, `stages.UNIT_QUARTER`, `stages.GROUP_PER_UNIT` | the tables |
+| `group_driver.plan(gates)` | the links of every shared net, with the fewest tracks that keep overlapping nets apart |
+| `draw.copy_design(..., nets)` | copies a design with its pins renamed, or left as bare metal where a net maps to None |
+
+The group driver is one row of stages in the order `gate_a`, `pre_pu_p`, `pre_pd_p`, `invert_clamp`, `pre_cl`, `pre_pd_n`, `pre_pu_n`, `gate_b`. Every net between stages runs on a Metal3 track of the channel, and `sel` joins the two gating NANDs on a track of its own. The inputs and outputs are labelled on their Metal2 wires, and vdd and vss on the Metal3 straps across the cell.
+
+| Port | Direction | Function |
+|---|---|---|
+| `a`, `b` | in | phases |
+| `clamp` | in | clamp request, high while idle |
+| `sel` | in | code bit of the group |
+| `pu_p`, `pd_p_b`, `pu_n`, `pd_n_b`, `cl` | out | to the last stages in the units |
+| `vdd`, `vss` | supply | |
+
+The segment unit stacks leg p under a mirrored leg n, so that their vss straps meet in the middle of the unit. The five last-stage inverters stand in a column at the left of the legs. The drivers of `gpd_p` and `gpu_p` (and of `gpd_n` and `gpu_n`) share one stage row whose channel lies level with the leg's `gp` and `gn` straps, and each output reaches its strap as wide as the strap (0.6 um): 2.6 um of Metal2 from a pull-up driver or 5.3 um of Metal3 from a pull-down driver (full unit), then 1.7 um of Metal1. The `gcl` driver stands in the row of leg p, and `gcl` runs on a 2 um Metal4 bus to the clamp straps of both legs. `outp` and `outn` are TopMetal1 straps over the legs' output plates, split into strips of at most 25 um so that no slit is needed. vdd is a Metal2 and Metal3 strap across the unit at each leg's vdd band, joined by a Metal5 bus on the left, and vss is one strap across the middle. Every strap runs across the full unit width, so units placed side by side along x join them. The gate nets `gpu_p`, `gpd_p`, `gpu_n`, `gpd_n` and `gcl` are labelled on the legs' gate straps, so that the benches can probe them in the extracted netlist.
+
+| Port | Direction | Function |
+|---|---|---|
+| `outp`, `outn` | inout | outputs of leg p and leg n |
+| `pu_p`, `pd_p_b`, `pu_n`, `pd_n_b`, `cl` | in | from the group driver |
+| `vdd`, `vss` | supply | |
+
+| Cell | Leg | Size (um) | MOS in the extracted netlist |
+|---|---|---|---|
+| `segment_unit_full` | `output_leg_full` | 41.06 x 427.28 | 68 |
+| `segment_unit_quarter` | `output_leg_quarter` | 33.48 x 280.72 | |
+| `group_driver_1` | | 29.90 x 37.98 | |
+| `group_driver_8` | | 46.90 x 87.98 | 50 |
+
+The sizes are the outlines printed by `make layout` on 2026-12-20, and the device counts come from `signoff extract signoff/primitives.toml segment_unit_full group_driver_8` of the same day, which keeps one device per drawn finger. All four cells pass DRC and LVS in `signoff run signoff/primitives.toml` of that day.
 
 ## Repository
 
