@@ -25,6 +25,8 @@ rload5b load5b vdd 448
 .control
 set num_threads=1
 option method=gear
+* KLU solves the extracted cells about six times faster than the default solver
+option klu
 
 * measure idle leakage of the chains alone
 op

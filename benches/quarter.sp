@@ -48,22 +48,28 @@ xrup2 rm2 xuq.gpu_n vdd vdd sg13_hv_pmos w=1.2u l=0.40u ng=1
 xrdn2 rm2 xuq.gpd_n 0 0 sg13_hv_nmos w=0.8u l=0.8u ng=1
 
 * threshold servos: each gate settles where its device carries 0.1 uA times W over L
-* with 0.1 V across, which the operating point solves without a sweep
+* with 0.1 V across, which the operating point solves without a sweep; the
+* capacitors keep the loops still while the transient runs
 vrefn refn 0 0.1
 vrefp refp 0 -0.1
 itpd 0 dtpd 1.25u
-etpd gtpd 0 dtpd refn 1000
+etpd gtpd 0 dtpd refn 100
+ctpd dtpd 0 1n
 xtpd dtpd gtpd 0 0 sg13_hv_nmos w=10u l=0.8u ng=1
 itpu dtpu 0 2.5u
-etpu gtpu 0 dtpu refp 1000
+etpu gtpu 0 dtpu refp 100
+ctpu dtpu 0 1n
 xtpu dtpu gtpu 0 0 sg13_hv_pmos w=10u l=0.40u ng=1
 itcl dtcl 0 2.2222u
-etcl gtcl 0 dtcl refp 1000
+etcl gtcl 0 dtcl refp 100
+ctcl dtcl 0 1n
 xtcl dtcl gtcl 0 0 sg13_hv_pmos w=10u l=0.45u ng=1
 
 .control
 set num_threads=1
 option method=gear
+* KLU solves the extracted cells about six times faster than the default solver
+option klu
 
 * record the thresholds from the operating point
 op

@@ -68,18 +68,18 @@ def scaled(gates, factor):
 # Last stages of one full segment unit. Idle: pu_* low, pd_*_b high, cl high.
 UNIT_FULL = [
     inverter("drive_pu_p", "pu_p", "gpu_p", (80.0, STRONG_P), (10.0, WEAK_N)),
-    inverter("drive_pd_p", "pd_p_b", "gpd_p", (40.0, WEAK_P), (30.0, STRONG_N)),
+    inverter("drive_pd_p", "pd_p_b", "gpd_p", (40.0, WEAK_P), (40.0, STRONG_N)),
     inverter("drive_pu_n", "pu_n", "gpu_n", (80.0, STRONG_P), (10.0, WEAK_N)),
-    inverter("drive_pd_n", "pd_n_b", "gpd_n", (40.0, WEAK_P), (30.0, STRONG_N)),
+    inverter("drive_pd_n", "pd_n_b", "gpd_n", (40.0, WEAK_P), (40.0, STRONG_N)),
     inverter("drive_cl", "cl", "gcl", (20.0, WEAK_P), (20.0, STRONG_N)),
 ]
 
 # Quarter unit: a quarter of the bridge gates, and 0.44 of the clamp gates
 UNIT_QUARTER = [
-    inverter("drive_pu_p", "pu_p", "gpu_p", (20.0, STRONG_P), (2.5, WEAK_N)),
-    inverter("drive_pd_p", "pd_p_b", "gpd_p", (10.0, WEAK_P), (7.5, STRONG_N)),
-    inverter("drive_pu_n", "pu_n", "gpu_n", (20.0, STRONG_P), (2.5, WEAK_N)),
-    inverter("drive_pd_n", "pd_n_b", "gpd_n", (10.0, WEAK_P), (7.5, STRONG_N)),
+    inverter("drive_pu_p", "pu_p", "gpu_p", (20.0, STRONG_P), (1.0, WEAK_N)),
+    inverter("drive_pd_p", "pd_p_b", "gpd_p", (10.0, WEAK_P), (15.0, STRONG_N)),
+    inverter("drive_pu_n", "pu_n", "gpu_n", (20.0, STRONG_P), (1.0, WEAK_N)),
+    inverter("drive_pd_n", "pd_n_b", "gpd_n", (10.0, WEAK_P), (15.0, STRONG_N)),
     inverter("drive_cl", "cl", "gcl", (9.0, WEAK_P), (9.0, STRONG_N)),
 ]
 
@@ -91,10 +91,10 @@ GROUP_PER_UNIT = [
     nand2("gate_b", "b", "sel", "nb", [(10.0, STRONG_P), (2.0, STRONG_P)],
           [(6.0, WEAK_N), (6.0, STRONG_N)]),
     inverter("invert_clamp", "clamp", "ncl", (4.0, WEAK_P), (8.0, STRONG_N)),
-    inverter("pre_pu_p", "na", "pu_p", (10.0, WEAK_P), (10.0, STRONG_N)),
+    inverter("pre_pu_p", "na", "pu_p", (6.0, WEAK_P), (10.0, STRONG_N)),
     nand2("pre_pd_p", "ncl", "na", "pd_p_b", [(20.0, STRONG_P), (20.0, STRONG_P)],
           [(2.5, WEAK_N), (10.0, STRONG_N)]),
-    inverter("pre_pu_n", "nb", "pu_n", (10.0, WEAK_P), (10.0, STRONG_N)),
+    inverter("pre_pu_n", "nb", "pu_n", (6.0, WEAK_P), (10.0, STRONG_N)),
     nand2("pre_pd_n", "ncl", "nb", "pd_n_b", [(20.0, STRONG_P), (20.0, STRONG_P)],
           [(2.5, WEAK_N), (10.0, STRONG_N)]),
     inverter("pre_cl", "ncl", "cl", (10.0, STRONG_P), (4.0, WEAK_N)),
