@@ -13,7 +13,7 @@ SOURCES := $(wildcard lattx/*.py lattx/primitives/*.py)
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all layout netlists check test signoff study clean
+.PHONY: all layout netlists check test signoff study budget clean
 
 all: layout netlists
 
@@ -63,3 +63,6 @@ study:
 
 clean:
 	rm -rf build
+
+budget: all
+	$(MAKE) -C benches/budget

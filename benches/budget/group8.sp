@@ -1,9 +1,9 @@
 * Timing probe: extracted group of eight units, 250 ns burst at 16 MHz
 
 .include corner.inc
-.include ../../signoff/tx_driver.coil.sp
-.include ../extracted/group_driver_8.spice
-.include ../extracted/segment_unit_full.spice
+.include ../../../signoff/tx_driver.coil.sp
+.include group_driver_8.spice
+.include segment_unit_full.spice
 
 .param supply=3.3
 .param period=62.5n edge=0.3n
@@ -32,7 +32,8 @@ xc2 mid outn coil
 set num_threads=1
 option method=gear
 option klu
-tran 10p 250n 0 0.2n
-meas tran plateau avg v(outp,outn) from=40n to=50n
+tran 10p 250n 0 STEP
+let vd = v(outp) - v(outn)
+meas tran plateau avg vd from=40n to=50n
 .endc
 .end
