@@ -190,10 +190,12 @@ def generate(name, slices, pullup_width, pullup_length, pulldown_width, pulldown
     draw.rect(design, "TopMetal1", *plate)
     draw.pin(design, "TopMetal1", *plate, "out")
 
-    # thick oxide over the cell and the well over the pull-ups
+    # well over the pull-ups
     well_box = draw.box_of(well_tap.pins["ACTIVE"])
     draw.rect(design, "NWell", 0, well_box[1] - WELL_MARGIN, width, gate_row + WELL_MARGIN)
-    draw.rect(design, "ThickGateOx", 0, 0, width, height)
+
+    # Keep the thick oxide off the ballasts, since KLayout's LVS drops an rppd under it.
+    draw.rect(design, "ThickGateOx", 0, vdd_band[0], width, height)
     return design
 
 
