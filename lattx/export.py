@@ -73,6 +73,9 @@ def write(design, layout, cellname, device_templates):
             cell.shapes(_layer(layout, layer)).insert(box)
             text = pya.Text(str(element.netname), pya.Trans(box.center().x, box.center().y))
             cell.shapes(_layer(layout, layer)).insert(text)
+
+            # KLayout's LVS reads port names from the text purpose only
+            cell.shapes(_layer(layout, [element.layer[0], "text"])).insert(text)
         elif isinstance(element, Rect):
             cell.shapes(_layer(layout, element.layer)).insert(_rect_box(element))
         else:
