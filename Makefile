@@ -5,6 +5,9 @@ export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
 
 PYTHON ?= /usr/bin/python3
+KPEX_PYTHON ?= /root/.pyenv/versions/3.12.1/bin/python
+KPEX := build/kpex-venv/bin/kpex
+PEX_MODE ?= CC
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := hv_nmos_row_2 hv_nmos_row_16 hv_pmos_row_2 hv_pmos_row_16 \
          output_leg_quarter output_leg_full
@@ -12,7 +15,7 @@ SOURCES := $(wildcard lattx/*.py lattx/primitives/*.py)
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all layout netlists check test signoff study clean
+.PHONY: all layout netlists pex check test signoff study clean
 
 all: layout netlists
 
@@ -32,6 +35,28 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/netlist $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# klayout-pex, installed by .ci/run
+$(KPEX):
+	@echo "pex: $(KPEX) is missing; install klayout-pex into build/kpex-venv as .ci/run does"
+	@exit 1
+
+pex: build/pex/output_leg_full.extractor
+
+# Extract the full leg with the 2.5D engine. The RC mode ran past 25 CPU-minutes on this
+# cell, so capacitance only is the default; PEX_MODE=RC adds the wire resistance.
+build/pex/output_leg_full.extractor: build/gds/.stamp build/netlist/output_leg_full.spice \
+                                     requirements-pex.txt | $(KPEX)
+	rm -rf build/pex/output_leg_full build/pex/output_leg_full.spice $@
+	@mkdir -p build/pex
+	$(KPEX) extract --pdk $(PDK) --2.5D --mode $(PEX_MODE) --threads 1 \
+	  --gds build/gds/output_leg_full.gds --schematic build/netlist/output_leg_full.spice \
+	  --cell output_leg_full --out-dir build/pex/output_leg_full \
+	  --out-netlist build/pex/output_leg_full.spice \
+	  || { echo "pex: klayout-pex failed on output_leg_full"; exit 1; }
+	@test -s build/pex/output_leg_full.spice \
+	  || { echo "pex: klayout-pex wrote no netlist for output_leg_full"; exit 1; }
+	echo "klayout-pex $$($(KPEX) --version | cut -d' ' -f2), 2.5D engine, $(PEX_MODE)" > $@
 
 check: test signoff
 
