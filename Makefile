@@ -43,8 +43,8 @@ $(KPEX):
 
 pex: build/pex/output_leg_full.extractor
 
-# Extract the full leg with the 2.5D engine. The RC mode ran past 25 CPU-minutes on this
-# cell, so capacitance only is the default; PEX_MODE=RC adds the wire resistance.
+# Extract the full leg with the 2.5D engine. The RC mode did not finish within 37 CPU-minutes
+# on this cell, so capacitance only is the default; PEX_MODE=RC adds the wire resistance.
 build/pex/output_leg_full.extractor: build/gds/.stamp build/netlist/output_leg_full.spice \
                                      requirements-pex.txt | $(KPEX)
 	rm -rf build/pex/output_leg_full build/pex/output_leg_full.spice $@

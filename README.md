@@ -35,8 +35,8 @@ A slice of the output leg is a pull-up `sg13_hv_pmos`, a pull-down `sg13_hv_nmos
 
 | Cell | Slices | Pull-up per slice | Pull-down per slice | Ballast per slice | Clamp | Size (um) |
 |---|---|---|---|---|---|---|
-| `output_leg_full` | 6 | 2 x 80 um, L 0.40 um | 2 x 44 um, L 0.8 um | 28 um by 10.1 um | 4 x 45 um, L 0.45 um | 30.0 x 213.6 |
-| `output_leg_quarter` | 2 | 2 x 60 um, L 0.40 um | 2 x 40 um, L 0.8 um | 21 um by 10.1 um | 2 x 40 um, L 0.45 um | 23.0 x 140.4 |
+| `output_leg_full` | 6 | 2 x 80 um, L 0.40 um | 2 x 44 um, L 0.8 um | 28 um by 10.1 um | 4 x 45 um, L 0.45 um | 30.0 x 213.0 |
+| `output_leg_quarter` | 2 | 2 x 60 um, L 0.40 um | 2 x 40 um, L 0.8 um | 21 um by 10.1 um | 2 x 40 um, L 0.45 um | 23.0 x 139.7 |
 
 From the bottom up, the leg holds the stack of ballasts under the `out` plate on TopMetal1, the vdd strap with its well tap, the pull-ups with the clamp at their left, the pull-downs and the vss strap with its substrate tap. The vdd and vss straps (Metal2 and Metal3, pins on Metal3) run across the whole cell width, so legs placed side by side join them. The gate straps `gp` and `gn` lie between the pull-ups and the pull-downs, and `gc` lies above the clamp. All three are on Metal1 and reach the left side only. Each slice's drain runs on Metal4 and Metal5 from its pull-down, over its pull-up, down to its own ballast head. The leg's own rows (on-resistance, clamp resistance, resistance spread and leakage) are in `signoff/primitives.toml`.
 

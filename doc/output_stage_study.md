@@ -131,6 +131,10 @@ The leg's own rows in `signoff/primitives.toml` hold the extracted leg at every 
 
 The 28 ohm limits keep `(Rup + Rdn) / 16` at 3.5 ohm or less, which leaves about 2.1 ohm of the 5.6 ohm differential budget for the output buses and straps at ss_hot. The clamp limit is 3.5 ohm per side shared over 16 legs, and the leakage limit is the 0.4 uA bridge share over 32 legs. Two of these figures agree with the schematic study at one point each: 32 extracted legs leak 0.302 uA at ff_hot as in run `C4/ff_hot`, and 16 extracted clamps give 3.21 ohm per side at ss_hot against 3.02 ohm for the kit devices alone in `C4/ss_hot`, the difference being slice wiring. The test `tests/test_leg_resistance.py` also compares the extracted pull-up at tt with a hand calculation (769 ohm of ballast per slice from 260 ohm/sq and the kit's head resistance, plus a lone pull-up device simulated at the same corner) and requires agreement within -3 % and +10 %. In that run the extracted leg was 21.42 ohm against 21.02 ohm by hand.
 
+## Extraction with klayout-pex
+
+The leg redrawn with wide fingers (6 slices of 2 x 80 um pull-up and 2 x 44 um pull-down fingers, with a clamp of 4 x 45 um) was extracted at commit 1a19245 on 2026-12-20, once by `make pex` (klayout-pex 0.6.12, 2.5D engine, capacitance only, 21 s) and once by `signoff extract signoff/primitives.toml output_leg_full` (Magic, 16 s). Both netlists hold 28 PSP instances, one per drawn finger: 12 pull-up, 4 clamp and 12 pull-down fingers. klayout-pex runs its LVS with device combination switched off, so the two parallel fingers of a slice stay two devices. The same LVS deck with combination switched on merges each slice's pair and the clamp's four fingers, which would leave 13 instances. The RC mode of the 2.5D engine was stopped unfinished after 37 min 47 s on one core. The resistance network alone (mode R, 3 min 22 s) holds 56,889 resistors for this one leg.
+
 ## Running the study
 
 You run the study with `make study` (or `make -C benches/study -j2`). It makes 56 ngspice runs (5 device probes, 5 candidates at 5 corners, the linear check, 20 mismatch samples and the extracted leg at 5 corners), one process and one thread each, after building the layouts and extracting the full leg. On two cores the schematic runs take 15 to 17 s of wall time, and the whole study took 6 min 47 s, almost all of it in the extracted sweeps (about 1 min 50 s each). Each run has its own folder under `build/study`, with the kit's `.spiceinit` copied in at run time. `build/study/summary.txt` collects every printed figure and ends with the worst mismatch ratio. The make fails when ngspice fails or a figure is missing.
