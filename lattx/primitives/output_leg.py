@@ -185,7 +185,8 @@ def generate(name, slices, pullup_width, pullup_length, pulldown_width, pulldown
             for metal in ("Metal4", "Metal5"):
                 draw.rect(design, metal, slot[0], region_bottom, slot[1], top)
             draw.via(design, "Metal4", "Metal5", slot[0], region_bottom, slot[1], top)
-        draw.via(design, "Metal5", "TopMetal1", slot[0], region_bottom, slot[1], top)
+        draw.via(design, "Metal5", "TopMetal1", max(slot[0], TOP_INSET), region_bottom,
+                 min(slot[1], width - TOP_INSET), top)
     plate = (TOP_INSET, region_bottom, width - TOP_INSET, region_top)
     draw.rect(design, "TopMetal1", *plate)
     draw.pin(design, "TopMetal1", *plate, "out")
