@@ -185,15 +185,18 @@ def generate(name, slices, pullup_width, pullup_length, pulldown_width, pulldown
             for metal in ("Metal4", "Metal5"):
                 draw.rect(design, metal, slot[0], region_bottom, slot[1], top)
             draw.via(design, "Metal4", "Metal5", slot[0], region_bottom, slot[1], top)
-        draw.via(design, "Metal5", "TopMetal1", slot[0], region_bottom, slot[1], top)
+        draw.via(design, "Metal5", "TopMetal1", max(slot[0], TOP_INSET), region_bottom,
+                 min(slot[1], width - TOP_INSET), top)
     plate = (TOP_INSET, region_bottom, width - TOP_INSET, region_top)
     draw.rect(design, "TopMetal1", *plate)
     draw.pin(design, "TopMetal1", *plate, "out")
 
-    # thick oxide over the cell and the well over the pull-ups
+    # well over the pull-ups
     well_box = draw.box_of(well_tap.pins["ACTIVE"])
     draw.rect(design, "NWell", 0, well_box[1] - WELL_MARGIN, width, gate_row + WELL_MARGIN)
-    draw.rect(design, "ThickGateOx", 0, 0, width, height)
+
+    # Keep the thick oxide off the ballasts, since KLayout's LVS drops an rppd under it.
+    draw.rect(design, "ThickGateOx", 0, vdd_band[0], width, height)
     return design
 
 

@@ -184,6 +184,10 @@ The leg's own rows in `signoff/primitives.toml` hold the extracted leg at every 
 
 The 28 ohm limits keep `(Rup + Rdn) / 16` at 3.5 ohm or less, which leaves about 2.1 ohm of the 5.6 ohm differential budget for the output buses and straps at ss_hot. The clamp limit is 3.5 ohm per side shared over 16 legs, and the leakage limit is the first-round bridge share of 0.4 uA over 32 legs. The power-down budget of the lattx architecture (section Power-down) now gives the bridge pull-downs 0.35 uA, so the row now holds each full leg to 10.9 nA and each quarter leg to 2.73 nA. Two of these figures agree with the schematic study at one point each: 32 extracted legs leak 0.302 uA at ff_hot as in run `C4/ff_hot` of the first round, and 16 extracted clamps give 3.21 ohm per side at ss_hot against 3.02 ohm for the kit devices alone in `C4/ss_hot` of the first round, the difference being slice wiring. The test `tests/test_leg_resistance.py` also compares the extracted pull-up at tt with a hand calculation (769 ohm of ballast per slice from 260 ohm/sq and the kit's head resistance, plus a lone pull-up device simulated at the same corner) and requires agreement within -3 % and +10 %. In that run the extracted leg was 21.42 ohm against 21.02 ohm by hand.
 
+## Extraction with klayout-pex
+
+The leg redrawn with wide fingers (6 slices of 2 x 80 um pull-up and 2 x 44 um pull-down fingers, with a clamp of 4 x 45 um) was extracted at commit f0fe707 on 2026-12-20, once by `make pex` (klayout-pex 0.6.12, 2.5D engine, capacitance only, 27 s) and once by `signoff extract signoff/primitives.toml output_leg_full` (Magic, 17 s). Both netlists hold 28 PSP instances, one per drawn finger: 12 pull-up, 4 clamp and 12 pull-down fingers. klayout-pex runs its LVS with device combination switched off, so the two parallel fingers of a slice stay two devices. The same LVS deck with combination switched on merges each slice's pair and the clamp's four fingers, which would leave 13 instances. The klayout-pex netlist holds 1,396 fF of capacitance against Magic's 2,141 fF. Its RC mode was stopped unfinished after 37 min 47 s on one core, and the resistance network alone (mode R, 3 min 22 s) holds 56,889 resistors for this one leg. Both of these runs were made at commit a382908, whose leg differs only in the TopVia1 arrays.
+
 ## Running the study
 
 You run the study with `make study` (or `make -C benches/study -j2`). It makes 66 ngspice runs (5 device probes, 7 candidates at 5 corners, the linear check, 20 mismatch samples and the extracted leg at 5 corners), one process and one thread each, after building the layouts and extracting the full leg. With `EXTRACTED=no` the extracted sweep and the extraction are left out, and the summary says so. It stops with an error when extraction fails or when the extracted leg does not hold exactly one ballast segment per slice of the chosen sizing. On two cores the 61 schematic runs took 31 to 36 s of wall time in the runs of 2026-12-20 (35.5 s at commit 5649f28). In the first round each extracted sweep of the 48-slice leg took about 1 min 50 s. The whole study of 2026-12-20 at commit 6fc0acf, with the extracted W1 sweep, took 1 min 46 s of wall time. Each run has its own folder under `build/study`, with the kit's `.spiceinit` copied in at run time. `build/study/summary.txt` collects every printed figure and ends with the worst mismatch ratio. The make fails when ngspice fails or a figure is missing.
