@@ -63,36 +63,29 @@ xrdn3 rm3 xu80.gpd_p 0 0 sg13_hv_nmos w=0.88u l=0.8u ng=1
 xrup4 rm4 xu80.gpu_n vdd vdd sg13_hv_pmos w=1.6u l=0.40u ng=1
 xrdn4 rm4 xu80.gpd_n 0 0 sg13_hv_nmos w=0.88u l=0.8u ng=1
 
-* threshold servos: each gate settles where its device carries 0.1 uA times W over L
-* with 0.1 V across, which the operating point solves without a sweep; the
-* capacitors keep the loops still while the transient runs
-vrefn refn 0 0.1
-vrefp refp 0 -0.1
+* threshold probes: each diode-connected device carries 0.1 uA times W over L, so
+* its gate-source voltage is the threshold that the post-processor uses
 itpd 0 dtpd 1.25u
-etpd gtpd 0 dtpd refn 100
-ctpd dtpd 0 1n
-xtpd dtpd gtpd 0 0 sg13_hv_nmos w=10u l=0.8u ng=1
+xtpd dtpd dtpd 0 0 sg13_hv_nmos w=10u l=0.8u ng=1
 itpu dtpu 0 2.5u
-etpu gtpu 0 dtpu refp 100
-ctpu dtpu 0 1n
-xtpu dtpu gtpu 0 0 sg13_hv_pmos w=10u l=0.40u ng=1
+xtpu dtpu dtpu 0 0 sg13_hv_pmos w=10u l=0.40u ng=1
 itcl dtcl 0 2.2222u
-etcl gtcl 0 dtcl refp 100
-ctcl dtcl 0 1n
-xtcl dtcl gtcl 0 0 sg13_hv_pmos w=10u l=0.45u ng=1
+xtcl dtcl dtcl 0 0 sg13_hv_pmos w=10u l=0.45u ng=1
 
 .control
 set num_threads=1
 option method=gear
-* KLU solves the extracted cells about six times faster than the default solver
+* KLU solves the extracted cells about six times faster than the default solver, and
+* the shunts keep a floating piece of metal from making the operating point singular
 option klu
+option rshunt=1e12
 
 * record the thresholds from the operating point
 op
 let vdd = const.supply
-let vt_pu = -v(gtpu)
-let vt_pd = v(gtpd)
-let vt_cl = -v(gtcl)
+let vt_pu = -v(dtpu)
+let vt_pd = v(dtpd)
+let vt_cl = -v(dtcl)
 echo "vdd = $&vdd" > thresholds.txt
 echo "vt_pu = $&vt_pu" >> thresholds.txt
 echo "vt_pd = $&vt_pd" >> thresholds.txt
