@@ -15,18 +15,18 @@ The design review of the tx_driver plan found nine faults before any design work
    * - R1
      - The bridge is not linear with MOS switches alone.
      - high
-     - Each leg gets an ``rppd`` ballast segment per slice that carries two thirds or more of the leg resistance.
-     - The output-stage study (``make study``), code sweep at five corners. The chosen leg's smallest step ratio is 0.842 (study run of 2026-12-19, ``C4/ff_hot``) and 0.845 with the extracted leg (``extracted/ff_hot``). The leg's own row ``leg_full_spread`` in ``signoff/primitives.toml`` holds the pull-up resistance at half supply within 10 % of its small-signal value on the extracted leg. The driver's ``monotonic`` and ``monotonic_mc`` rows are not built yet.
+     - Each leg gets an ``rppd`` ballast segment per slice of two fingers that carries two thirds or more of the leg resistance.
+     - The output-stage study (``make study``), code sweep at five corners. The chosen leg W1, redrawn with wide fingers, gives a smallest step ratio of 0.855 (study run of 2026-12-20, ``W1/ff_hot``) and 0.858 with the extracted leg (``extracted/ff_hot``, commit 6fc0acf). The leg's own row ``leg_full_spread`` in ``signoff/primitives.toml`` holds the pull-up resistance at half supply within 10 % of its small-signal value on the extracted leg. The driver's ``monotonic`` and ``monotonic_mc`` rows are not built yet.
    * - R2
      - Power-down leakage was budgeted 6 to 10 times too low.
      - high
-     - The coil is clamped to vdd by a PMOS clamp pair, and pull-downs use a long channel. The study chose L 0.8 um, which leaks least for a given on-resistance.
-     - The study's power-down run (0.302 uA for 32 legs against 0.4 uA, run ``C4/ff_hot``), and the rows ``leg_full_leakage`` and ``leg_quarter_leakage`` on the extracted legs. The driver's ``powerdown`` row is not built yet.
+     - The coil is clamped to vdd by a PMOS clamp pair, and pull-downs use a long channel. The study chose L 0.8 um, which leaks least for a given on-resistance. Every device that holds the supply in power-down is long and narrow.
+     - The study's power-down run (0.265 uA for 32 legs of W1 against the 0.35 uA bridge line, run ``W1/ff_hot`` of 2026-12-20), the rows ``leg_full_leakage`` and ``leg_quarter_leakage`` (10.9 nA and 2.73 nA per leg, the bridge line over 32 legs), and the rows ``g1_leakage``, ``g8_leakage`` and ``quarter_leakage`` of a group driver with its units (21.6 nA for one unit at ff_hot, sign-off run of commit 15f5154). The driver's ``powerdown`` row is not built yet.
    * - R3
      - The halved-segment fault could not fail the monotonic row.
      - high
      - The fault halves the ``code[0]`` unit, whose ballast is drawn per slice, so halving the slices halves the whole leg.
-     - Not built yet. The leg is drawn as slices of one ballast each, which the fault relies on.
+     - Not built yet. The leg is drawn as slices of one ballast each, which the fault relies on. The full leg now has 6 slices, so the halved unit has 3.
    * - R4
      - The re-timer's ordering rule was reversed.
      - high
@@ -36,7 +36,7 @@ The design review of the tx_driver plan found nine faults before any design work
      - The coil's flyback at the closing edge counts as a 49th pulse.
      - high
      - The dead time is bounded, and the clamp takes the coil current as the bridge lets go. Each clamp side is at most 3.5 ohm at the slow corners.
-     - The study's clamp run (3.02 ohm per side, run ``C4/ss_hot``) and the rows ``leg_full_clamp`` and ``leg_quarter_clamp`` (at most 56 ohm per full leg, 3.5 ohm per side of 16 legs). The dead-time bound and the burst rows are not built yet.
+     - The study's clamp run (3.05 ohm per side, run ``W1/ss_hot`` of 2026-12-20) and the rows ``leg_full_clamp`` and ``leg_quarter_clamp`` (at most 56 ohm per full leg, 3.5 ohm per side of 16 legs). The rows ``*_gap``, ``*_dead_time``, ``*_ringback`` and ``*_quiet`` of the group and quarter benches hold the hand-over and the dead time of the extracted units at five corners (gap 0, largest dead time 0.80 ns, quiet within 2.13 ns, sign-off run of commit 15f5154), and the fault ``no_clamp`` must fail ``g1_quiet``. The driver's burst rows are not built yet.
    * - R6
      - A stopped carrier or a power-up state drives DC into the coil.
      - medium
@@ -51,12 +51,12 @@ The design review of the tx_driver plan found nine faults before any design work
      - CI could not finish in 60 minutes on 2 cores.
      - high
      - Shorter benches and a 1 ns maximum step, rebalanced from the first timed extracted run.
-     - ``.ci/run`` prints the wall time of each step. The driver's benches are not built yet, and the first timed extracted driver run is still to come.
+     - ``.ci/run`` prints the wall time of each step. The extracted group of eight units was timed in ``make budget``, and ``doc/ci_budget.md`` projects the whole driver from it. The projection is above the 90 CPU-minutes allowed, and the open item stands in ``signoff/pending`` as ``lattx:budget:driver_simulation``.
    * - R9
      - The peak row had under 10 % margin, and the buses were sized for the wrong current.
      - medium
      - Legs are sized with the wcs resistor and 0.5 ohm of wiring headroom, and buses for the mid-code divider current.
-     - The study's peak run (2.648 V, 5.9 % above the row, run ``C4/ss_hot``, and 2.642 V with the extracted leg) and the rows ``leg_full_pullup`` and ``leg_full_pulldown`` (at most 28 ohm per full leg). The study found a mid-code supply current of up to 0.84 A (run ``C4/ff_cold``), above the 0.6 A the buses were planned for. The buses are not built yet.
+     - The study's peak run (2.648 V, 5.9 % above the row, run ``W1/ss_hot`` of 2026-12-20, and 2.641 V with the extracted leg) and the rows ``leg_full_pullup`` and ``leg_full_pulldown`` (at most 28 ohm per full leg). The study found a mid-code supply current of up to 0.84 A (run ``W1/ff_cold``), above the 0.6 A the buses were planned for. The buses are not built yet.
 
 Second review
 -------------
@@ -79,3 +79,33 @@ Three more cases were found by reading the plan and the specification. Each held
    * - 3
      - With vdd up and vddl absent, the level shifters of ``a``, ``b`` and ``clamp`` have no defined output, so the bridge can drive DC into the coil or fight itself.
      - The ``a``, ``b`` and ``clamp`` shifters settle to phases low and clamp high when vddl is absent, with no static current. A bench raises vdd before vddl and removes vddl first.
+
+Second plan round
+-----------------
+
+After the output leg landed, the plan was changed (wide fingers, shared group drivers, a code sweep of operating points) and read once more for faults. Three were found and fixed in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 10 30 32
+
+   * - Finding
+     - Fault
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The power-down budget missed most of the re-timer's current.
+     - high
+     - The ordering delay moved to the flip-flop outputs, the ``enb`` clock gate became a plain AND opened by ``ena`` or ``enb``, and ``b`` a NOR without an inverted carrier. The re-timer is a power-down design with its own budget.
+     - Not built yet. The vdd side of the budget is covered by the rows ``g1_leakage``, ``g8_leakage`` and ``quarter_leakage`` and the chains' leakage rows (sign-off run of commit 15f5154).
+   * - T2
+     - The instance target was below what a self-contained segment unit needs.
+     - high
+     - The gating and the early chain stages are shared by binary group, so that a unit holds only its legs, its clamp pair and the last stages.
+     - The units and the 1-unit and 8-unit group drivers are built this way (68 MOS in the extracted full unit, 50 in the group of eight). ``make budget`` times the extracted group of eight, and ``doc/ci_budget.md`` gives the projection. It is above the allowed 90 CPU-minutes, and ``lattx:budget:driver_simulation`` stands in ``signoff/pending``.
+   * - T3
+     - The code sweep as operating points left the re-timer's state to the solver.
+     - high
+     - The bench sets the state itself, by ``.nodeset`` on labelled re-timer nets or by a short transient, and checks the level-shifted ``a``, ``b`` and ``clamp`` at every point.
+     - Not built yet. It needs the re-timer, the driver and the code-sweep bench.

@@ -17,11 +17,17 @@ LENGTHS = {("n", "strong"): 0.45, ("p", "strong"): 0.40, ("n", "weak"): 0.6, ("p
 
 
 def labels(layout, top):
+    """Port labels on the pin purpose, each repeated on the text purpose of its metal."""
     found = {}
+    texts = {}
     for index in layout.layer_indexes():
         info = layout.get_info(index)
         for shape in top.shapes(index).each(kdb.Shapes.STexts):
-            found[shape.text.string] = (info.layer, info.datatype)
+            if info.datatype == 25:
+                texts[shape.text.string] = (info.layer, 2)
+            else:
+                found[shape.text.string] = (info.layer, info.datatype)
+    assert texts == found
     return found
 
 

@@ -21,9 +21,9 @@ GROUP_SIZES = {
     "gate_a": ([(10.0, 0.4), (2.0, 0.4)], [(6.0, 0.6), (6.0, 0.45)]),
     "gate_b": ([(10.0, 0.4), (2.0, 0.4)], [(6.0, 0.6), (6.0, 0.45)]),
     "invert_clamp": ([(4.0, 1.0)], [(8.0, 0.45)]),
-    "pre_pu_p": ([(10.0, 1.0)], [(10.0, 0.45)]),
+    "pre_pu_p": ([(6.0, 1.0)], [(10.0, 0.45)]),
     "pre_pd_p": ([(20.0, 0.4), (20.0, 0.4)], [(2.5, 0.6), (10.0, 0.45)]),
-    "pre_pu_n": ([(10.0, 1.0)], [(10.0, 0.45)]),
+    "pre_pu_n": ([(6.0, 1.0)], [(10.0, 0.45)]),
     "pre_pd_n": ([(20.0, 0.4), (20.0, 0.4)], [(2.5, 0.6), (10.0, 0.45)]),
     "pre_cl": ([(10.0, 0.4)], [(4.0, 0.6)]),
 }
@@ -82,9 +82,9 @@ def test_unit_tables(table, quarter):
     print(table)
     assert [gate.nets["out"] for gate in table] == GATE_NETS
     assert [gate.nets["in"] for gate in table] == ["pu_p", "pd_p_b", "pu_n", "pd_n_b", "cl"]
-    scale = 0.25 if quarter else 1.0
-    assert table[0].stage.pmos == logic.Mos(80.0 * scale, 0.4, 2 if not quarter else 1)
-    assert table[1].stage.nmos.width == 30.0 * scale
+    assert table[0].stage.pmos == (logic.Mos(20.0, 0.4, 1) if quarter else logic.Mos(80.0, 0.4, 2))
+    assert table[0].stage.nmos == logic.Mos(1.0 if quarter else 10.0, 0.6, 1)
+    assert table[1].stage.nmos.width == (15.0 if quarter else 40.0)
     assert table[4].stage.pmos.width == (9.0 if quarter else 20.0)
 
 
