@@ -17,7 +17,15 @@ Two commands cover the work:
 | `make` | builds every layout and netlists every schematic with the default sizes |
 | `make check` | runs the tests, then `signoff run` on every configuration |
 
-`make study` runs the output-stage sizing study of `doc/output_stage_study.md`. CI runs `.ci/run`, which installs what it uses, runs `make` and `make check` and prints the open items.
+Three more targets serve the design work and are not part of CI's check:
+
+| Command | What it does |
+|---|---|
+| `make study` | the output-stage sizing study of `doc/output_stage_study.md` |
+| `make pex` | extracts `output_leg_full` with klayout-pex into `build/pex/` (capacitance only unless `PEX_MODE=RC`) |
+| `make budget` | times the extracted group of eight units for `doc/ci_budget.md` |
+
+CI runs `.ci/run`, which installs what it uses (klayout-pex in its own environment under `build/kpex-venv`), runs `make`, `make pex` and `make check` and prints the open items.
 
 ## Sign-off
 
@@ -93,6 +101,8 @@ The group driver is one row of stages in the order `gate_a`, `pre_pu_p`, `pre_pd
 | `pu_p`, `pd_p_b`, `pu_n`, `pd_n_b`, `cl` | out | to the last stages in the units |
 | `vdd`, `vss` | supply | |
 
+Each leg follows one phase: leg p pulls up while its unit is selected and `a` is high and pulls down otherwise during a burst, and leg n does the same with `b`. While `clamp` is high, the bridge is off and the clamp pair holds both outputs at vdd. Every stage is skewed for power-down, so the bridge opens fast and closes slowly. `doc/segment_unit.md` describes the circuit, its benches and rows and their figures.
+
 The segment unit stacks leg p under a mirrored leg n, so that their vss straps meet in the middle of the unit. The five last-stage inverters stand in a column at the left of the legs. The drivers of `gpd_p` and `gpu_p` (and of `gpd_n` and `gpu_n`) share one stage row whose channel lies level with the leg's `gp` and `gn` straps, and each output reaches its strap as wide as the strap (0.6 um): 2.6 um of Metal2 from a pull-up driver or 5.3 um of Metal3 from a pull-down driver (full unit), then 1.7 um of Metal1. The `gcl` driver stands in the row of leg p, and `gcl` runs on a 2 um Metal4 bus to the clamp straps of both legs. `outp` and `outn` are TopMetal1 straps over the legs' output plates, split into strips of at most 25 um so that no slit is needed. vdd is a Metal2 and Metal3 strap across the unit at each leg's vdd band, joined by a Metal5 bus on the left, and vss is one strap across the middle. Every strap runs across the full unit width, so units placed side by side along x join them. The gate nets `gpu_p`, `gpd_p`, `gpu_n`, `gpd_n` and `gcl` are labelled on the legs' gate straps, so that the benches can probe them in the extracted netlist.
 
 | Port | Direction | Function |
@@ -116,7 +126,7 @@ The sizes are the outlines printed by `make layout` on 2026-12-20, and the devic
 |---|---|
 | `lattx/` | generator: kit facts, templates, grids, exporter, primitives, and the benches' post-processors under `lattx/measure/` |
 | `xschem/` | schematics and symbols |
-| `benches/` | ngspice decks for sign-off, and `benches/study/` for the sizing study |
+| `benches/` | ngspice decks for sign-off, `benches/study/` for the sizing study and `benches/budget/` for the CI budget probe |
 | `signoff/` | configurations, locked copies of the specification, pending list |
-| `doc/` | sizing study and the design review table |
-| `tests/` | pytest, with `tests/cases/` for inputs written here |
+| `doc/` | sizing study, segment unit and group driver, CI budget and the design review table |
+| `tests/` | pytest, with `tests/cases/` for inputs written here and `tests/faults/` for the faults that signoff plants |
