@@ -4,6 +4,7 @@ import os
 import subprocess
 import sys
 
+import klayout.db as kdb
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -33,3 +34,27 @@ def generator(tmp_path):
         return result
     run.out = tmp_path
     return run
+
+
+def read_cell(path, cell):
+    """Layout and top cell of a written GDS."""
+    layout = kdb.Layout()
+    layout.read(str(path))
+    top = layout.cell(cell)
+    assert top is not None, f"{path} has no cell {cell}"
+    return layout, top
+
+
+def port_labels(layout, top):
+    """Port labels on the pin purpose, each repeated on the text purpose of its metal."""
+    found = {}
+    texts = {}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        for shape in top.shapes(index).each(kdb.Shapes.STexts):
+            if info.datatype == 25:
+                texts[shape.text.string] = (info.layer, 2)
+            else:
+                found[shape.text.string] = (info.layer, info.datatype)
+    assert texts == found
+    return found

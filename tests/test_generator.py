@@ -5,26 +5,14 @@ import os
 import klayout.db as kdb
 import pytest
 
+from conftest import port_labels, read_cell
+
 PIN_LAYERS = {(8, 2): "Metal1", (10, 2): "Metal2", (30, 2): "Metal3", (126, 2): "TopMetal1"}
 
 
 def labels(path, cell):
-    """Port labels on the pin purpose, each repeated on the text purpose of its metal."""
-    layout = kdb.Layout()
-    layout.read(str(path))
-    top = layout.cell(cell)
-    assert top is not None, f"{path} has no cell {cell}"
-    found = {}
-    texts = {}
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        for shape in top.shapes(index).each(kdb.Shapes.STexts):
-            if info.datatype == 25:
-                texts[shape.text.string] = (info.layer, 2)
-            else:
-                found[shape.text.string] = (info.layer, info.datatype)
-    assert texts == found
-    return layout, top, found
+    layout, top = read_cell(path, cell)
+    return layout, top, port_labels(layout, top)
 
 
 def count_shapes(layout, top, layer, datatype):

@@ -8,27 +8,12 @@ import subprocess
 import klayout.db as kdb
 import pytest
 
-from conftest import ROOT, kit_env
+from conftest import ROOT, kit_env, port_labels as labels
 from lattx import cells, kit
 from lattx.primitives import chain, logic
 
 PIN_LAYERS = {"Metal2": (10, 2), "Metal3": (30, 2)}
 LENGTHS = {("n", "strong"): 0.45, ("p", "strong"): 0.40, ("n", "weak"): 0.6, ("p", "weak"): 1.0}
-
-
-def labels(layout, top):
-    """Port labels on the pin purpose, each repeated on the text purpose of its metal."""
-    found = {}
-    texts = {}
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        for shape in top.shapes(index).each(kdb.Shapes.STexts):
-            if info.datatype == 25:
-                texts[shape.text.string] = (info.layer, 2)
-            else:
-                found[shape.text.string] = (info.layer, info.datatype)
-    assert texts == found
-    return found
 
 
 def region(layout, top, layer, datatype):

@@ -8,8 +8,8 @@ import re
 import klayout.db as kdb
 import pytest
 
-from conftest import ROOT
-from test_logic import drawn_gates, labels
+from conftest import ROOT, port_labels, read_cell
+from test_logic import drawn_gates
 from lattx import cells, schematic, stages
 from lattx.primitives import group_driver, logic
 
@@ -177,15 +177,19 @@ def test_unit_sheet(name):
         assert f"lab={net}}}" in text
 
 
-@pytest.mark.parametrize("name", ["group_driver_1", "group_driver_8"])
-def test_group_layout(generator, name):
+def drawn_cell(generator, name):
+    """Draw one cell and read back its layout and port labels."""
     result = generator(name)
     assert result.returncode == 0
-    layout = kdb.Layout()
-    layout.read(str(generator.out / f"{name}.gds"))
-    top = layout.cell(name)
-    found = labels(layout, top)
+    layout, top = read_cell(generator.out / f"{name}.gds", name)
+    found = port_labels(layout, top)
     print(found)
+    return layout, top, found
+
+
+@pytest.mark.parametrize("name", ["group_driver_1", "group_driver_8"])
+def test_group_layout(generator, name):
+    layout, top, found = drawn_cell(generator, name)
     wanted = {port: PIN_LAYERS["Metal2"] for port in stages.GROUP_PORTS}
     wanted.update(vdd=PIN_LAYERS["Metal3"], vss=PIN_LAYERS["Metal3"])
     assert found == wanted
@@ -209,13 +213,7 @@ def leg_gates(params):
 
 @pytest.mark.parametrize("name", ["segment_unit_full", "segment_unit_quarter"])
 def test_unit_layout(generator, name):
-    result = generator(name)
-    assert result.returncode == 0
-    layout = kdb.Layout()
-    layout.read(str(generator.out / f"{name}.gds"))
-    top = layout.cell(name)
-    found = labels(layout, top)
-    print(found)
+    layout, top, found = drawn_cell(generator, name)
     wanted = {"outp": PIN_LAYERS["TopMetal1"], "outn": PIN_LAYERS["TopMetal1"],
               "vdd": PIN_LAYERS["Metal3"], "vss": PIN_LAYERS["Metal3"]}
     wanted.update({net: PIN_LAYERS["Metal2"] for net in ("pu_p", "pd_p_b", "pu_n", "pd_n_b", "cl")})

@@ -67,7 +67,7 @@ These are the worst figures of `signoff run signoff/primitives.toml` at commit 1
 | quiet | 2.13 ns (ss_hot) | 2.13 ns (ss_hot) | 1.71 ns (ss_hot) |
 | leakage | 21.6 nA (ff_hot) | 171.9 nA (ff_hot) | 7.30 nA (ff_hot) |
 
-The two groups differ by at most 0.026 ns (ss_hot). The clamp conducts 0.4 to 0.5 ns before the last bridge device lets go, so the gap is 0 at every corner and the clamp and the pull-down of leg p overlap briefly at the closing edge. The same run gives the 3-stage chain 0.77 ns and 4.76 ns and the 5-stage chain 1.00 ns and 5.50 ns for the fast and the slow edge at ss_hot, and 0.76 nA and 2.28 nA of leakage at ff_hot.
+The two groups differ by at most 0.026 ns (ss_hot). The clamp conducts 0.3 to 0.5 ns before the last bridge device lets go, so the gap is 0 at every corner and the clamp and the pull-down of leg p overlap briefly at the closing edge. The same run gives the 3-stage chain 0.77 ns and 4.76 ns and the 5-stage chain 1.00 ns and 5.50 ns for the fast and the slow edge at ss_hot, and 0.76 nA and 2.28 nA of leakage at ff_hot.
 
 At the start of a burst the clamp lets go slowly while the pull-downs of both legs turn on, so for 1 to 3 ns the clamp and the pull-downs conduct together. This happens once per burst, before the first half-cycle, and no row holds it yet.
 
