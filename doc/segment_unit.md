@@ -26,9 +26,9 @@ The gate nets are `gpu_p`, `gpd_p`, `gpu_n`, `gpd_n` (pull-up and pull-down gate
 
 ## Skew
 
-In power-down every stage holds one device off with the full supply across it. That device only drives the transition away from the idle state, which turns a bridge device on or the clamp off, so it is long (L 0.6 um for `sg13_hv_nmos`, 1.0 um for `sg13_hv_pmos`) and narrow. The device that is on while idle drives the return to idle, which turns the bridge off and the clamp on, so it is short and wide. The bridge therefore opens fast and closes slowly, and the difference is the dead time of each leg. Note that a bridge device starts to conduct early in its slow gate edge (its gate has to move only by a threshold) and stops late in its fast edge, so the stages are skewed more than the thresholds alone would suggest. The weak NMOS next to the output of `pd_p_b` and `pd_n_b` (2.5 um per unit) sets most of the dead time at a pull-up-to-pull-down change, and the weak PMOS of `pu_p` and `pu_n` (6 um) most of it at the opposite change. The sizes are listed once, in `lattx/stages.py`, per unit for the group driver. The group of n units has every width multiplied by n, so that both groups reach their units with the same delay.
+In power-down every stage holds one device off with the full supply across it. That device only drives the transition away from the idle state, which turns a bridge device on or the clamp off, so it is long (L 0.6 um for `sg13_hv_nmos`, 1.0 um for `sg13_hv_pmos`) and narrow. The device that is on while idle drives the return to idle, which turns the bridge off and the clamp on, so it is short and wide. The bridge therefore opens fast and closes slowly, and the difference is the dead time of each leg. Note that a bridge device starts to conduct early in its slow gate edge (its gate has to move only by a threshold) and stops late in its fast edge, so the stages are skewed more than the thresholds alone would suggest. The dead time at a pull-up-to-pull-down change was tuned with the weak NMOS next to the output of `pd_p_b` and `pd_n_b` (2.5 um per unit), and at the opposite change with the weak PMOS of `pu_p` and `pu_n` (6 um) and the strong NMOS of the pull-down drivers. The sizes are listed once, in `lattx/stages.py`, per unit for the group driver. The group of n units has every width multiplied by n, so that both groups reach their units with the same delay.
 
-The last stages were sized on the extracted units. Their leakage at ff_hot is dominated by the weak PMOS of the pull-down drivers (40 um, L 1.0 um, per leg), which the dead time at the slow corners does not let you shrink much further.
+The last stages were sized on the extracted units. By their widths, the weak PMOS of the pull-down drivers (40 um, L 1.0 um, per leg) is the largest share of their leakage at ff_hot. A narrower one was not tried.
 
 ## Benches and rows
 
@@ -69,7 +69,7 @@ These are the worst figures of `signoff run signoff/primitives.toml` at commit 1
 
 The two groups differ by at most 0.026 ns (ss_hot). The clamp conducts 0.3 to 0.5 ns before the last bridge device lets go, so the gap is 0 at every corner and the clamp and the pull-down of leg p overlap briefly at the closing edge. The same run gives the 3-stage chain 0.77 ns and 4.76 ns and the 5-stage chain 1.00 ns and 5.50 ns for the fast and the slow edge at ss_hot, and 0.76 nA and 2.28 nA of leakage at ff_hot.
 
-At the start of a burst the clamp lets go slowly while the pull-downs of both legs turn on, so for 1 to 3 ns the clamp and the pull-downs conduct together. This happens once per burst, before the first half-cycle, and no row holds it yet.
+At the start of a burst the clamp lets go slowly while the pull-downs of both legs turn on, so the clamp and the pull-downs conduct together, by the same thresholds for 0.41 to 0.78 ns in the group of one (same run, read from its waveform tables). This happens once per burst, before the first half-cycle, and no row holds it yet.
 
 ## Fault
 
