@@ -1,0 +1,130 @@
+"""Transistor-level cells: device tables with their layout order."""
+
+from dataclasses import dataclass
+
+from lattx import kit
+
+MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+DIRECTIONS = ("in", "out", "inout")
+SUBSTRATE = "vss"
+
+
+@dataclass(frozen=True)
+class Device:
+    """One MOS device; width is the total over its fingers, in um."""
+    name: str
+    model: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    width: float
+    length: float
+    fingers: int = 1
+
+    @property
+    def polarity(self):
+        return kit.device(self.model)["polarity"]
+
+    @property
+    def thick(self):
+        return self.model.startswith("sg13_hv")
+
+
+@dataclass(frozen=True)
+class Section:
+    """Devices under one NWell and one oxide, drawn left to right as (pmos, nmos) columns.
+
+    well is the net of the NWell and of its taps; either name of a column may be None.
+    """
+    well: str
+    columns: tuple
+
+
+@dataclass(frozen=True)
+class Circuit:
+    """A cell: ports as (net, direction), devices, sections left to right, and inner nets
+    that are labelled in the layout so that benches can reach them after extraction."""
+    name: str
+    ports: tuple
+    devices: tuple
+    sections: tuple
+    labels: tuple = ()
+
+    def device(self, name):
+        for device in self.devices:
+            if device.name == name:
+                return device
+        raise kit.ParameterError(f"{self.name}.device", name, "is not a device of the cell")
+
+    @property
+    def nets(self):
+        found = []
+        for device in self.devices:
+            for net in (device.drain, device.gate, device.source, device.bulk):
+                if net not in found:
+                    found.append(net)
+        return found
+
+
+def check(circuit):
+    """Stop on a table the generator cannot draw or that disagrees with itself."""
+    names = [device.name for device in circuit.devices]
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise kit.ParameterError(f"{circuit.name}.devices", repeated, "names repeat")
+    for device in circuit.devices:
+        where = f"{circuit.name}.{device.name}"
+        if device.model not in MODELS:
+            raise kit.ParameterError(f"{where}.model", device.model,
+                                     f"must be one of {', '.join(MODELS)}")
+        facts = kit.device(device.model)
+        fingers = kit.count(f"{where}.fingers", device.fingers)
+        width = kit.length_nm(f"{where}.width", device.width)
+        if width % (fingers * kit.GRID_NM) or width // fingers < facts["wmin_nm"]:
+            raise kit.ParameterError(f"{where}.width", device.width,
+                                     f"does not split into {fingers} fingers of at least "
+                                     f"{facts['wmin_nm'] / 1000:g} um on the grid")
+        kit.length_nm(f"{where}.length", device.length, facts["lmin_nm"])
+    for net, direction in circuit.ports:
+        if direction not in DIRECTIONS:
+            raise kit.ParameterError(f"{circuit.name}.ports", (net, direction),
+                                     f"direction must be one of {', '.join(DIRECTIONS)}")
+        if net not in circuit.nets:
+            raise kit.ParameterError(f"{circuit.name}.ports", net, "is on no device")
+    for net in circuit.labels:
+        if net not in circuit.nets:
+            raise kit.ParameterError(f"{circuit.name}.labels", net, "is on no device")
+
+    # every device in exactly one column of a section whose well it shares
+    placed = []
+    for section in circuit.sections:
+        oxides = set()
+        for column in section.columns:
+            if len(column) != 2:
+                raise kit.ParameterError(f"{circuit.name}.columns", column,
+                                         "must be a (pmos, nmos) pair")
+            for name, polarity in zip(column, "pn"):
+                if name is None:
+                    continue
+                device = circuit.device(name)
+                if device.polarity != polarity:
+                    raise kit.ParameterError(f"{circuit.name}.columns", name,
+                                             f"is not a {polarity}MOS device")
+                if polarity == "n" and device.bulk != SUBSTRATE:
+                    raise kit.ParameterError(f"{circuit.name}.{name}.bulk", device.bulk,
+                                             f"must be the substrate net {SUBSTRATE}")
+                if polarity == "p" and device.bulk != section.well:
+                    raise kit.ParameterError(f"{circuit.name}.{name}.bulk", device.bulk,
+                                             f"differs from the section's well {section.well}")
+                oxides.add(device.thick)
+                placed.append(name)
+        if len(oxides) > 1:
+            raise kit.ParameterError(f"{circuit.name}.sections", section.well,
+                                     "mixes thick and thin oxide")
+    missing = sorted(set(names) - set(placed))
+    twice = sorted({name for name in placed if placed.count(name) > 1})
+    if missing or twice:
+        raise kit.ParameterError(f"{circuit.name}.sections", missing or twice,
+                                 "leave devices out" if missing else "place devices twice")
+    return circuit
