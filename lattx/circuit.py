@@ -128,3 +128,81 @@ def check(circuit):
         raise kit.ParameterError(f"{circuit.name}.sections", missing or twice,
                                  "leave devices out" if missing else "place devices twice")
     return circuit
+
+
+class Builder:
+    """Collects the devices and columns of a circuit, gate by gate."""
+
+    def __init__(self, name, ports, labels=()):
+        self.name = name
+        self.ports = tuple(ports)
+        self.labels = tuple(labels)
+        self.devices = []
+        self.sections = []
+
+    def section(self, well):
+        self.sections.append((well, []))
+
+    def _add(self, name, model, drain, gate, source, bulk, size):
+        width, length = size[0], size[1]
+        fingers = size[2] if len(size) > 2 else 1
+        device = Device(name, model, drain, gate, source, bulk, width, length, fingers)
+        self.devices.append(device)
+        return device
+
+    def column(self, pmos=None, nmos=None):
+        self.sections[-1][1].append((pmos.name if pmos else None, nmos.name if nmos else None))
+
+    def _models(self, thick):
+        return ("sg13_hv_pmos", "sg13_hv_nmos") if thick else ("sg13_lv_pmos", "sg13_lv_nmos")
+
+    def pmos(self, name, drain, gate, source, size, thick=False):
+        return self._add(name, self._models(thick)[0], drain, gate, source,
+                         self.sections[-1][0], size)
+
+    def nmos(self, name, drain, gate, source, size, thick=False):
+        return self._add(name, self._models(thick)[1], drain, gate, source, SUBSTRATE, size)
+
+    def inverter(self, name, source, output, pmos, nmos, thick=False):
+        well = self.sections[-1][0]
+        self.column(self.pmos(f"MP_{name}", output, source, well, pmos, thick),
+                    self.nmos(f"MN_{name}", output, source, SUBSTRATE, nmos, thick))
+
+    def nand2(self, name, near, far, output, pmos, nmos, thick=False):
+        """near drives the NMOS next to the output, far the one on vss."""
+        well = self.sections[-1][0]
+        stack = f"{name}_stack"
+        self.column(self.pmos(f"MP_{name}_{near}", output, near, well, pmos, thick),
+                    self.nmos(f"MN_{name}_{near}", output, near, stack, nmos, thick))
+        self.column(self.pmos(f"MP_{name}_{far}", output, far, well, pmos, thick),
+                    self.nmos(f"MN_{name}_{far}", stack, far, SUBSTRATE, nmos, thick))
+
+    def nor2(self, name, near, far, output, pmos, nmos, thick=False):
+        """near drives the PMOS next to the output, far the one on the well supply."""
+        well = self.sections[-1][0]
+        stack = f"{name}_stack"
+        self.column(self.pmos(f"MP_{name}_{near}", output, near, stack, pmos, thick),
+                    self.nmos(f"MN_{name}_{near}", output, near, SUBSTRATE, nmos, thick))
+        self.column(self.pmos(f"MP_{name}_{far}", stack, far, well, pmos, thick),
+                    self.nmos(f"MN_{name}_{far}", output, far, SUBSTRATE, nmos, thick))
+
+    def transmission(self, name, source, output, on, off, pmos, nmos):
+        """Passes source to output while on is high and off is low."""
+        self.column(self.pmos(f"MP_{name}", output, off, source, pmos),
+                    self.nmos(f"MN_{name}", output, on, source, nmos))
+
+    def build(self):
+        sections = tuple(Section(well, tuple(columns)) for well, columns in self.sections)
+        return check(Circuit(self.name, self.ports, tuple(self.devices), sections,
+                             self.labels))
+
+
+def spice(circuit):
+    """The circuit as a SPICE subcircuit, ports in order."""
+    lines = [f".subckt {circuit.name} {' '.join(net for net, _ in circuit.ports)}"]
+    for device in circuit.devices:
+        lines.append(f"X{device.name} {device.drain} {device.gate} {device.source} "
+                     f"{device.bulk} {device.model} w={device.width:g}u l={device.length:g}u "
+                     f"ng={device.fingers} m=1")
+    lines.append(f".ends {circuit.name}")
+    return "\n".join(lines) + "\n"
