@@ -44,9 +44,10 @@ def _mos_pins(device, params):
     origin = _origin(drawing)
     shapes = drawing["shapes"]
     active = max(shapes[("Activ", "drawing")], key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
-    strips = [b for b in shapes[("Metal1", "drawing")] if _inside(b, active)]
-    strips.sort()
-    gates = sorted(shapes[("GatPoly", "drawing")])
+
+    # The kit's pmos PCell draws its first gate and first strip twice, so drop repeats.
+    strips = sorted({b for b in shapes[("Metal1", "drawing")] if _inside(b, active)})
+    gates = sorted(set(shapes[("GatPoly", "drawing")]))
     if len(strips) != params["ng"] + 1 or len(gates) != params["ng"]:
         raise RuntimeError(f"{device} PCell drew {len(strips)} strips and {len(gates)} gates "
                            f"for ng={params['ng']}")

@@ -79,6 +79,11 @@ def gate_contacts(design, instance, gates, top_side, clearance=300):
             rect(design, "GatPoly", left, poly_bottom, right, active[1] + 100)
         rect(design, "Cont", cut_left, cut_bottom, cut_left + size, cut_bottom + size)
         lefts.append(cut_left)
+
+        # widen a short gate into a head that encloses its contact
+        if right - left < size + 2 * enclosure:
+            rect(design, "GatPoly", cut_left - enclosure, cut_bottom - enclosure,
+                 cut_left + size + enclosure, cut_bottom + size + enclosure)
     return (min(lefts) - pad, cut_bottom - pad, max(lefts) + size + pad,
             cut_bottom + size + pad)
 
