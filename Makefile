@@ -10,6 +10,7 @@ KPEX := build/kpex-venv/bin/kpex
 PEX_MODE ?= CC
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := hv_nmos_row_2 hv_nmos_row_16 hv_pmos_row_2 hv_pmos_row_16 \
+         lv_nmos_row_2 lv_nmos_row_16 lv_pmos_row_2 lv_pmos_row_16 \
          output_leg_quarter output_leg_full tapered_chain_3 tapered_chain_5 \
          group_driver_1 group_driver_8 segment_unit_quarter segment_unit_full
 SOURCES := $(wildcard lattx/*.py lattx/primitives/*.py)

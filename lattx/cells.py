@@ -16,6 +16,18 @@ CELLS = {
     "hv_pmos_row_16": (transistor_row.generate,
                        {"device": "sg13_hv_pmos", "fingers": 16, "finger_width": 2.0,
                         "length": 0.45}),
+    "lv_nmos_row_2": (transistor_row.generate,
+                      {"device": "sg13_lv_nmos", "fingers": 2, "finger_width": 1.0,
+                       "length": 0.13}),
+    "lv_nmos_row_16": (transistor_row.generate,
+                       {"device": "sg13_lv_nmos", "fingers": 16, "finger_width": 1.0,
+                        "length": 0.13}),
+    "lv_pmos_row_2": (transistor_row.generate,
+                      {"device": "sg13_lv_pmos", "fingers": 2, "finger_width": 1.0,
+                       "length": 0.13}),
+    "lv_pmos_row_16": (transistor_row.generate,
+                       {"device": "sg13_lv_pmos", "fingers": 16, "finger_width": 1.0,
+                        "length": 0.13}),
 }
 
 # Leg sizing: wide fingers, one ballast per slice of two fingers

@@ -44,14 +44,28 @@ def test_unknown_cell_stops(generator):
     assert "parameter cell='nokit_cell'" in result.stderr
 
 
-def test_row_ports_and_fingers(generator):
-    result = generator("hv_pmos_row_16")
+ROWS = ["hv_nmos_row_2", "hv_nmos_row_16", "hv_pmos_row_2", "hv_pmos_row_16",
+        "lv_nmos_row_2", "lv_nmos_row_16", "lv_pmos_row_2", "lv_pmos_row_16"]
+
+
+@pytest.mark.parametrize("cell", ROWS)
+def test_row_ports_and_fingers(generator, cell):
+    from lattx import cells
+    params = cells.CELLS[cell][1]
+    result = generator(cell)
     assert result.returncode == 0
-    layout, top, found = labels(generator.out / "hv_pmos_row_16.gds", "hv_pmos_row_16")
+    layout, top, found = labels(generator.out / f"{cell}.gds", cell)
     assert found == {"D": (10, 2), "S": (10, 2), "G": (8, 2), "B": (8, 2)}
+
+    # one gate per finger over the active
     gates = kdb.Region(top.begin_shapes_rec(layout.find_layer(5, 0))) & \
         kdb.Region(top.begin_shapes_rec(layout.find_layer(1, 0)))
-    assert gates.merged().count() == 16
+    assert gates.merged().count() == params["fingers"]
+
+    # thick oxide on the HV rows only
+    oxide = layout.find_layer(44, 0)
+    thick = oxide is not None and not kdb.Region(top.begin_shapes_rec(oxide)).is_empty()
+    assert thick == params["device"].startswith("sg13_hv")
 
 
 def pin_boxes(layout, top):

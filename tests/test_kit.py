@@ -42,7 +42,7 @@ def test_width_just_below_minimum():
 
 @pytest.mark.parametrize("device, shortest, too_short",
                          [("sg13_hv_nmos", 0.45, 0.445), ("sg13_hv_pmos", 0.40, 0.395),
-                          ("sg13_lv_nmos", 0.13, 0.125)])
+                          ("sg13_lv_nmos", 0.13, 0.125), ("sg13_lv_pmos", 0.13, 0.125)])
 def test_length_just_below_minimum(device, shortest, too_short):
     kit.mos(device, 1.0, shortest, 2)
     with pytest.raises(kit.ParameterError) as error:

@@ -1,0 +1,24 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+F {}
+E {}
+T {LV PMOS row, 16 fingers of 1 um, strapped, well tap in the cell} 0 -180 0 0 0.3 0.3 {}
+N 120 -80 120 -120 {lab=S}
+N 120 -20 120 20 {lab=D}
+N 40 -50 80 -50 {lab=G}
+N 120 -50 160 -50 {lab=B}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -50 0 0 {name=M1
+l=0.13u
+w=16u
+ng=16
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {iopin.sym} 120 -120 3 0 {name=p1 lab=S}
+C {iopin.sym} 120 20 1 0 {name=p2 lab=D}
+C {ipin.sym} 40 -50 0 0 {name=p3 lab=G}
+C {iopin.sym} 160 -50 0 0 {name=p4 lab=B}

@@ -37,10 +37,23 @@ CI runs `.ci/run`, which installs what it uses (klayout-pex in its own environme
 |---|---|
 | `hv_nmos_row_2`, `hv_nmos_row_16` | `sg13_hv_nmos` row, 2 um fingers, L 0.45 um, strapped, with its substrate tap (ports D, G, S, B) |
 | `hv_pmos_row_2`, `hv_pmos_row_16` | `sg13_hv_pmos` row, 2 um fingers, L 0.45 um, strapped, with its well tap (ports D, G, S, B) |
+| `lv_nmos_row_2`, `lv_nmos_row_16` | `sg13_lv_nmos` row, 1 um fingers, L 0.13 um, strapped, with its substrate tap (ports D, G, S, B) |
+| `lv_pmos_row_2`, `lv_pmos_row_16` | `sg13_lv_pmos` row, 1 um fingers, L 0.13 um, strapped, with its well tap (ports D, G, S, B) |
 | `output_leg_quarter`, `output_leg_full` | output leg of 2 or 6 slices and its clamp device (ports out, vdd, vss, gp, gn, gc) |
 | `tapered_chain_3`, `tapered_chain_5` | tapered inverter chain skewed for power-down, 3 or 5 stages (ports in, out, vdd, vss) |
 | `segment_unit_quarter`, `segment_unit_full` | two output legs and the last stage of each of their five gate chains |
 | `group_driver_1`, `group_driver_8` | gating and pre-drivers of a binary group of 1 or 8 units |
+
+In a transistor row the gates are strapped on Metal1 above the device, and the sources and drains run on two Metal2 rails across it. The HV rows lie under ThickGateOx and the LV rows do not. A 0.13 um gate is narrower than a contact with its poly enclosure, so each LV gate is widened into a 0.30 um poly head around its contact, which sits 0.3 um above the active.
+
+| Cell | Size (um) |
+|---|---|
+| `hv_nmos_row_2`, `hv_nmos_row_16` | 3.20 x 4.54, 14.82 x 4.54 |
+| `hv_pmos_row_2`, `hv_pmos_row_16` | 3.20 x 5.04, 14.82 x 5.04 |
+| `lv_nmos_row_2`, `lv_nmos_row_16` | 1.38 x 3.14, 8.52 x 3.14 |
+| `lv_pmos_row_2`, `lv_pmos_row_16` | 2.56 x 4.04, 9.70 x 4.04 |
+
+The sizes are the outlines printed by `make layout` on 2026-12-20. The four LV rows pass DRC and LVS in `signoff run signoff/primitives.toml --only drc,lvs` of the same day.
 
 A slice of the output leg is a pull-up `sg13_hv_pmos`, a pull-down `sg13_hv_nmos` and one `rppd` ballast segment (b 0) from their shared drain to the output. The clamp `sg13_hv_pmos` ties the output to vdd. The quarter leg has a quarter of the full leg's conductance, not a quarter of its slices, so that every finger stays at 40 um or more.
 
