@@ -163,6 +163,21 @@ FAULTS = [
     ("two items of one name", "no_pulse", ["--set", "x:v(ph1)", "--pair", "x:v(ph1):v(ph1)"],
      {}, "two items are named x"),
     ("no item", "no_pulse", [], {}, "give at least one --set or --pair"),
+    ("pulse across a window edge", "straddle", ["--set", "x:v(ph1)", "--windows", "0:100e-9:2"],
+     {}, "v(ph1) is high across the edge of window 1 at 1e-07 s"),
+    ("window without a pulse", "gap_window", ["--set", "x:v(ph1)", "--windows", "0:50e-9:3"],
+     {}, "v(ph1) has no pulse in window 2"),
+    ("pulse outside the windows", "gap_window", ["--set", "x:v(ph1)", "--windows",
+                                                 "0:50e-9:1"],
+     {}, "v(ph1) has a pulse at 1.1e-07 s outside every window"),
+    ("windows beyond the data", "straddle", ["--set", "x:v(ph1)", "--windows", "0:100e-9:3"],
+     {}, "beyond the data"),
+    ("window count of zero", "straddle", ["--set", "x:v(ph1)", "--windows", "0:100e-9:0"],
+     {}, "the count must be a whole number above 0"),
+    ("garbled windows", "straddle", ["--set", "x:v(ph1)", "--windows", "0:100e-9"],
+     {}, "give START:PITCH:COUNT"),
+    ("windows with a pair", "straddle", ["--pair", "x:v(ph1):v(ph2)", "--windows", "0:1e-7:1"],
+     {}, "--windows applies to --set items only"),
     ("no supply option", "no_pulse", ["--set", "x:v(ph1)"], {"supply": None},
      "the following arguments are required: --supply"),
 ]
@@ -176,6 +191,13 @@ def test_fault_exits_nonzero(case, items, options, message):
     assert result.stdout == ""
     assert len(result.stderr.splitlines()) == 1
     assert message in result.stderr
+
+
+@pytest.mark.parametrize("case", ["windows_more_first", "windows_fewer_first"])
+def test_windows_count_apart(case):
+    found = figures(run(case, "--set", "w:v(ph)", "--windows", f"50e-9:{50 * 62.5e-9}:2"))
+    assert found == pytest.approx({"w_pulses_min": 47, "w_pulses_max": 48,
+                                   "w_min_pct": 4.0}, abs=CLOSE)
 
 
 def test_failed_item_prints_none_of_its_figures():

@@ -45,8 +45,8 @@ class PhaseSet:
         self.columns = column_list(columns, where)
 
     def figures(self, widths, period):
-        counts = [len(widths[column]) for column in self.columns]
-        narrowest = min(min(widths[column]) for column in self.columns)
+        counts = [len(found) for column in self.columns for found in widths[column]]
+        narrowest = min(min(found) for column in self.columns for found in widths[column])
         return {
             f"{self.name}_pulses_min": min(counts),
             f"{self.name}_pulses_max": max(counts),
@@ -66,7 +66,7 @@ class Pair:
         self.columns = [field.strip() for field in fields[1:]]
 
     def figures(self, widths, period):
-        a, b = (widths[column] for column in self.columns)
+        a, b = (widths[column][0] for column in self.columns)
         return {
             f"{self.name}_a_pulses": len(a),
             f"{self.name}_b_pulses": len(b),
@@ -89,8 +89,52 @@ def read_table(path, supply_column):
     return table, supply
 
 
-def pulse_widths(table, column, supply):
-    """Widths of the intervals in which the column is above half of the supply."""
+class Windows:
+    """Equal windows of the time axis, each counted as a column of its own."""
+
+    def __init__(self, text):
+        where = f"--windows {text}"
+        fields = text.split(":")
+        if len(fields) != 3:
+            raise MeasureError(f"{where}: give START:PITCH:COUNT")
+        self.start = number(fields[0], where)
+        self.pitch = number(fields[1], where)
+        if self.pitch <= 0:
+            raise MeasureError(f"{where}: the pitch must be positive")
+        if not re.fullmatch(r"[1-9]\d*", fields[2]):
+            raise MeasureError(f"{where}: the count must be a whole number above 0")
+        self.count = int(fields[2])
+
+    def bounds(self):
+        return [(self.start + index * self.pitch, self.start + (index + 1) * self.pitch)
+                for index in range(self.count)]
+
+    def split(self, column, spans, times):
+        if self.start < times[0] or self.start + self.count * self.pitch > times[-1]:
+            raise MeasureError(f"the windows run from {self.start:g} s to "
+                               f"{self.start + self.count * self.pitch:g} s, beyond the data")
+        bounds = self.bounds()
+        for start, end in spans:
+            if end <= bounds[0][0] or start >= bounds[-1][1]:
+                raise MeasureError(f"{column} has a pulse at {start:g} s outside every window")
+        found = []
+        for number_, (low, high) in enumerate(bounds):
+            inside = []
+            for start, end in spans:
+                if start < low < end or start < high < end:
+                    raise MeasureError(f"{column} is high across the edge of window "
+                                       f"{number_ + 1} at {low if start < low else high:g} s")
+                if low <= start and end <= high:
+                    inside.append(end - start)
+            if not inside:
+                raise MeasureError(f"{column} has no pulse in window {number_ + 1}")
+            found.append(inside)
+        return found
+
+
+def pulse_widths(table, column, supply, windows=None):
+    """Widths of the intervals in which the column is above half of the supply, as one list,
+    or one list for each window."""
     values = table.wave(column).values
     margin = Wave(column, table.times,
                   [value - level / 2 for value, level in zip(values, supply.values)])
@@ -101,7 +145,9 @@ def pulse_widths(table, column, supply):
         raise MeasureError(f"{column} is still high at the end of the data")
     if not spans:
         raise MeasureError(f"{column} never rises above half of {supply.name}")
-    return [end - start for start, end in spans]
+    if windows is None:
+        return [[end - start for start, end in spans]]
+    return windows.split(column, spans, table.times)
 
 
 def setup(arguments):
@@ -110,6 +156,9 @@ def setup(arguments):
         raise MeasureError("--period must be positive")
 
     # read the items and keep their figure names apart
+    windows = Windows(arguments.windows) if arguments.windows else None
+    if windows and arguments.pair:
+        raise MeasureError("--windows applies to --set items only")
     items = [PhaseSet(text) for text in arguments.set] + [Pair(text) for text in arguments.pair]
     if not items:
         raise MeasureError("give at least one --set or --pair")
@@ -123,7 +172,7 @@ def setup(arguments):
     for item in items:
         for column in item.columns:
             table.wave(column)
-    return table, supply, period, items
+    return table, supply, period, items, windows
 
 
 def show(value):
@@ -146,11 +195,14 @@ def main(argv=None):
     parser.add_argument("--set", action="append", default=[], metavar="NAME:COL1,COL2,...",
                         help="phase signals; prints NAME_pulses_min, NAME_pulses_max and "
                              "NAME_min_pct (repeatable)")
+    parser.add_argument("--windows", metavar="START:PITCH:COUNT",
+                        help="count each --set column in COUNT windows of PITCH seconds from "
+                             "START, each window as a column of its own")
     parser.add_argument("--pair", action="append", default=[], metavar="NAME:COLA:COLB",
                         help="half-cycles of a burst; prints NAME_a_pulses, NAME_b_pulses, "
                              "NAME_count_diff (a minus b) and NAME_min_pct (repeatable)")
     try:
-        table, supply, period, items = setup(parser.parse_args(argv))
+        table, supply, period, items, windows = setup(parser.parse_args(argv))
     except MeasureError as error:
         print(f"pulses: {error}", file=sys.stderr)
         return 1
@@ -160,7 +212,8 @@ def main(argv=None):
     failed = False
     for item in items:
         try:
-            widths = {column: pulse_widths(table, column, supply) for column in item.columns}
+            widths = {column: pulse_widths(table, column, supply, windows)
+                      for column in item.columns}
             found = item.figures(widths, period)
         except MeasureError as error:
             print(f"pulses: {item.option} {item.name}: {error}", file=sys.stderr)

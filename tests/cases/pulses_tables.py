@@ -157,6 +157,30 @@ def open_start():
                  40.0)
 
 
+def windows(fewer_first):
+    """ph over two windows of 50 periods from 50 ns: 48 and 47 pulses of half a period, the
+    window of 47 holding one 2.5 ns runt; either window first."""
+    half = PERIOD / 2
+    pitch = 50 * PERIOD
+    full = train(48, half)
+    short = train(47, lambda index: 2.5 if index == 20 else half, first=START + pitch)
+    if fewer_first:
+        full = train(48, half, first=START + pitch)
+        short = train(47, lambda index: 2.5 if index == 20 else half)
+    return table({"v(vddl)": level(VDDL), "v(ph)": pulses(sorted(full + short))},
+                 50.0 + 2 * pitch + 10.0)
+
+
+def straddle():
+    """One pulse from 90 ns to 120 ns across the edge of a window at 100 ns."""
+    return small([(10.0, 20.0), (90.0, 120.0)], end=200.0)
+
+
+def gap_window():
+    """Pulses from 10 ns to 20 ns and from 110 ns to 120 ns, none between."""
+    return small([(10.0, 20.0), (110.0, 120.0)], end=200.0)
+
+
 def replay_deck():
     """An ngspice deck that plays the hand case through PWL sources and writes it with wrdata."""
     def pwl(wave):
@@ -189,6 +213,10 @@ def cases():
         "runts_last": runts(False),
         "counts": counts(),
         "hand": table(hand(), START + 49 * PERIOD),
+        "windows_more_first": windows(False),
+        "windows_fewer_first": windows(True),
+        "straddle": straddle(),
+        "gap_window": gap_window(),
         "threshold": threshold(),
         "droop": droop(),
         "no_pulse": small([(10.0, 20.0)], end=30.0),
