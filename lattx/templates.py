@@ -43,10 +43,13 @@ def _mos_pins(device, params):
     drawing = _read(device, params)
     origin = _origin(drawing)
     shapes = drawing["shapes"]
-    active = max(shapes[("Activ", "drawing")], key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
-    strips = [b for b in shapes[("Metal1", "drawing")] if _inside(b, active)]
-    strips.sort()
-    gates = sorted(shapes[("GatPoly", "drawing")])
+
+    # narrow fingers come as a dog bone of three boxes, and some PCells draw shapes twice
+    boxes = shapes[("Activ", "drawing")]
+    active = (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes),
+              max(b[3] for b in boxes))
+    strips = sorted({b for b in shapes[("Metal1", "drawing")] if _inside(b, active)})
+    gates = sorted(set(shapes[("GatPoly", "drawing")]))
     if len(strips) != params["ng"] + 1 or len(gates) != params["ng"]:
         raise RuntimeError(f"{device} PCell drew {len(strips)} strips and {len(gates)} gates "
                            f"for ng={params['ng']}")
