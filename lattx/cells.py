@@ -1,7 +1,8 @@
 """The cells lattx builds, with their sizes."""
 
 from lattx import stages
-from lattx.primitives import chain, group_driver, output_leg, segment_unit, transistor_row
+from lattx.primitives import chain, cmos_cell, group_driver, output_leg, segment_unit
+from lattx.primitives import transistor_row
 
 CELLS = {
     "hv_nmos_row_2": (transistor_row.generate,
@@ -50,3 +51,8 @@ UNITS = {"segment_unit_full": ("output_leg_full", stages.UNIT_FULL),
          "segment_unit_quarter": ("output_leg_quarter", stages.UNIT_QUARTER)}
 for _name, (_leg, _gates) in UNITS.items():
     CELLS[_name] = (segment_unit.generate, {"leg": CELLS[_leg][1], "gates": _gates})
+
+# Transistor-level cells, each a circuit.Circuit drawn by cmos_cell
+CIRCUITS = {}
+for _name, _circuit in CIRCUITS.items():
+    CELLS[_name] = (cmos_cell.generate, {"circuit": _circuit})
