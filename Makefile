@@ -9,9 +9,14 @@ KPEX_PYTHON ?= /root/.pyenv/versions/3.12.1/bin/python
 KPEX := build/kpex-venv/bin/kpex
 PEX_MODE ?= CC
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+
+# rules and names of the transistor-level cells in cells.CIRCUITS
+include build/circuits.mk
+
 CELLS := hv_nmos_row_2 hv_nmos_row_16 hv_pmos_row_2 hv_pmos_row_16 \
          output_leg_quarter output_leg_full tapered_chain_3 tapered_chain_5 \
-         group_driver_1 group_driver_8 segment_unit_quarter segment_unit_full
+         group_driver_1 group_driver_8 segment_unit_quarter segment_unit_full \
+         $(CIRCUIT_CELLS)
 SOURCES := $(wildcard lattx/*.py lattx/primitives/*.py)
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
@@ -50,6 +55,11 @@ xschem/group_driver_%.sch xschem/group_driver_%.sym: $(VIEW_SOURCES)
 
 xschem/segment_unit_%.sch xschem/segment_unit_%.sym: $(VIEW_SOURCES) xschem/output_leg_%.sym
 	$(PYTHON) lattx/schematic.py segment_unit_$*
+
+# each transistor-level cell's views follow its device table
+build/circuits.mk: lattx/cells.py lattx/schematic.py
+	@mkdir -p build
+	$(PYTHON) lattx/schematic.py --rules > $@
 
 # klayout-pex, installed by .ci/run
 $(KPEX):

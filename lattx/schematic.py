@@ -1,4 +1,4 @@
-"""xschem views of the stage cells, written from the generator's sizes."""
+"""xschem views of the stage and transistor-level cells, written from their tables."""
 
 import os
 import re
@@ -43,9 +43,9 @@ class _Sheet:
         self.labels += 1
         self.lines.append(_label(self.labels, x, y, net, 0 if left else 1))
 
-    def mos(self, kind, name, x, y, mos, gate, drain, source, bulk):
-        symbol = f"sg13g2_pr/sg13_hv_{kind}.sym"
-        self.lines.append(_device(symbol, name, x, y, mos))
+    def mos(self, kind, name, x, y, mos, gate, drain, source, bulk, model=None):
+        model = model or f"sg13_hv_{kind}"
+        self.lines.append(_device(f"sg13g2_pr/{model}.sym", name, x, y, mos))
 
         # the PMOS symbol has its source on top, the NMOS its drain
         top, bottom = (source, drain) if kind == "pmos" else (drain, source)
@@ -155,6 +155,56 @@ def group_sheet(name):
     return sheet.text()
 
 
+def circuit_sheet(circuit):
+    """Flat sheet of a transistor-level cell, one column of the table after another."""
+    sections = len(circuit.sections)
+    title = (f"{circuit.name}: {len(circuit.devices)} devices in {sections} "
+             f"section{'s' if sections > 1 else ''}")
+    sheet = _Sheet(title, "the device tables of cells.CIRCUITS")
+    sheet.ports(circuit.ports)
+    x = 200
+    for section in circuit.sections:
+        for column in section.columns:
+            for device_name, y in zip(column, (-240, -100)):
+                if device_name is None:
+                    continue
+                device = circuit.device(device_name)
+                kind = "pmos" if device.polarity == "p" else "nmos"
+                sheet.mos(kind, device.name, x, y, device, device.gate, device.drain,
+                          device.source, device.bulk, model=device.model)
+            x += COLUMN_PITCH
+        x += STAGE_PITCH - COLUMN_PITCH
+    return sheet.text()
+
+
+def circuit_sources(name):
+    """Files the views of a transistor-level cell are written from, for make.
+
+    A table held as a global of a lattx module names that module; any other table is
+    taken to depend on every generator source.
+    """
+    circuit = cells.CIRCUITS[name]
+    folder = os.path.join(ROOT, "lattx")
+    modules = []
+    for module in list(sys.modules.values()):
+        path = getattr(module, "__file__", None) or ""
+        if (path.startswith(folder + os.sep) and module is not cells
+                and any(value is circuit for value in vars(module).values())):
+            modules.append(os.path.relpath(path, ROOT))
+    return ["lattx/circuit.py", WRITER, "lattx/cells.py"] + (sorted(modules) or ["$(SOURCES)"])
+
+
+def circuit_rules():
+    """Make rules that write the views of every transistor-level cell."""
+    lines = [f"# written by {WRITER} --rules from cells.CIRCUITS\n",
+             f"CIRCUIT_CELLS := {' '.join(cells.CIRCUITS)}\n"]
+    for name in cells.CIRCUITS:
+        lines.append(f"\nxschem/{name}.sch xschem/{name}.sym &: "
+                     f"{' '.join(circuit_sources(name))}\n"
+                     f"\t$(PYTHON) {WRITER} {name}\n")
+    return "".join(lines)
+
+
 def symbol(ports):
     """Subcircuit symbol, pins in port order, inputs on the left and the others on the right."""
     sides = {name: -1 if direction == "in" else 1 for name, direction in ports}
@@ -195,13 +245,19 @@ def views(name):
         return unit_sheet(name), UNIT_PORTS
     if name in cells.GROUPS:
         return group_sheet(name), GROUP_PORTS
+    if name in cells.CIRCUITS:
+        return circuit_sheet(cells.CIRCUITS[name]), list(cells.CIRCUITS[name].ports)
     raise KeyError(name)
 
 
 def main(argv):
-    known = list(cells.CHAINS) + list(cells.UNITS) + list(cells.GROUPS)
+    if argv[1:] == ["--rules"]:
+        sys.stdout.write(circuit_rules())
+        return 0
+    known = list(cells.CHAINS) + list(cells.UNITS) + list(cells.GROUPS) + list(cells.CIRCUITS)
     if len(argv) < 2 or any(name not in known for name in argv[1:]):
-        print(f"usage: schematic.py CELL... (of {', '.join(known)})", file=sys.stderr)
+        print(f"usage: schematic.py CELL... (of {', '.join(known)}) or schematic.py --rules",
+              file=sys.stderr)
         return 2
     for name in argv[1:]:
         text, ports = views(name)
