@@ -120,6 +120,33 @@ The segment unit stacks leg p under a mirrored leg n, so that their vss straps m
 
 The sizes are the outlines printed by `make layout` on 2026-12-20, and the device counts come from `signoff extract signoff/primitives.toml segment_unit_full group_driver_8` of the same day, which keeps one device per drawn finger. All four cells pass DRC and LVS in `signoff run signoff/primitives.toml` of that day.
 
+## Transistor-level cells
+
+Cells that are not chains of inverters and NANDs, such as the enable re-timer and the level shifters, are written as device tables in the form of `lattx/circuit.py`. A `Circuit` holds its ports with their directions, one `Device` per MOS (model, drain, gate, source, bulk, total width, length and fingers), the sections it is drawn in and the inner nets to be labelled. A section holds devices of one oxide under one NWell, whose net is the section's `well`, as (PMOS, NMOS) columns from left to right. Every NMOS bulk is vss. `circuit.check` stops on a table that disagrees with itself.
+
+You add a cell by entering its table in `cells.CIRCUITS` under the cell's name. `make` then draws it with `lattx/primitives/cmos_cell.py`, writes a flat schematic and a symbol for it under `xschem/` with `lattx/schematic.py`, and netlists it. The views are written again whenever `lattx/circuit.py`, `lattx/schematic.py`, `lattx/cells.py` or the module that holds the table as a global changes. A table that no lattx module holds as a global makes its views depend on every generator source. The cell is signed off once you list it in a signoff configuration.
+
+Each section has a PMOS row under its well tap row and an NMOS row over a substrate tap row, with a tie column at each end and at most 30 um between tie columns. Thick sections lie under ThickGateOx. A PMOS source on the section's well and an NMOS source on vss run straight into their tap, and a device listed with only its drain on that supply is drawn the other way round. Every other terminal reaches the channel between the rows on a Metal2 vertical, one for each net of a column. A net that spans two columns, is a port or a label, or must reach a rail gets a Metal3 track in the channel, and the tracks are assigned by the left-edge algorithm, so the channel grows with the largest number of nets that overlap along x. All sections share the channel. A supply net used as a gate, a drain or a source off its own rail is joined to its rail in a tie column of a section that carries it. vss runs on Metal3 across the cell and each well net across its run of adjacent sections. Ports and labels are pinned on their track or rail.
+
+| Between | Least gap | Reason |
+|---|---|---|
+| columns | 0.7 um | pSD space of neighbouring PMOS |
+| sections on one well net | 0.74 um | nBuLay space on one net, from the nBuLay of the ntap1 PCell |
+| sections on different well nets | 2.44 um | nBuLay space on different nets |
+| tie columns of one section | 1.98 um | nBuLay notch between the ties |
+
+The generator refuses a finger under 0.3 um that is off the 10 nm grid, which the PCell would draw without contacts, a column without a device and a well on vss. A section without PMOS gets no NWell. The verticals of a column never share an x, so a column is at least 0.52 um wide for each net it routes, and the channel holds every net on one straight track. Input ports that reach a single column get a 0.6 um track.
+
+The tables in `tests/cases/sample_circuits.py` exercise the generator. They passed DRC and LVS in `signoff run --only drc,lvs` on a configuration that lists them with the primitives' limits, on 2026-12-20.
+
+| Sample | Contents | Size (um) |
+|---|---|---|
+| `sample_latch` | D-latch with asynchronous clear, thin oxide on vddl | 14.12 x 9.79 |
+| `sample_gates` | NOR2, NAND2, NAND3 and a two-finger inverter | 20.16 x 9.95 |
+| `sample_shifter` | level shifter, thin input stage and thick cascoded latch | 26.74 x 16.78 |
+| `sample_mixed` | corner cases of the routing and a section with an inner tie column | 58.29 x 10.74 |
+| `sample_oxides` | thin and thick sections side by side on one well, two thick sections on another | 30.76 x 10.22 |
+
 ## Repository
 
 | Folder | Contents |
