@@ -28,8 +28,11 @@ def main():
     options.write_context_info = False
     for name in names:
         print(f"draw {name}", flush=True)
-        design = cmos_cell.generate(name, sample_circuits.SAMPLES[name], device_templates,
-                                    grid_set)
+        if name.startswith("random_"):
+            table = sample_circuits.random_circuit(int(name.split("_")[1]))
+        else:
+            table = sample_circuits.SAMPLES[name]
+        design = cmos_cell.generate(name, table, device_templates, grid_set)
         layout = pcell.new_layout()
         top = export.write(design, layout, name, device_templates)
         path = os.path.join(out, f"{name}.gds")

@@ -79,9 +79,13 @@ def planned(sample, width=1000):
     return layout, right
 
 
-@pytest.mark.parametrize("name", sorted(sample_circuits.SAMPLES))
+TABLES = dict(sample_circuits.SAMPLES, **{f"random_{seed}": sample_circuits.random_circuit(seed)
+                                          for seed in range(24)})
+
+
+@pytest.mark.parametrize("name", list(TABLES))
 def test_plan_routes_every_shared_net(name):
-    sample = sample_circuits.SAMPLES[name]
+    sample = TABLES[name]
     layout, right = planned(sample)
     print(name, layout.tracks)
     assert_tracks_apart(layout.spans, layout.tracks)
@@ -238,12 +242,15 @@ def test_generator_refuses(case, table, name, reason):
     assert reason in str(error.value)
 
 
+DRAWN = list(sample_circuits.SAMPLES) + [f"random_{seed}" for seed in range(4)]
+
+
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
     """Every sample drawn to GDS in one KLayout run."""
     out = tmp_path_factory.mktemp("samples")
     command = ["klayout", "-zz", "-r", os.path.join(ROOT, "tests", "draw_circuits.py"),
-               "-rd", f"out={out}"]
+               "-rd", f"out={out}", "-rd", f"cells={','.join(DRAWN)}"]
     print("run:", " ".join(command))
     result = subprocess.run(command, cwd=ROOT, env=kit_env(), capture_output=True, text=True,
                             timeout=600)
@@ -268,9 +275,9 @@ def gates_by_oxide(layout, top):
     return found
 
 
-@pytest.mark.parametrize("name", sorted(sample_circuits.SAMPLES))
+@pytest.mark.parametrize("name", DRAWN)
 def test_drawn_ports_labels_and_gates(drawn, name):
-    sample = sample_circuits.SAMPLES[name]
+    sample = TABLES[name]
     layout, top = read_cell(drawn / f"{name}.gds", name)
 
     # every port and label on Metal3, and nothing else labelled

@@ -1,5 +1,7 @@
 """Sample device tables for the transistor-level cell generator."""
 
+import random
+
 from lattx.circuit import Circuit, Device, Section
 
 LV_N = "sg13_lv_nmos"
@@ -144,3 +146,55 @@ OXIDES = Circuit(
 )
 
 SAMPLES = {circuit.name: circuit for circuit in (LATCH, GATES, SHIFTER, MIXED, OXIDES)}
+
+
+# Section layouts of the random tables, as (well, thick)
+RANDOM_SECTIONS = ([("vddl", False)], [("vddl", False), ("vdd", True)],
+                   [("vdd", True), ("vddl", False), ("vddl", True)],
+                   [("vddl", False), ("vdd", True), ("vddl", False)])
+
+
+def random_circuit(seed):
+    """Table of random columns over eight signal nets and the three supplies, with some
+    sources and drains on supplies, some gates on supplies and random ports and labels."""
+    chance = random.Random(seed)
+    signals = [f"s{index}" for index in range(8)]
+    supplies = ["vss", "vddl", "vdd"]
+    devices = []
+    sections = []
+    for well, thick in chance.choice(RANDOM_SECTIONS):
+        columns = []
+        for _ in range(chance.randint(1, 5)):
+            pair = []
+            for polarity in "pn":
+                if chance.random() < 0.15:
+                    pair.append(None)
+                    continue
+                supply = "vss" if polarity == "n" else well
+                gate = chance.choice(signals + supplies if chance.random() < 0.2 else signals)
+                drain = chance.choice(signals + ([supply] if chance.random() < 0.2 else []))
+                source = supply if chance.random() < 0.5 else chance.choice(signals + supplies)
+                fingers = chance.choice([1, 1, 2, 3])
+                kind = "hv" if thick else "lv"
+                model = f"sg13_{kind}_{polarity}mos"
+                length = chance.choice([0.45, 0.5, 1.0] if thick else [0.13, 0.13, 0.2, 0.3])
+                finger = chance.choice([0.3, 0.5, 1.0, 2.0] if thick else
+                                       [0.15, 0.2, 0.3, 0.5, 1.0])
+                name = f"m{len(devices)}"
+                devices.append(Device(name, model, drain, gate, source, supply,
+                                      round(finger * fingers, 3), length, fingers))
+                pair.append(name)
+            if pair != [None, None]:
+                columns.append(tuple(pair))
+        if not any(pmos for pmos, _ in columns):
+            name = f"m{len(devices)}"
+            devices.append(Device(name, f"sg13_{'hv' if thick else 'lv'}_pmos", "s0", "s1", well,
+                                  well, 0.5, 0.45 if thick else 0.13))
+            columns.append((name, None))
+        sections.append(Section(well, tuple(columns)))
+    nets = list(dict.fromkeys(net for device in devices
+                              for net in (device.drain, device.gate, device.source, device.bulk)))
+    ports = tuple((net, "inout") for net in nets if net in supplies or chance.random() < 0.4)
+    labels = tuple(net for net in nets if net not in dict(ports) and chance.random() < 0.5)
+    return Circuit(name=f"random_{seed}", ports=ports, devices=tuple(devices),
+                   sections=tuple(sections), labels=labels)

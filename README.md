@@ -137,7 +137,7 @@ Each section has a PMOS row under its well tap row and an NMOS row over a substr
 
 The generator refuses a finger under 0.3 um that is off the 10 nm grid, which the PCell would draw without contacts, a column without a device and a well on vss. A section without PMOS gets no NWell. The verticals of a column never share an x, so a column is at least 0.52 um wide for each net it routes, and the channel holds every net on one straight track. Input ports that reach a single column get a 0.6 um track.
 
-The tables in `tests/cases/sample_circuits.py` exercise the generator. They passed DRC and LVS in `signoff run --only drc,lvs` on a configuration that lists them with the primitives' limits, on 2026-12-20.
+The tables in `tests/cases/sample_circuits.py` exercise the generator: five written samples and `random_circuit(seed)`, which draws random columns over eight signal nets and the three supplies. The five samples and the random tables of seeds 0 to 23 passed DRC and LVS in `signoff run --only drc,lvs` on configurations that list them with the primitives' limits, on 2026-12-20.
 
 | Sample | Contents | Size (um) |
 |---|---|---|
