@@ -44,10 +44,12 @@ def _mos_pins(device, params):
     origin = _origin(drawing)
     shapes = drawing["shapes"]
 
-    # narrow fingers come as a dog bone of three boxes, and some PCells draw shapes twice
+    # Fingers under 0.3 um come as a dog bone of three active boxes, so take their outline.
     boxes = shapes[("Activ", "drawing")]
     active = (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes),
               max(b[3] for b in boxes))
+
+    # The kit's pmos PCell draws its first gate and first strip twice, so drop repeats.
     strips = sorted({b for b in shapes[("Metal1", "drawing")] if _inside(b, active)})
     gates = sorted(set(shapes[("GatPoly", "drawing")]))
     if len(strips) != params["ng"] + 1 or len(gates) != params["ng"]:
