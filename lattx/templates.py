@@ -43,7 +43,11 @@ def _mos_pins(device, params):
     drawing = _read(device, params)
     origin = _origin(drawing)
     shapes = drawing["shapes"]
-    active = max(shapes[("Activ", "drawing")], key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
+
+    # Fingers under 0.3 um come as a dog bone of three active boxes, so take their outline.
+    boxes = shapes[("Activ", "drawing")]
+    active = (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes),
+              max(b[3] for b in boxes))
 
     # The kit's pmos PCell draws its first gate and first strip twice, so drop repeats.
     strips = sorted({b for b in shapes[("Metal1", "drawing")] if _inside(b, active)})
