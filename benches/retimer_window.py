@@ -5,7 +5,7 @@ import sys
 PERIOD = 62.5e-9
 EDGE = 0.2e-9
 WINDOW = 3e-6
-PITCH = 50 * PERIOD
+PITCH = 52 * PERIOD
 START = 3 * PERIOD
 COUNT = 32
 

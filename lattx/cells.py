@@ -1,6 +1,6 @@
 """The cells lattx builds, with their sizes."""
 
-from lattx import stages
+from lattx import level_shifter, retimer, stages
 from lattx.primitives import chain, cmos_cell, group_driver, output_leg, segment_unit
 from lattx.primitives import transistor_row
 
@@ -65,6 +65,8 @@ for _name, (_leg, _gates) in UNITS.items():
     CELLS[_name] = (segment_unit.generate, {"leg": CELLS[_leg][1], "gates": _gates})
 
 # Transistor-level cells, each a circuit.Circuit drawn by cmos_cell
-CIRCUITS = {}
+CIRCUITS = {circuit.name: circuit for circuit in (
+    retimer.ENABLE_RETIMER, level_shifter.UNIT, level_shifter.DRIVE_4X,
+    level_shifter.DRIVE_4X_HIGH)}
 for _name, _circuit in CIRCUITS.items():
     CELLS[_name] = (cmos_cell.generate, {"circuit": _circuit})

@@ -168,23 +168,31 @@ class Builder:
         self.column(self.pmos(f"MP_{name}", output, source, well, pmos, thick),
                     self.nmos(f"MN_{name}", output, source, SUBSTRATE, nmos, thick))
 
-    def nand2(self, name, near, far, output, pmos, nmos, thick=False):
-        """near drives the NMOS next to the output, far the one on vss."""
-        well = self.sections[-1][0]
-        stack = f"{name}_stack"
-        self.column(self.pmos(f"MP_{name}_{near}", output, near, well, pmos, thick),
-                    self.nmos(f"MN_{name}_{near}", output, near, stack, nmos, thick))
-        self.column(self.pmos(f"MP_{name}_{far}", output, far, well, pmos, thick),
-                    self.nmos(f"MN_{name}_{far}", stack, far, SUBSTRATE, nmos, thick))
+    def _pair(self, first, second, far_first):
+        for pmos, nmos in ((second, first) if far_first else (first, second)):
+            self.column(pmos, nmos)
 
-    def nor2(self, name, near, far, output, pmos, nmos, thick=False):
-        """near drives the PMOS next to the output, far the one on the well supply."""
+    def nand2(self, name, near, far, output, pmos, nmos, thick=False, far_first=False):
+        """near drives the NMOS next to the output, far the one on vss; far_first draws
+        the far input's column first."""
         well = self.sections[-1][0]
         stack = f"{name}_stack"
-        self.column(self.pmos(f"MP_{name}_{near}", output, near, stack, pmos, thick),
-                    self.nmos(f"MN_{name}_{near}", output, near, SUBSTRATE, nmos, thick))
-        self.column(self.pmos(f"MP_{name}_{far}", stack, far, well, pmos, thick),
-                    self.nmos(f"MN_{name}_{far}", output, far, SUBSTRATE, nmos, thick))
+        self._pair((self.pmos(f"MP_{name}_{near}", output, near, well, pmos, thick),
+                    self.nmos(f"MN_{name}_{near}", output, near, stack, nmos, thick)),
+                   (self.pmos(f"MP_{name}_{far}", output, far, well, pmos, thick),
+                    self.nmos(f"MN_{name}_{far}", stack, far, SUBSTRATE, nmos, thick)),
+                   far_first)
+
+    def nor2(self, name, near, far, output, pmos, nmos, thick=False, far_first=False):
+        """near drives the PMOS next to the output, far the one on the well supply;
+        far_first draws the far input's column first."""
+        well = self.sections[-1][0]
+        stack = f"{name}_stack"
+        self._pair((self.pmos(f"MP_{name}_{near}", output, near, stack, pmos, thick),
+                    self.nmos(f"MN_{name}_{near}", output, near, SUBSTRATE, nmos, thick)),
+                   (self.pmos(f"MP_{name}_{far}", stack, far, well, pmos, thick),
+                    self.nmos(f"MN_{name}_{far}", output, far, SUBSTRATE, nmos, thick)),
+                   far_first)
 
     def transmission(self, name, source, output, on, off, pmos, nmos):
         """Passes source to output while on is high and off is low."""

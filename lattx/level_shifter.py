@@ -2,13 +2,13 @@
 
 from lattx import circuit, kit
 
-# Input side in thin oxide on vddl (width um, length um)
-INPUT_P = (0.3, 0.13)
-INPUT_N = (0.15, 0.13)
-PAIR_N = (4.0, 0.13)
+# Input inverter in thin oxide on vddl (width um, length um)
+INPUT_P = (0.8, 0.2)
+INPUT_N = (0.4, 0.13)
 
-# vdd side in thick oxide; the cascodes take vddl on their gates
-CASCODE_N = (8.0, 0.45)
+# vdd side in thick oxide. A thin-oxide pull-down pair leaked 13 to 21 nA per cell at
+# ff_hot through its off side, so the pair is thick oxide and needs no cascode.
+PAIR_N = (8.0, 0.45)
 LATCH_P = (0.7, 1.0)
 LATCH_Q_P = (1.2, 0.8)
 DEFAULT_N = (0.3, 40.0)
@@ -32,30 +32,16 @@ def level_shifter(name, drive=1, default=None):
     drive = kit.count("drive", drive)
     build = circuit.Builder(name, PORTS, ["q", "qb"])
 
-    # input inverter and pull-down pair on vddl
+    # input inverter on vddl
     build.section("vddl")
     build.inverter("input", "in", "inb", INPUT_P, INPUT_N)
-    build.column(None, build.nmos("MN_set", "set", "in", "vss", PAIR_N))
-    build.column(None, build.nmos("MN_reset", "reset", "inb", "vss", PAIR_N))
 
-    # cascodes, cross-coupled latch and default keeper on vdd
+    # pull-down pair and cross-coupled latch on vdd
     build.section("vdd")
     build.column(build.pmos("MP_q", "q", "qb", "vdd", LATCH_Q_P, thick=True),
-                 build.nmos("MN_cascode_reset", "q", "vddl", "reset", CASCODE_N, thick=True))
+                 build.nmos("MN_reset", "q", "inb", "vss", PAIR_N, thick=True))
     build.column(build.pmos("MP_qb", "qb", "q", "vdd", LATCH_P, thick=True),
-                 build.nmos("MN_cascode_set", "qb", "vddl", "set", CASCODE_N, thick=True))
-    # weak pull-down and pull-up that agree with the idle state and decide the latch
-    # while the cascodes are off
-    if default is not None:
-        low, high = ("q", "qb") if default == "low" else ("qb", "q")
-        build.column(build.pmos("MP_default", high, "vss", "vdd", DEFAULT_P, thick=True),
-                     build.nmos("MN_default", low, "vdd", "vss", DEFAULT_N, thick=True))
-
-    # otherwise a cross-coupled pair holds either state without current; the unit has no
-    # default and serves static inputs
-    else:
-        build.column(None, build.nmos("MN_keep_q", "q", "qb", "vss", KEEP_Q_N, thick=True))
-        build.column(None, build.nmos("MN_keep_qb", "qb", "q", "vss", KEEP_QB_N, thick=True))
+                 build.nmos("MN_set", "qb", "in", "vss", PAIR_N, thick=True))
 
     # output buffer
     last_p = (LAST_P[0] * drive, LAST_P[1])
@@ -64,4 +50,24 @@ def level_shifter(name, drive=1, default=None):
     first_n = (FIRST_N[0] * (1 + drive) / 2, FIRST_N[1])
     build.inverter("first", "q", "out_b", first_p, first_n, thick=True)
     build.inverter("last", "out_b", "out", last_p, last_n, thick=True)
+
+    # Weak pull-down and pull-up that agree with the idle state and decide the latch
+    # while the pull-down pair is off. They stand last, so that the long devices keep
+    # clear of the input, latch and output wiring.
+    if default is not None:
+        low, high = ("q", "qb") if default == "low" else ("qb", "q")
+        build.column(build.pmos("MP_default", high, "vss", "vdd", DEFAULT_P, thick=True),
+                     build.nmos("MN_default", low, "vdd", "vss", DEFAULT_N, thick=True))
+
+    # Otherwise a cross-coupled pair holds either state without current; the unit has no
+    # default and serves static inputs
+    else:
+        build.column(None, build.nmos("MN_keep_q", "q", "qb", "vss", KEEP_Q_N, thick=True))
+        build.column(None, build.nmos("MN_keep_qb", "qb", "q", "vss", KEEP_QB_N, thick=True))
     return build.build()
+
+
+# The unit serves the static code bits; the 4x cells drive the buffer tree with a, b and clamp
+UNIT = level_shifter("level_shifter_unit")
+DRIVE_4X = level_shifter("level_shifter_4x", drive=4, default="low")
+DRIVE_4X_HIGH = level_shifter("level_shifter_4x_high", drive=4, default="high")

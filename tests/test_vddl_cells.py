@@ -1,0 +1,114 @@
+"""Device tables of the re-timer and the level shifters."""
+
+import pytest
+
+from lattx import circuit, kit, level_shifter, retimer
+
+
+def devices_by_name(table):
+    return {device.name: device for device in table.devices}
+
+
+def columns_of(table):
+    return [column for section in table.sections for column in section.columns]
+
+
+def test_nor2_puts_far_input_on_the_supply():
+    build = circuit.Builder("nor", [("a", "in"), ("b", "in"), ("y", "out")])
+    build.section("vddl")
+    build.nor2("g", "a", "b", "y", (0.3, 0.13), (0.15, 0.13))
+    table = devices_by_name(build.build())
+    print("devices:", sorted(table))
+    assert table["MP_g_b"].source == "vddl" and table["MP_g_b"].drain == "g_stack"
+    assert table["MP_g_a"].source == "g_stack" and table["MP_g_a"].drain == "y"
+    assert {table["MN_g_a"].source, table["MN_g_b"].source} == {"vss"}
+
+
+def test_nand2_puts_far_input_on_vss():
+    build = circuit.Builder("nand", [("a", "in"), ("b", "in"), ("y", "out")])
+    build.section("vddl")
+    build.nand2("g", "a", "b", "y", (0.3, 0.13), (0.15, 0.13))
+    table = devices_by_name(build.build())
+    assert table["MN_g_b"].source == "vss" and table["MN_g_b"].drain == "g_stack"
+    assert table["MN_g_a"].drain == "y"
+
+
+@pytest.mark.parametrize("far_first, order", [(False, ["MP_g_a", "MP_g_b"]),
+                                               (True, ["MP_g_b", "MP_g_a"])])
+def test_far_first_swaps_the_columns(far_first, order):
+    build = circuit.Builder("nor", [("a", "in"), ("b", "in"), ("y", "out")])
+    build.section("vddl")
+    build.nor2("g", "a", "b", "y", (0.3, 0.13), (0.15, 0.13), far_first=far_first)
+    assert [pmos for pmos, _ in columns_of(build.build())] == order
+
+
+def test_spice_lists_every_device_in_port_order():
+    text = circuit.spice(level_shifter.DRIVE_4X)
+    lines = text.splitlines()
+    assert lines[0] == ".subckt level_shifter_4x in out vddl vdd vss"
+    assert len(lines) == len(level_shifter.DRIVE_4X.devices) + 2
+
+
+@pytest.mark.parametrize("default, low_node", [("low", "q"), ("high", "qb")])
+def test_keepers_follow_the_default(default, low_node):
+    table = devices_by_name(level_shifter.level_shifter("x", 4, default))
+    high_node = "qb" if low_node == "q" else "q"
+    print("keepers:", table["MN_default"], table["MP_default"])
+    assert table["MN_default"].drain == low_node and table["MN_default"].gate == "vdd"
+    assert table["MP_default"].drain == high_node and table["MP_default"].gate == "vss"
+
+
+def test_unit_shifter_holds_without_keepers():
+    table = devices_by_name(level_shifter.UNIT)
+    assert "MN_default" not in table and "MP_default" not in table
+    assert table["MN_keep_q"].gate == "qb" and table["MN_keep_qb"].gate == "q"
+
+
+def test_drive_scales_the_last_stage_only():
+    unit = devices_by_name(level_shifter.level_shifter("u", 1, "low"))
+    four = devices_by_name(level_shifter.level_shifter("f", 4, "low"))
+    assert four["MP_last"].width == pytest.approx(4 * unit["MP_last"].width)
+    assert four["MN_last"].width == pytest.approx(4 * unit["MN_last"].width)
+    assert four["MN_set"].width == unit["MN_set"].width
+
+
+@pytest.mark.parametrize("default, drive", [("middle", 1), ("low", 0), ("low", 1.5)])
+def test_bad_shifter_parameters_stop(default, drive):
+    with pytest.raises(kit.ParameterError):
+        level_shifter.level_shifter("bad", drive, default)
+
+
+def test_only_the_input_stage_and_the_ena_flip_flop_take_the_carrier():
+    # Every gate on the carrier nets switches in power-down; an addition must be deliberate.
+    table = retimer.ENABLE_RETIMER
+    clocked = sorted(device.name for device in table.devices
+                     if device.gate in ("carrier", "ck", "ckb"))
+    print("carrier loads:", clocked)
+    assert clocked == sorted([
+        "MP_in_b", "MN_in_b", "MP_in", "MN_in",
+        "MP_ffa_in", "MN_ffa_in", "MP_ffa_mh", "MN_ffa_mh",
+        "MP_ffa_pass", "MN_ffa_pass", "MP_ffa_sh", "MN_ffa_sh",
+        "MP_phase_a_ckb", "MN_phase_a_ckb", "MP_phase_b_ckb", "MN_phase_b_ckb",
+        "MP_clamp_ckb", "MN_clamp_ckb", "MP_gate_ck", "MN_gate_ck"])
+
+
+def test_carrier_devices_of_the_gates_sit_on_the_rails():
+    table = devices_by_name(retimer.ENABLE_RETIMER)
+    for name in ("MP_phase_a_ckb", "MP_clamp_ckb"):
+        assert table[name].source == "vddl", name
+    for name in ("MN_phase_b_ckb", "MN_gate_ck", "MN_clamp_ckb"):
+        assert table[name].source == "vss", name
+
+
+def test_enb_clock_gate_never_sees_en():
+    table = retimer.ENABLE_RETIMER
+    gate_inputs = {device.gate for device in table.devices if device.name.startswith(
+        ("MP_gate", "MN_gate", "MP_either", "MN_either"))}
+    assert "en" not in gate_inputs and "enl" not in gate_inputs
+
+
+def test_retimer_labels_are_nets():
+    table = retimer.ENABLE_RETIMER
+    assert set(retimer.LABELS) <= set(table.nets)
+    assert [net for net, _ in table.ports] == ["carrier", "en", "a", "b", "clamp", "vddl",
+                                                "vss"]

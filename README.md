@@ -43,6 +43,8 @@ CI runs `.ci/run`, which installs what it uses (klayout-pex in its own environme
 | `tapered_chain_3`, `tapered_chain_5` | tapered inverter chain skewed for power-down, 3 or 5 stages (ports in, out, vdd, vss) |
 | `segment_unit_quarter`, `segment_unit_full` | two output legs and the last stage of each of their five gate chains |
 | `group_driver_1`, `group_driver_8` | gating and pre-drivers of a binary group of 1 or 8 units |
+| `enable_retimer` | the vddl control of the burst: carrier input, `ena` and `enb` flip-flops, clock gate, phase gates and clear (ports carrier, en, a, b, clamp, vddl, vss) |
+| `level_shifter_unit`, `level_shifter_4x`, `level_shifter_4x_high` | vddl-to-vdd shifters: the unit for the code bits, the 4x for `a` and `b` (low while vddl is absent) and for `clamp` (high while vddl is absent) (ports in, out, vddl, vdd, vss) |
 
 In a transistor row the gates are strapped on Metal1 above the device, and the sources and drains run on two Metal2 rails across it. The HV rows lie under ThickGateOx and the LV rows do not. A 0.13 um gate is narrower than a contact with its poly enclosure, so each LV gate is widened into a 0.30 um poly head around its contact, which sits 0.3 um above the active.
 
@@ -160,6 +162,19 @@ The tables in `tests/cases/sample_circuits.py` exercise the generator: five writ
 | `sample_mixed` | corner cases of the routing and a section with an inner tie column | 58.29 x 10.74 |
 | `sample_oxides` | thin and thick sections side by side on one well, two thick sections on another | 30.76 x 10.22 |
 
+## Enable re-timer and level shifters
+
+The re-timer and the level shifters are transistor-level tables in `lattx/retimer.py` and `lattx/level_shifter.py`. `doc/enable_retimer.md` describes their circuits, their benches and their rows, and gives the figures of their sign-off runs. Their pulse counts and widths are measured by `lattx/measure/pulses.py`, and `tests/faults/no_retiming.patch` plants the fault that gates the carrier with `en` directly.
+
+| Cell | Size (um) | MOS |
+|---|---|---|
+| `enable_retimer` | 146.97 x 17.54 | 93 |
+| `level_shifter_unit` | 25.98 x 18.26 | 12 |
+| `level_shifter_4x` | 61.70 x 24.26 | 12 |
+| `level_shifter_4x_high` | 61.70 x 24.26 | 12 |
+
+The outlines are those printed by `make layout` on 2026-12-20, and all four cells pass DRC and LVS in `signoff run signoff/primitives.toml` of that day.
+
 ## Repository
 
 | Folder | Contents |
@@ -168,5 +183,5 @@ The tables in `tests/cases/sample_circuits.py` exercise the generator: five writ
 | `xschem/` | schematics and symbols |
 | `benches/` | ngspice decks for sign-off, `benches/study/` for the sizing study and `benches/budget/` for the CI budget probe |
 | `signoff/` | configurations, locked copies of the specification, pending list |
-| `doc/` | sizing study, segment unit and group driver, CI budget and the design review table |
+| `doc/` | sizing study, segment unit and group driver, re-timer and level shifters, CI budget and the design review table |
 | `tests/` | pytest, with `tests/cases/` for inputs written here and `tests/faults/` for the faults that signoff plants |

@@ -1,0 +1,58 @@
+# Enable re-timer and level shifters
+
+The enable re-timer turns the 1.2 V carrier and the asynchronous enable into the two phases `a` and `b` and the clamp request `clamp`, all in the vddl domain. Three level shifters then carry them to vdd, where the buffer tree distributes them to the group drivers. The code bits are shifted by four more shifters of the unit size. Both blocks are transistor-level tables (`lattx/retimer.py`, `lattx/level_shifter.py`) drawn by `lattx/primitives/cmos_cell.py`, and their schematics under `xschem/` are written from the same tables.
+
+## Re-timer
+
+| Port | Direction | Function |
+|---|---|---|
+| `carrier` | in | square-wave carrier, vddl level |
+| `en` | in | transmit enable, asynchronous to the carrier |
+| `a`, `b` | out | phases, high while the carrier is high (`a`) or low (`b`) within a burst |
+| `clamp` | out | clamp request, `NOT ena AND NOT b` |
+| `vddl`, `vss` | supply | |
+
+The carrier enters one inverter pair, which makes `ckb` and `ck`. `en` is sampled on the falling carrier edge by the `ena` flip-flop, which is clocked without a gate and drawn from minimum devices. `ena` is sampled on the next rising edge by the `enb` flip-flop, whose clock `gck` is the AND of `ck` and (`ena` OR `enb`), so that `en` never reaches a clock. Both flip-flops are static master-slave transmission-gate designs. The slave's forward gate is a NOR with the clear, so that a clear forces the output low whatever the clock does. The masters need no clear, because a cleared slave ignores them until the next sampling edge.
+
+Each flip-flop output passes three inverters before it reaches its phase gate, and the gates read the undelayed carrier. The carrier edge that closes a phase therefore always arrives before the enable moves. `a` is the NOR of `ckb` and the delayed NOT `ena`, and `b` the NOR of `ck` and the delayed NOT `enb`, each followed by a two-inverter buffer. In both NORs the carrier drives the PMOS on the supply and the NMOS on vss, so that no inner node of a gate moves while it is closed. `clamp` is a NOR of `ena` and the undelayed `b`, with wide PMOS, so that it rises with the last `b` falling.
+
+The clear is asserted while `en` is low and the hold node has discharged. The hold node is charged by a thick-oxide PMOS while `en` is high and discharged through a 0.3 um by 40 um thick-oxide NMOS into a 2.6 um by 2.6 um thick-oxide MOS capacitor while `en` is low. `clr = NOR(hold, en)`, so that the clear releases one gate delay after `en` rises, ahead of any sampling edge, and asserts at power-up before `hold` has charged. Nothing in the path draws static current.
+
+While `en` is low, only the input inverters and the four transmission gates of the `ena` flip-flop switch. Every other gate that sees `ck` or `ckb` is closed by its other input, and its inner nodes stand still.
+
+## Level shifters
+
+| Cell | Last stage | State while vddl is absent | Use |
+|---|---|---|---|
+| `level_shifter_unit` | PMOS 2 um, NMOS 1 um | holds its state | code bits |
+| `level_shifter_4x` | PMOS 8 um, NMOS 4 um | low | `a`, `b` |
+| `level_shifter_4x_high` | PMOS 8 um, NMOS 4 um | high | `clamp` |
+
+A thin-oxide inverter on vddl drives a thick-oxide pull-down pair (8 um, L 0.45 um), which sets a cross-coupled thick-oxide PMOS latch. A two-stage buffer drives the output. The plan drew the pull-down pair in thin oxide under thick-oxide cascodes. That version leaked 13 to 21 nA per cell at ff_hot through the off side of the pair, so the pair is thick oxide and the cascodes are gone. Its gates swing to vddl only, which the latch sizes allow for.
+
+The 4x cells carry two keepers, a 0.3 um by 40 um NMOS on one latch node and a PMOS of the same size on the other. They agree with the idle state, so they carry no current while the driver is idle, and they decide the latch whenever the pull-down pair is off. With vdd up and vddl absent, `a` and `b` therefore settle low and `clamp` high. During a burst the keepers fight the latch, the NMOS with 1.4 to 4.4 uA and the PMOS with 0.4 to 1.2 uA over the five corners (each device alone with the full supply across it, in a scratch run of the kit's models). The unit cell has a cross-coupled NMOS pair instead, which holds either state without current, because a code bit may be high in power-down and a keeper would then draw current. It has no defined state while vddl is absent, which is harmless because `a` and `b` are low.
+
+## Benches
+
+| Bench | Deck | What it runs |
+|---|---|---|
+| `level_shifter` | `benches/level_shifter.sp` | the three shifters on their own supplies, a 16 MHz square wave into a load four times their last stage, then the idle input |
+| `level_shifter_supplies` | `benches/level_shifter_supplies.sp` | vdd up 1 us before vddl, vddl removed 1 us before vdd while the 4x cells are away from their idle state |
+| `retimer_window` | `benches/retimer_window.sp` | 32 windows of 3 us at 16 MHz, each with `en` at its own carrier phase, four of them 0.15 ns before or after a sampling edge |
+| `retimer` | `benches/retimer.sp` | six re-timers with their shifters: a short 16 MHz burst, `en` on a rising and on a falling edge, an 8 MHz burst closing 1.5 periods after `en` falls, the carrier stopped low and high |
+| `retimer_clear` | `benches/retimer_clear.sp` | the carrier stopped high in a burst, `en` falling, the clear |
+| `retimer_powerdown` | `benches/retimer_powerdown.sp` | `en` low, the carrier running at 16 MHz and then held low, with the three shifters on vdd |
+
+`lattx/measure/pulses.py` counts the pulses of `a` and `b` at half of vddl and gives the narrowest as a share of the period, per window of the time axis or for a pair of phases. The window bench loads each output with 26 fF, the largest input charge of a 4x shifter over the corners, so that 104 us of simulation stays affordable. Every other bench drives the real shifters. The enable source of the window bench is written by `benches/retimer_window.py`.
+
+The rows are in `signoff/primitives.toml`, each at all five corners on the extracted cells. The clear delay is also held over 20 mismatch samples at tt.
+
+## Results
+
+Figures from `signoff sim signoff/primitives.toml BENCH` runs of 2026-12-20 on the extracted cells, worst corner given.
+
+RESULTS_TABLE
+
+## Power-down of the re-timer
+
+The static current is 74 nA at ff_hot, most of it in thin-oxide devices that are off while idle, against the 0.15 uA line. The switching current is the open item. The devices alone switch about 7 fF per carrier period, which is 0.13 to 0.15 uA at 1.32 V and 16 MHz in the schematic runs. In the drawn cell the ck and ckb wiring adds about 21 fF each, and the two nets couple to each other with 5.6 fF, which counts twice because they move in opposite directions. That is about 53 fF, or 1.12 uA by C V f, against the 1.24 uA simulated at ff_hot. The one-row generator brings every terminal to a Metal2 vertical and a Metal3 track in the shared channel, so a net that visits eight columns carries 30 to 40 um of wire. Three placements were tried: the first drawing (2.19 uA), the carrier loads gathered next to the input inverters (1.20 uA) and the input inverters in the middle of that group (1.24 uA). Meeting the 0.2 uA line needs the input inverters and the `ena` flip-flop drawn by hand as one tight group on Metal1 and Metal2, or fewer clocked devices in that flip-flop. Until then the row `retimer_switching` stands in `signoff/pending`.
