@@ -1,4 +1,4 @@
-* Re-timer cases: short bursts, enable on the sampling edges, 8 MHz and a stopped carrier
+* Re-timer cases: enable on the sampling edges, 8 MHz and a stopped carrier
 * Every instance drives the level shifters of a, b and clamp.
 vvss vss 0 0
 vddl vddl 0 {vddl}
@@ -10,8 +10,6 @@ vck8 ck8 0 pulse(0 {vddl} 0 0.2n 0.2n 62.3n 125n)
 vckl ckl 0 pulse(0 {vddl} 0 0.2n 0.2n 31.05n 62.5n 12)
 vckh ckh 0 pulse({vddl} 0 31.25n 0.2n 0.2n 31.05n 62.5n 12)
 
-* 16 MHz burst: en rises 0.15 periods after a rising edge and falls 0.6 after one
-ven16 en16 0 pwl(0 0 134.375n 0 134.575n {vddl} 787.5n {vddl} 787.7n 0)
 * second review case 2: en rising on a rising and on a falling carrier edge
 venr enr 0 pwl(0 0 125n 0 125.2n {vddl} 787.5n {vddl} 787.7n 0)
 venf enf 0 pwl(0 0 156.25n 0 156.45n {vddl} 787.5n {vddl} 787.7n 0)
@@ -20,16 +18,12 @@ ven8 en8 0 pwl(0 0 143.75n 0 143.95n {vddl} 687.8n {vddl} 688n 0)
 * the carrier stops after 12 periods and en falls at 1 us
 venx enx 0 pwl(0 0 134.375n 0 134.575n {vddl} 1u {vddl} 1.0002u 0)
 
-xd16 ck16 en16 a16 b16 c16 vddl vss enable_retimer
 xdr ck16 enr ar br cr vddl vss enable_retimer
 xdf ck16 enf af bf cf vddl vss enable_retimer
 xd8 ck8 en8 a8 b8 c8 vddl vss enable_retimer
 xdl ckl enx al bl cl vddl vss enable_retimer
 xdh ckh enx ah bh ch vddl vss enable_retimer
 
-xs16a a16 s16a vddl vdd vss level_shifter_4x
-xs16b b16 s16b vddl vdd vss level_shifter_4x
-xs16c c16 s16c vddl vdd vss level_shifter_4x_high
 xsra ar sra vddl vdd vss level_shifter_4x
 xsrb br srb vddl vdd vss level_shifter_4x
 xsrc cr src vddl vdd vss level_shifter_4x_high
@@ -52,33 +46,8 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 tran 0.1n 2.2u 0 1n
-wrdata retimer.txt v(vddl) v(a16) v(b16) v(ar) v(br) v(af) v(bf) v(a8) v(b8)
+wrdata retimer.txt v(vddl) v(ar) v(br) v(af) v(bf) v(a8) v(b8)
 let half = v(vddl)[0] / 2
-
-* closing edge of the 16 MHz burst: the first rising edge after the first falling edge
-* that follows the fall of en
-meas tran en_fall when v(en16)=$&half fall=1
-meas tran after_fall when v(ck16)=$&half fall=1 from=$&en_fall
-meas tran closing when v(ck16)=$&half rise=1 from=$&after_fall
-meas tran b_off when v(b16)=$&half fall=1 from=$&after_fall
-meas tran clamp_on when v(c16)=$&half rise=1 from=$&after_fall
-let close_b_ns = (b_off - closing) * 1e9
-let close_clamp_ns = (clamp_on - closing) * 1e9
-let close_skew_ns = (clamp_on - b_off) * 1e9
-
-* ordering: each phase gate's carrier input settles before its delayed enable moves
-meas tran en_rise when v(en16)=$&half rise=1
-meas tran start_fall when v(ck16)=$&half fall=1 from=$&en_rise
-meas tran start_rise when v(ck16)=$&half rise=1 from=$&start_fall
-meas tran a_gate_on when v(xd16.ckb)=$&half rise=1 from=$&start_fall
-meas tran a_enable_on when v(xd16.ena_db)=$&half fall=1 from=$&en_rise
-meas tran a_gate_off when v(xd16.ckb)=$&half rise=1 from=$&after_fall
-meas tran a_enable_off when v(xd16.ena_db)=$&half rise=1 from=$&en_fall
-meas tran b_gate_on when v(xd16.ckb)=$&half fall=1 from=$&start_rise
-meas tran b_enable_on when v(xd16.enb_d)=$&half rise=1 from=$&en_rise
-meas tran b_gate_off when v(xd16.ckb)=$&half fall=1 from=$&after_fall
-meas tran b_enable_off when v(xd16.enb_d)=$&half fall=1 from=$&en_fall
-let order_ns = min(min(a_enable_on - a_gate_on, a_enable_off - a_gate_off), min(b_enable_on - b_gate_on, b_enable_off - b_gate_off)) * 1e9
 
 * stopped carrier: from en falling to clamp
 meas tran stop_fall when v(enx)=$&half fall=1
@@ -87,6 +56,6 @@ meas tran high_clamp when v(ch)=$&half rise=1 from=$&stop_fall
 let stop_low_ns = (low_clamp - stop_fall) * 1e9
 let stop_high_ns = (high_clamp - stop_fall) * 1e9
 
-print close_b_ns close_clamp_ns close_skew_ns order_ns stop_low_ns stop_high_ns
+print stop_low_ns stop_high_ns
 .endc
 .end

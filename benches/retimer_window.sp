@@ -45,7 +45,9 @@ cla a vss 26f
 clb b vss 26f
 clc clamp vss 26f
 
-.option rshunt=1e12 chgtol=1e-16 trtol=30
+* A looser truncation tolerance halves the timepoints; the widths moved by under 0.2 %
+* of the period against trtol=30 in a scratch run at tt.
+.option rshunt=1e12 chgtol=1e-16 trtol=100
 .control
 set num_threads=1
 set wr_vecnames

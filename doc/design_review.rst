@@ -30,8 +30,8 @@ The design review of the tx_driver plan found nine faults before any design work
    * - R4
      - The re-timer's ordering rule was reversed.
      - high
-     - The flip-flops are clocked from the delayed carrier and the gates use the undelayed one.
-     - Not built yet.
+     - The flip-flops are clocked from the delayed carrier and the gates use the undelayed one. The second plan round moved the delay to the flip-flop outputs.
+     - The re-timer's rows ``window_a_least`` to ``window_b_min_pulse`` (exactly 48 ``a`` and 48 ``b`` pulses in every 3 us window, en at 32 phases, four of them 0.15 ns from a sampling edge) and ``order_margin`` (the carrier input of each phase gate settles at least 2.28 ns before its delayed enable moves, at ff_cold), in the ``signoff sim`` runs of 2026-12-20 (``doc/enable_retimer.md``). The driver-level rows are not built yet.
    * - R5
      - The coil's flyback at the closing edge counts as a 49th pulse.
      - high
@@ -41,12 +41,12 @@ The design review of the tx_driver plan found nine faults before any design work
      - A stopped carrier or a power-up state drives DC into the coil.
      - medium
      - ``ena`` and ``enb`` are cleared once ``en`` has been low for about 200 ns.
-     - Not built yet.
+     - The re-timer's rows ``stop_low`` and ``stop_high`` (271 to 964 ns from ``en`` falling to ``clamp`` high with the carrier stopped) and ``clear_delay`` and ``clear_delay_mc`` (at least 271 ns over the corners and 437 ns over 20 mismatch samples at tt), in the ``signoff sim`` runs of 2026-12-20. The driver-level characterisation case is not written yet.
    * - R7
      - The clock gate turned ``en`` edges into clock edges.
      - medium
-     - A latch-based clock gate, transparent only while the carrier is low.
-     - Not built yet. See also case 2 of the second review below.
+     - A latch-based clock gate, transparent only while the carrier is low. The second plan round replaced it by an AND of the carrier and (``ena`` OR ``enb``), see case 2 below.
+     - The re-timer is built so (test ``test_enb_clock_gate_never_sees_en``). The characterisation case with a 10 ns enable pulse inside the carrier-high phase is not written yet.
    * - R8
      - CI could not finish in 60 minutes on 2 cores.
      - high
@@ -61,24 +61,28 @@ The design review of the tx_driver plan found nine faults before any design work
 Second review
 -------------
 
-Three more cases were found by reading the plan and the specification. Each held for the plan as written. None could be simulated yet, because the blocks they concern are not built, so each rule stands in ``signoff/pending`` under a ``lattx:case`` key until its block and bench exist.
+Three more cases were found by reading the plan and the specification. Each held for the plan as written. The re-timer and the level shifters now hold each rule in their own rows, and the last column gives the figures of the ``signoff sim`` runs of 2026-12-20 on the extracted cells, worst corner first.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 44 50
+   :widths: 6 30 32 32
 
    * - Case
      - Fault
      - Rule for the block
+     - Run and figure
    * - 1
      - At 8 MHz the closing edge can come 187.5 ns after ``en`` falls, so a clear delay of 200 ns nominal leaves about 6 % margin, and a short delay cuts the last ``b`` half-cycle below 40 % of the period. The benches run only at 16 MHz and 300 MHz, so no row shows it.
      - The clear delay is at least 200 ns at every corner and with mismatch. An 8 MHz burst with ``en`` falling just after a falling carrier edge is run at all corners.
+     - Met. ``clear_delay`` 271 ns at ff_hot, ``clear_delay_mc`` 437 ns at tt, and the 8 MHz burst of bench ``retimer`` ends with equal counts and its narrowest half-cycle at 49.5 % (ss_hot).
    * - 2
      - ``en`` is asynchronous to the carrier and drives the clock gate. Rising as the latch closes, it can leave a short gated-clock pulse and an extra ``a`` half-cycle. Rising while the carrier is high, it loses the first falling edge and starts the burst late.
      - ``en`` never drives the clock gate. The ``ena`` flip-flop is clocked ungated, and the ``enb`` clock is opened by ``ena`` or ``enb`` only. The power-down budget is recomputed for the ungated flip-flop.
+     - Met for the timing. With ``en`` rising on a rising and on a falling edge, the bursts keep equal counts and 49.0 % as their narrowest half-cycle (ss_hot). The power-down rows give 82 nA static, within the 0.15 uA line, and 1.58 uA switching at ff_hot, against the 0.2 uA line. That miss stands in ``signoff/pending``.
    * - 3
      - With vdd up and vddl absent, the level shifters of ``a``, ``b`` and ``clamp`` have no defined output, so the bridge can drive DC into the coil or fight itself.
      - The ``a``, ``b`` and ``clamp`` shifters settle to phases low and clamp high when vddl is absent, with no static current. A bench raises vdd before vddl and removes vddl first.
+     - Met. Bench ``level_shifter_supplies``: the ``a`` and ``b`` shifter stays below 0.2 % of vdd, the ``clamp`` shifter above 99.9 %, and the three shifters draw at most 6.6 nA from vdd (ff_hot).
 
 Second plan round
 -----------------
@@ -98,7 +102,7 @@ After the output leg landed, the plan was changed (wide fingers, shared group dr
      - The power-down budget missed most of the re-timer's current.
      - high
      - The ordering delay moved to the flip-flop outputs, the ``enb`` clock gate became a plain AND opened by ``ena`` or ``enb``, and ``b`` a NOR without an inverted carrier. The re-timer is a power-down design with its own budget.
-     - Not built yet. The vdd side of the budget is covered by the rows ``g1_leakage``, ``g8_leakage`` and ``quarter_leakage`` and the chains' leakage rows (sign-off run of commit 15f5154).
+     - The re-timer's rows ``retimer_static`` (82 nA at ff_hot, met) and ``retimer_switching`` (1.58 uA at ff_hot against 0.2 uA, missed and pending), from the ``signoff sim`` run of 2026-12-20. The wiring of the carrier nets, not the devices, makes the miss (``doc/enable_retimer.md``). The vdd side of the budget is covered by the rows ``g1_leakage``, ``g8_leakage`` and ``quarter_leakage``, the chains' and the level shifters' leakage rows.
    * - T2
      - The instance target was below what a self-contained segment unit needs.
      - high

@@ -12,9 +12,9 @@ The enable re-timer turns the 1.2 V carrier and the asynchronous enable into the
 | `clamp` | out | clamp request, `NOT ena AND NOT b` |
 | `vddl`, `vss` | supply | |
 
-The carrier enters one inverter pair, which makes `ckb` and `ck`. `en` is sampled on the falling carrier edge by the `ena` flip-flop, which is clocked without a gate and drawn from minimum devices. `ena` is sampled on the next rising edge by the `enb` flip-flop, whose clock `gck` is the AND of `ck` and (`ena` OR `enb`), so that `en` never reaches a clock. Both flip-flops are static master-slave transmission-gate designs. The slave's forward gate is a NOR with the clear, so that a clear forces the output low whatever the clock does. The masters need no clear, because a cleared slave ignores them until the next sampling edge.
+The carrier enters one inverter pair (PMOS 1 um, NMOS 0.5 um), which makes `ckb` and `ck`. `en` is sampled on the falling carrier edge by the `ena` flip-flop, which is clocked without a gate and drawn from minimum devices. `ena` is sampled on the next rising edge by the `enb` flip-flop, whose clock `gck` is the AND of `ck` and (`ena` OR `enb`), so that `en` never reaches a clock. Both flip-flops are static master-slave transmission-gate designs. The slave's forward gate is a NOR with the clear, so that a clear forces the output low whatever the clock does. The masters need no clear, because a cleared slave ignores them until the next sampling edge.
 
-Each flip-flop output passes three inverters before it reaches its phase gate, and the gates read the undelayed carrier. The carrier edge that closes a phase therefore always arrives before the enable moves. `a` is the NOR of `ckb` and the delayed NOT `ena`, and `b` the NOR of `ck` and the delayed NOT `enb`, each followed by a two-inverter buffer. In both NORs the carrier drives the PMOS on the supply and the NMOS on vss, so that no inner node of a gate moves while it is closed. `clamp` is a NOR of `ena` and the undelayed `b`, with wide PMOS, so that it rises with the last `b` falling.
+The phase gates read delayed copies of the flip-flop outputs, three inverters after `ena` and two after `enb`, together with the undelayed carrier. The carrier edge that closes a phase therefore always arrives before the enable moves. `a` is the NOR of `ckb` and the delayed NOT `ena`, followed by two inverters. `b` is the NAND of `ckb` and the delayed `enb`, followed by one inverter, so that `b` falls three stages after the closing edge. This is the NOR of the carrier and NOT `enb` of the plan written with `ckb`, which switches in power-down anyway, so no further copy of the carrier runs while idle. `clamp` is one AOI gate, `NOT (ena OR (ckb AND enb_d))`, which is `NOT ena AND NOT b` and rises two stages after the closing edge, just ahead of `b` falling. In every gate the carrier drives the PMOS on the supply and the NMOS on vss, so that no inner node moves while the gate is closed.
 
 The clear is asserted while `en` is low and the hold node has discharged. The hold node is charged by a thick-oxide PMOS while `en` is high and discharged through a 0.3 um by 40 um thick-oxide NMOS into a 2.6 um by 2.6 um thick-oxide MOS capacitor while `en` is low. `clr = NOR(hold, en)`, so that the clear releases one gate delay after `en` rises, ahead of any sampling edge, and asserts at power-up before `hold` has charged. Nothing in the path draws static current.
 
@@ -51,8 +51,43 @@ The rows are in `signoff/primitives.toml`, each at all five corners on the extra
 
 Figures from `signoff sim signoff/primitives.toml BENCH` runs of 2026-12-20 on the extracted cells, worst corner given.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Corner |
+|---|---|---|---|
+| `ls_unit_rise`, `ls_unit_fall` | at most 2 ns | 1.34 ns, 1.58 ns | ss_hot |
+| `ls_4x_rise`, `ls_4x_fall` | at most 2 ns | 1.95 ns, 1.81 ns | ss_hot |
+| `ls_4x_high_rise`, `ls_4x_high_fall` | at most 2 ns | 1.57 ns, 1.90 ns | ss_hot |
+| `ls_unit_duty`, `ls_4x_duty`, `ls_4x_high_duty` | at most 2.5 % | 0.79 %, 0.51 %, 1.05 % | ss_cold, ff_hot, ss_cold |
+| `ls_unit_leakage`, `ls_4x_leakage`, `ls_4x_high_leakage` | at most 12 nA | 5.2 nA, 7.7 nA, 10.7 nA | ff_hot |
+| `ls_vddl_absent_low` | at most 0.1 of vdd | 0.0019 | ss_hot |
+| `ls_vddl_absent_high` | at least 0.9 of vdd | 0.9991 | tt |
+| `ls_vddl_absent_current` | at most 36 nA | 6.6 nA | ff_hot |
+| `window_a_least`, `window_a_most`, `window_b_least`, `window_b_most` | exactly 48 | WINDOW_COUNTS | all |
+| `window_a_min_pulse`, `window_b_min_pulse` | at least 40 % | WINDOW_WIDTHS | WINDOW_CORNER |
+| `burst_min_pulse`, `rising_min_pulse`, `falling_min_pulse` | at least 40 % | 49.0 % | ss_hot |
+| `slow_min_pulse` (8 MHz) | at least 40 % | 49.5 % | ss_hot |
+| `burst_balance` and the three others | a less b is 0 | 0 | all |
+| `close_b` | at most 1 ns | 0.96 ns | ss_cold |
+| `close_clamp` | at most 1 ns | 0.59 ns | ss_hot |
+| `close_alignment` | -1 to 0.2 ns | -0.37 to -0.15 ns | tt to ff_cold |
+| `order_margin` | at least 0.2 ns | 2.28 ns | ff_cold |
+| `stop_low`, `stop_high` | at most 1000 ns | 964 ns, 962 ns | ss_cold |
+| `clear_delay` | at least 200 ns | 271 ns | ff_hot |
+| `clear_delay_mc` | at least 200 ns | 437 ns | tt, 20 samples |
+| `retimer_static` | at most 150 nA | 82 nA | ff_hot |
+| `retimer_switching` | at most 200 nA | 1585 nA, missed | ff_hot |
+| `retimer_shifters` | at most 36 nA | 7.7 nA | ff_hot |
+
+A negative alignment means that `clamp` rises before `b` falls, so that the clamp already conducts when the bridge lets go. The fault `no_retiming` (`tests/faults/no_retiming.patch`) makes the phase gates read `en` itself, and signoff must see it miss `burst_min_pulse`.
 
 ## Power-down of the re-timer
 
-The static current is 74 nA at ff_hot, most of it in thin-oxide devices that are off while idle, against the 0.15 uA line. The switching current is the open item. The devices alone switch about 7 fF per carrier period, which is 0.13 to 0.15 uA at 1.32 V and 16 MHz in the schematic runs. In the drawn cell the ck and ckb wiring adds about 21 fF each, and the two nets couple to each other with 5.6 fF, which counts twice because they move in opposite directions. That is about 53 fF, or 1.12 uA by C V f, against the 1.24 uA simulated at ff_hot. The one-row generator brings every terminal to a Metal2 vertical and a Metal3 track in the shared channel, so a net that visits eight columns carries 30 to 40 um of wire. Three placements were tried: the first drawing (2.19 uA), the carrier loads gathered next to the input inverters (1.20 uA) and the input inverters in the middle of that group (1.24 uA). Meeting the 0.2 uA line needs the input inverters and the `ena` flip-flop drawn by hand as one tight group on Metal1 and Metal2, or fewer clocked devices in that flip-flop. Until then the row `retimer_switching` stands in `signoff/pending`.
+The static current is 82 nA at ff_hot, most of it in thin-oxide devices that are off while idle, against the 0.15 uA line. The switching current is the open item. The devices alone switch about 7 fF per carrier period, which is 0.13 to 0.15 uA at 1.32 V and 16 MHz in the schematic runs of the first table. In the drawn cell the ck and ckb wiring adds about 21 fF each, and the two nets couple to each other with 5.6 fF, which counts twice because they move in opposite directions. That is about 53 fF, or 1.12 uA by C V f, against 1.24 uA simulated at ff_hot with that table. The one-row generator brings every terminal to a Metal2 vertical and a Metal3 track in the shared channel, so a net that visits eight columns carries 30 to 40 um of wire.
+
+| Attempt | Change | Switching current at ff_hot |
+|---|---|---|
+| 1 | first drawing, columns in the order of the logic | 2.19 uA |
+| 2 | every gate on ck or ckb next to the input inverters | 1.20 uA |
+| 3 | the input inverters in the middle of that group | 1.24 uA |
+| final | input inverters, the `b` gate and the clamp gate enlarged to meet the 1 ns closing-edge rows | 1.58 uA |
+
+Meeting the 0.2 uA line needs the input inverters and the `ena` flip-flop drawn by hand as one tight group on Metal1 and Metal2, or fewer clocked devices in that flip-flop. Until then the row `retimer_switching` stands in `signoff/pending` with its figure.
