@@ -58,3 +58,34 @@ def port_labels(layout, top):
                 found[shape.text.string] = (info.layer, info.datatype)
     assert texts == found
     return found
+
+
+def run_command(command):
+    """Run a post-processor from the project root and show what it printed."""
+    print("run:", " ".join(command))
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120)
+    print(result.stdout + result.stderr)
+    return result
+
+
+def figures(result):
+    """The 'name = number' lines of a run that must have passed."""
+    assert result.returncode == 0, result.stderr
+    assert result.stderr == ""
+    found = {}
+    for line in result.stdout.splitlines():
+        name, equals, value = line.partition(" = ")
+        assert equals, f"unparsed line: {line}"
+        found[name] = float(value)
+    return found
+
+
+def tables_match(module_name):
+    """Every table in tests/cases equals what its generator writes now."""
+    cases = os.path.join(ROOT, "tests", "cases")
+    sys.path.insert(0, cases)
+    module = __import__(module_name)
+    for name, text in module.cases().items():
+        print("compare", name)
+        with open(os.path.join(cases, name)) as handle:
+            assert handle.read() == text, f"{name} differs from its generator's output"

@@ -7,7 +7,7 @@ import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, figures, run_command, tables_match
 
 CASES = os.path.join(ROOT, "tests", "cases")
 PERIOD = "62.5e-9"
@@ -23,31 +23,12 @@ def run(case, *items, data=None, period=PERIOD, supply=SUPPLY, python=sys.execut
     if supply:
         command += ["--supply", supply]
     command += items
-    print("run:", " ".join(command))
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120)
-    print(result.stdout + result.stderr)
-    return result
+    return run_command(command)
 
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    assert result.stderr == ""
-    found = {}
-    for line in result.stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        assert equals, f"unparsed line: {line}"
-        found[name] = float(value)
-    return found
 
 
 def test_tables_match_generator():
-    sys.path.insert(0, CASES)
-    import pulses_tables
-
-    for name, text in pulses_tables.cases().items():
-        print("compare", name)
-        with open(os.path.join(CASES, name)) as handle:
-            assert handle.read() == text, f"{name} differs from its generator's output"
+    tables_match("pulses_tables")
 
 
 @pytest.mark.parametrize("case, width, meets", [("width_under", 39.9, False),

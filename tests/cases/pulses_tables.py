@@ -6,6 +6,7 @@
 # crossing time can be found by hand. Times are in ns and voltages in V.
 
 import os
+import sys
 
 VDDL = 1.2
 PERIOD = 62.5
@@ -13,18 +14,8 @@ START = 100.0
 RAMP = 0.2
 
 
-class Pwl:
-    def __init__(self, points):
-        self.points = sorted(points)
-
-    def at(self, time):
-        points = self.points
-        if time <= points[0][0]:
-            return points[0][1]
-        for (t0, v0), (t1, v1) in zip(points, points[1:]):
-            if t0 <= time <= t1:
-                return v0 if t1 == t0 else v0 + (v1 - v0) * (time - t0) / (t1 - t0)
-        return points[-1][1]
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from switching_tables import Pwl  # noqa: E402
 
 
 def level(value):
