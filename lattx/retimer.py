@@ -8,10 +8,10 @@ MIN_P = (0.15, 0.13)
 QUIET_P = (0.15, 0.3)
 DELAY_N = (0.15, 0.13)
 DELAY_P = (0.15, 0.5)
-OUT_N = (0.6, 0.13)
 FIRST_P = (0.6, 0.13)
 FIRST_N = (0.15, 0.13)
 OUT_P = (0.6, 0.3)
+OUT_N = (0.6, 0.13)
 NOR_P = (0.8, 0.13)
 NOR_N = (0.4, 0.13)
 NAND_P = (0.6, 0.13)
@@ -32,23 +32,21 @@ PORTS = [("carrier", "in"), ("en", "in"), ("a", "out"), ("b", "out"), ("clamp", 
 LABELS = ["ena", "enb", "clr", "hold", "ck", "ckb", "ena_db", "enb_d", "gck"]
 
 
-def _flip_flop(build, tag, data, on, off, clear, output, clocked=True, rest=True):
-    """Master-slave flip-flop whose master is transparent while on is high; clear forces 0.
+def _transmission_gates(build, tag, data, on, off):
+    """The four transmission gates of a flip-flop whose master is transparent while on is
+    high: input, master hold, slave input and slave hold."""
+    build.transmission(f"{tag}_in", data, f"{tag}_m", on, off, MIN_P, MIN_N)
+    build.transmission(f"{tag}_mh", f"{tag}_mk", f"{tag}_m", off, on, MIN_P, MIN_N)
+    build.transmission(f"{tag}_pass", f"{tag}_mb", f"{tag}_s", off, on, MIN_P, MIN_N)
+    build.transmission(f"{tag}_sh", f"{tag}_sk", f"{tag}_s", on, off, MIN_P, MIN_N)
 
-    clocked draws its four transmission gates and rest its inverters and slave NOR, so that
-    the gates of a flip-flop clocked in power-down can stand next to the carrier input.
-    """
-    master, master_b, slave = f"{tag}_m", f"{tag}_mb", f"{tag}_s"
-    if clocked:
-        build.transmission(f"{tag}_in", data, master, on, off, MIN_P, MIN_N)
-        build.transmission(f"{tag}_mh", f"{tag}_mk", master, off, on, MIN_P, MIN_N)
-        build.transmission(f"{tag}_pass", master_b, slave, off, on, MIN_P, MIN_N)
-        build.transmission(f"{tag}_sh", f"{tag}_sk", slave, on, off, MIN_P, MIN_N)
-    if rest:
-        build.inverter(f"{tag}_mf", master, master_b, QUIET_P, MIN_N)
-        build.inverter(f"{tag}_mk", master_b, f"{tag}_mk", QUIET_P, MIN_N)
-        build.nor2(f"{tag}_sf", slave, clear, output, QUIET_P, MIN_N)
-        build.inverter(f"{tag}_sk", output, f"{tag}_sk", QUIET_P, MIN_N)
+
+def _flip_flop_stages(build, tag, clear, output):
+    """Inverters of the master and the slave's NOR, which forces the output low on clear."""
+    build.inverter(f"{tag}_mf", f"{tag}_m", f"{tag}_mb", QUIET_P, MIN_N)
+    build.inverter(f"{tag}_mk", f"{tag}_mb", f"{tag}_mk", QUIET_P, MIN_N)
+    build.nor2(f"{tag}_sf", f"{tag}_s", clear, output, QUIET_P, MIN_N)
+    build.inverter(f"{tag}_sk", output, f"{tag}_sk", QUIET_P, MIN_N)
 
 
 def _delay(build, tag, source, output, stages=3):
@@ -58,8 +56,8 @@ def _delay(build, tag, source, output, stages=3):
 
 
 def _clamp_gate(build):
-    """clamp = NOT (ena OR (ckb AND enb_d)), which is NOT ena AND NOT b, in one stage from
-    the carrier. ckb sits on the well side and on vss, so no inner node moves while idle."""
+    """clamp = NOT (ena OR (ckb AND enb_d)), which is NOT ena AND NOT b, one stage after ckb.
+    ckb sits on the well side and on vss, so no inner node moves while idle."""
     build.column(build.pmos("MP_clamp_ckb", "clamp_top", "ckb", "vddl", CLAMP_P),
                  build.nmos("MN_clamp_ckb", "clamp_stack", "ckb", "vss", CLAMP_N))
     build.column(build.pmos("MP_clamp_enb_d", "clamp_top", "enb_d", "vddl", CLAMP_P),
@@ -91,7 +89,7 @@ def enable_retimer(name="enable_retimer"):
     build.inverter("b", "nb", "b", OUT_P, OUT_N)
 
     # ena: en sampled on the falling carrier edge, ungated
-    _flip_flop(build, "ffa", "en", "ck", "ckb", "clr", "ena", clocked=False)
+    _flip_flop_stages(build, "ffa", "clr", "ena")
 
     # enb clock gate, opened by ena or enb only
     build.nor2("either", "ena", "enb", "either_b", QUIET_P, MIN_N)
@@ -99,7 +97,8 @@ def enable_retimer(name="enable_retimer"):
     build.inverter("gate", "gckb", "gck", MIN_P, MIN_N)
 
     # enb: ena sampled on the rising edge of the gated clock
-    _flip_flop(build, "ffb", "ena", "gckb", "gck", "clr", "enb")
+    _transmission_gates(build, "ffb", "ena", "gckb", "gck")
+    _flip_flop_stages(build, "ffb", "clr", "enb")
 
     # delayed copies that the phase gates read
     _delay(build, "dla", "ena", "ena_db")

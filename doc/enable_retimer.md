@@ -39,7 +39,8 @@ The 4x cells carry two keepers, a 0.3 um by 40 um NMOS on one latch node and a P
 | `level_shifter` | `benches/level_shifter.sp` | the three shifters on their own supplies, a 16 MHz square wave into a load four times their last stage, then the idle input |
 | `level_shifter_supplies` | `benches/level_shifter_supplies.sp` | vdd up 1 us before vddl, vddl removed 1 us before vdd while the 4x cells are away from their idle state |
 | `retimer_window` | `benches/retimer_window.sp` | 32 windows of 3 us at 16 MHz, each with `en` at its own carrier phase, four of them 0.15 ns before or after a sampling edge |
-| `retimer` | `benches/retimer.sp` | six re-timers with their shifters: a short 16 MHz burst, `en` on a rising and on a falling edge, an 8 MHz burst closing 1.5 periods after `en` falls, the carrier stopped low and high |
+| `retimer_burst` | `benches/retimer_burst.sp` | a short 16 MHz burst into the three shifters, `en` rising 0.15 periods after a rising edge and falling 0.6 periods after one: closing edge, alignment and ordering margin |
+| `retimer` | `benches/retimer.sp` | five re-timers with their shifters: `en` on a rising and on a falling edge, an 8 MHz burst closing 1.5 periods after `en` falls, the carrier stopped low and high |
 | `retimer_clear` | `benches/retimer_clear.sp` | the carrier stopped high in a burst, `en` falling, the clear |
 | `retimer_powerdown` | `benches/retimer_powerdown.sp` | `en` low, the carrier running at 16 MHz and then held low, with the three shifters on vdd |
 
