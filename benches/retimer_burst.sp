@@ -24,8 +24,9 @@ let half = v(vddl)[0] / 2
 meas tran en_fall when v(en16)=$&half fall=1
 meas tran after_fall when v(ck16)=$&half fall=1 from=$&en_fall
 meas tran closing when v(ck16)=$&half rise=1 from=$&after_fall
-meas tran b_off when v(b16)=$&half fall=1 from=$&after_fall
-meas tran clamp_on when v(c16)=$&half rise=1 from=$&after_fall
+* the last edges, so that a burst that ended early still gives a figure
+meas tran b_off when v(b16)=$&half fall=last
+meas tran clamp_on when v(c16)=$&half rise=last
 let close_b_ns = (b_off - closing) * 1e9
 let close_clamp_ns = (clamp_on - closing) * 1e9
 let close_skew_ns = (clamp_on - b_off) * 1e9
