@@ -112,3 +112,25 @@ def test_retimer_labels_are_nets():
     assert set(retimer.LABELS) <= set(table.nets)
     assert [net for net, _ in table.ports] == ["carrier", "en", "a", "b", "clamp", "vddl",
                                                 "vss"]
+
+
+def test_window_bench_holds_its_generated_enable():
+    import importlib.util
+    import os
+    from conftest import ROOT
+    path = os.path.join(ROOT, "benches", "retimer_window.py")
+    spec = importlib.util.spec_from_file_location("retimer_window", path)
+    window = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(window)
+    with open(os.path.join(ROOT, "benches", "retimer_window.sp")) as handle:
+        deck = handle.read()
+    assert window.source() in deck
+
+    # 32 distinct phases within one period, four of them 0.15 ns from a sampling edge
+    phases = window.phases()
+    print("phases (ns):", [round(phase * 1e9, 3) for phase in phases])
+    assert len(set(phases)) == 32 and all(0 <= phase < window.PERIOD for phase in phases)
+    edges = (window.RISING, window.FALLING, window.RISING + window.PERIOD)
+    close = [phase for phase in phases
+             if min(abs(phase - edge) for edge in edges) <= 0.2e-9]
+    assert len(close) == 4
