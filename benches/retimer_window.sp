@@ -39,8 +39,8 @@ ven en 0 pwl(0 0
 xdut carrier en a b clamp vddl vss enable_retimer
 vvss vss 0 0
 
-* Each output drives the input charge of a 4x level shifter, 22 to 26 fF over the corners
-* (a full input swing on level_shifter_4x). Lumped loads keep 100 us of simulation affordable.
+* Each output drives the input charge of a 4x level shifter, 22 to 26 fF for a full swing
+* at tt, ss_cold and ff_hot. Lumped loads keep 100 us of simulation affordable.
 cla a vss 26f
 clb b vss 26f
 clc clamp vss 26f

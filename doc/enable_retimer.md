@@ -44,7 +44,7 @@ The 4x cells carry two keepers, a 0.3 um by 40 um NMOS on one latch node and a P
 | `retimer_clear` | `benches/retimer_clear.sp` | the carrier stopped high in a burst, `en` falling, the clear |
 | `retimer_powerdown` | `benches/retimer_powerdown.sp` | `en` low, the carrier running at 16 MHz and then held low, with the three shifters on vdd |
 
-`lattx/measure/pulses.py` counts the pulses of `a` and `b` at half of vddl and gives the narrowest as a share of the period, per window of the time axis or for a pair of phases. The window bench loads each output with 26 fF, the largest input charge of a 4x shifter over the corners, so that 104 us of simulation stays affordable. Every other bench drives the real shifters. The enable source of the window bench is written by `benches/retimer_window.py`.
+`lattx/measure/pulses.py` counts the pulses of `a` and `b` at half of vddl and gives the narrowest as a share of the period, per window of the time axis or for a pair of phases. The window bench loads each output with 26 fF, the largest input charge of a 4x shifter found in a scratch run of its schematic netlist at tt, ss_cold and ff_hot (22 to 26 fF for a full swing, against about 22 fF by hand from 8 um by 0.45 um of thick-oxide gate with its overlap), so that 104 us of simulation stays affordable. Every other bench drives the real shifters. The enable source of the window bench is written by `benches/retimer_window.py`.
 
 The rows are in `signoff/primitives.toml`, each at all five corners on the extracted cells. The clear delay is also held over 20 mismatch samples at tt.
 
@@ -77,6 +77,8 @@ Figures from `signoff sim signoff/primitives.toml BENCH` runs of 2026-12-20 on t
 | `retimer_static` | at most 150 nA | 82 nA | ff_hot |
 | `retimer_switching` | at most 200 nA | 1585 nA, missed | ff_hot |
 | `retimer_shifters` | at most 36 nA | 7.7 nA | ff_hot |
+
+The supplies bench judges the settled outputs over the second half of each microsecond without vddl. At ss_hot the keeper needs about 250 ns after vdd is up to pull the `a` shifter's output down, and a first version of the bench that began reading 200 ns after vdd had risen saw 0.108 of vdd there.
 
 A negative alignment means that `clamp` rises before `b` falls, so that the clamp already conducts when the bridge lets go. The fault `no_retiming` (`tests/faults/no_retiming.patch`) makes the phase gates read `en` itself, and signoff must see it miss `burst_min_pulse`.
 
