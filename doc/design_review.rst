@@ -31,7 +31,7 @@ The design review of the tx_driver plan found nine faults before any design work
      - The re-timer's ordering rule was reversed.
      - high
      - The flip-flops are clocked from the delayed carrier and the gates use the undelayed one. The second plan round moved the delay to the flip-flop outputs.
-     - The re-timer's rows ``window_a_least`` to ``window_b_min_pulse`` (exactly 48 ``a`` and 48 ``b`` pulses in every 3 us window, en at 32 phases, four of them 0.15 ns from a sampling edge) and ``order_margin`` (the carrier input of each phase gate settles at least 2.28 ns before its delayed enable moves, at ff_cold), in the ``signoff sim`` runs of 2026-12-20 (``doc/enable_retimer.md``). The driver-level rows are not built yet.
+     - The re-timer's rows ``window_a_least`` to ``window_b_min_pulse`` (exactly 48 ``a`` and 48 ``b`` pulses in every 3 us window, en at 32 phases, four of them 0.15 ns from a sampling edge) and ``order_margin`` (the carrier input of each phase gate settles at least 2.28 ns before its delayed enable moves, at ff_cold), in the ``signoff run`` of CI on commit 82d7e7d, 2026-12-20 (``doc/enable_retimer.md``). The driver-level rows are not built yet.
    * - R5
      - The coil's flyback at the closing edge counts as a 49th pulse.
      - high
@@ -41,7 +41,7 @@ The design review of the tx_driver plan found nine faults before any design work
      - A stopped carrier or a power-up state drives DC into the coil.
      - medium
      - ``ena`` and ``enb`` are cleared once ``en`` has been low for about 200 ns.
-     - The re-timer's rows ``stop_low`` and ``stop_high`` (271 to 964 ns from ``en`` falling to ``clamp`` high with the carrier stopped) and ``clear_delay`` and ``clear_delay_mc`` (at least 271 ns over the corners and 437 ns over 20 mismatch samples at tt), in the ``signoff sim`` runs of 2026-12-20. The driver-level characterisation case is not written yet.
+     - The re-timer's rows ``stop_low`` and ``stop_high`` (271 to 964 ns from ``en`` falling to ``clamp`` high with the carrier stopped) and ``clear_delay`` and ``clear_delay_mc`` (at least 271 ns over the corners and 437 ns over 20 mismatch samples at tt), in the ``signoff run`` of CI on commit 82d7e7d, 2026-12-20. The driver-level characterisation case is not written yet.
    * - R7
      - The clock gate turned ``en`` edges into clock edges.
      - medium
@@ -61,7 +61,7 @@ The design review of the tx_driver plan found nine faults before any design work
 Second review
 -------------
 
-Three more cases were found by reading the plan and the specification. Each held for the plan as written. The re-timer and the level shifters now hold each rule in their own rows, and the last column gives the figures of the ``signoff sim`` runs of 2026-12-20 on the extracted cells, worst corner first.
+Three more cases were found by reading the plan and the specification. Each held for the plan as written. The re-timer and the level shifters now hold each rule in their own rows, and the last column gives the figures of the ``signoff run`` of CI on commit 82d7e7d, 2026-12-20 on the extracted cells, worst corner first.
 
 .. list-table::
    :header-rows: 1
@@ -102,7 +102,7 @@ After the output leg landed, the plan was changed (wide fingers, shared group dr
      - The power-down budget missed most of the re-timer's current.
      - high
      - The ordering delay moved to the flip-flop outputs, the ``enb`` clock gate became a plain AND opened by ``ena`` or ``enb``, and ``b`` a NOR without an inverted carrier. The re-timer is a power-down design with its own budget.
-     - The re-timer's rows ``retimer_static`` (82 nA at ff_hot, met) and ``retimer_switching`` (1.58 uA at ff_hot against 0.2 uA, missed and pending), from the ``signoff sim`` run of 2026-12-20. The wiring of the carrier nets, not the devices, makes the miss (``doc/enable_retimer.md``). The vdd side of the budget is covered by the rows ``g1_leakage``, ``g8_leakage`` and ``quarter_leakage``, the chains' and the level shifters' leakage rows.
+     - The re-timer's rows ``retimer_static`` (82 nA at ff_hot, met) and ``retimer_switching`` (1.58 uA at ff_hot against 0.2 uA, missed and pending), from the ``signoff run`` of CI on commit 82d7e7d, 2026-12-20. The wiring of the carrier nets, not the devices, makes the miss (``doc/enable_retimer.md``). The vdd side of the budget is covered by the rows ``g1_leakage``, ``g8_leakage`` and ``quarter_leakage``, the chains' and the level shifters' leakage rows.
    * - T2
      - The instance target was below what a self-contained segment unit needs.
      - high

@@ -50,7 +50,7 @@ The rows are in `signoff/primitives.toml`, each at all five corners on the extra
 
 ## Results
 
-Figures from `signoff sim signoff/primitives.toml BENCH` runs of 2026-12-20 on the extracted cells, worst corner given.
+Figures from `signoff run signoff/primitives.toml` in the `.ci/run` of commit 82d7e7d on a clean clone, 2026-12-20, on the extracted cells, worst corner given.
 
 | Row | Limit | Figure | Corner |
 |---|---|---|---|
@@ -62,14 +62,14 @@ Figures from `signoff sim signoff/primitives.toml BENCH` runs of 2026-12-20 on t
 | `ls_vddl_absent_low` | at most 0.1 of vdd | 0.0019 | ss_hot |
 | `ls_vddl_absent_high` | at least 0.9 of vdd | 0.9991 | tt |
 | `ls_vddl_absent_current` | at most 36 nA | 6.6 nA | ff_hot |
-| `window_a_least`, `window_a_most`, `window_b_least`, `window_b_most` | exactly 48 | WINDOW_COUNTS | all |
-| `window_a_min_pulse`, `window_b_min_pulse` | at least 40 % | WINDOW_WIDTHS | WINDOW_CORNER |
+| `window_a_least`, `window_a_most`, `window_b_least`, `window_b_most` | exactly 48 | 48 in every window | all |
+| `window_a_min_pulse`, `window_b_min_pulse` | at least 40 % | 48.1 % (a), 48.8 % (b) | ss_hot, tt |
 | `burst_min_pulse`, `rising_min_pulse`, `falling_min_pulse` | at least 40 % | 49.0 % | ss_hot |
 | `slow_min_pulse` (8 MHz) | at least 40 % | 49.5 % | ss_hot |
 | `burst_balance` and the three others | a less b is 0 | 0 | all |
-| `close_b` | at most 1 ns | 0.96 ns | ss_cold |
-| `close_clamp` | at most 1 ns | 0.59 ns | ss_hot |
-| `close_alignment` | -1 to 0.2 ns | -0.37 to -0.15 ns | tt to ff_cold |
+| `close_b` | at most 1 ns | 0.97 ns | ss_cold |
+| `close_clamp` | at most 1 ns | 0.60 ns | ss_hot |
+| `close_alignment` | -1 to 0.2 ns | -0.38 to -0.15 ns | all |
 | `order_margin` | at least 0.2 ns | 2.28 ns | ff_cold |
 | `stop_low`, `stop_high` | at most 1000 ns | 964 ns, 962 ns | ss_cold |
 | `clear_delay` | at least 200 ns | 271 ns | ff_hot |
