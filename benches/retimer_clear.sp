@@ -15,8 +15,7 @@ set num_threads=1
 tran 0.1n 1.6u 0 5n
 let half = v(vddl)[0] / 2
 
-* a burst must have started for the clear to end it
-meas tran started when v(a)=$&half rise=1
+* clamp falls when the burst starts, so it rises after en falls only if a burst ran
 meas tran en_fall when v(en)=$&half fall=1
 meas tran cleared when v(xdut.clr)=$&half rise=1 from=$&en_fall
 meas tran clamped when v(clamp)=$&half rise=1 from=$&en_fall
