@@ -16,17 +16,18 @@ set num_threads=1
 tran 0.1n 4.2u 0 5n
 let supply = v(vdd)[length(v(vdd)) / 2]
 
-* settled outputs over the second half of each interval without vddl
-meas tran low_up max v(out_q) from=0.6u to=1.1u
-meas tran low_down max v(out_q) from=3.55u to=4.0u
-meas tran high_up min v(out_h) from=0.6u to=1.1u
-meas tran high_down min v(out_h) from=3.55u to=4.0u
+* outputs from 200 ns after vdd is up, and from 400 ns after vddl is gone, until vddl comes
+* or vdd goes
+meas tran low_up max v(out_q) from=0.3u to=1.1u
+meas tran low_down max v(out_q) from=3.5u to=4.0u
+meas tran high_up min v(out_h) from=0.3u to=1.1u
+meas tran high_down min v(out_h) from=3.5u to=4.0u
 let low_max_ratio = max(low_up, low_down) / supply
 let high_min_ratio = min(high_up, high_down) / supply
 
 * vdd current of the three cells while vddl is absent
-meas tran idd_up avg i(vdd) from=0.6u to=1.1u
-meas tran idd_down avg i(vdd) from=3.55u to=4.0u
+meas tran idd_up avg i(vdd) from=0.5u to=1.1u
+meas tran idd_down avg i(vdd) from=3.5u to=4.0u
 let idd_na = max(-idd_up, -idd_down) * 1e9
 
 * the cells while vddl is up, as a check that the bench drove them

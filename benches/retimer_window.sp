@@ -45,8 +45,8 @@ cla a vss 26f
 clb b vss 26f
 clc clamp vss 26f
 
-* A looser truncation tolerance halves the timepoints; the widths moved by under 0.2 %
-* of the period against trtol=30 in a scratch run at tt.
+* A looser truncation tolerance takes 28 % fewer timepoints than trtol=30, and the narrowest
+* widths moved by at most 0.13 % of the period, in a scratch run of the schematic at tt.
 .option rshunt=1e12 chgtol=1e-16 trtol=100
 .control
 set num_threads=1

@@ -82,7 +82,7 @@ Three more cases were found by reading the plan and the specification. Each held
    * - 3
      - With vdd up and vddl absent, the level shifters of ``a``, ``b`` and ``clamp`` have no defined output, so the bridge can drive DC into the coil or fight itself.
      - The ``a``, ``b`` and ``clamp`` shifters settle to phases low and clamp high when vddl is absent, with no static current. A bench raises vdd before vddl and removes vddl first.
-     - Met. Bench ``level_shifter_supplies``: the ``a`` and ``b`` shifter stays below 0.2 % of vdd, the ``clamp`` shifter above 99.9 %, and the three shifters draw at most 6.6 nA from vdd (ff_hot).
+     - Met. Bench ``level_shifter_supplies``: from 200 ns after vdd is up the ``a`` and ``b`` shifter stays below 3.9 % of vdd (ss_hot), the ``clamp`` shifter above 99.8 %, and the three shifters draw at most 6.6 nA from vdd (ff_hot), in ``signoff sim`` of that bench on 2026-12-20.
 
 Second plan round
 -----------------

@@ -6,8 +6,9 @@ from lattx import circuit, kit
 INPUT_P = (0.8, 0.2)
 INPUT_N = (0.4, 0.13)
 
-# vdd side in thick oxide. A thin-oxide pull-down pair leaked 13 to 21 nA per cell at
-# ff_hot through its off side, so the pair is thick oxide and needs no cascode.
+# vdd side in thick oxide. A thin-oxide pull-down pair under cascodes leaked 13 to 21 nA
+# per cell at ff_hot through its off side at 1.5 um, and 36 to 42 nA at 4 um, so the pair
+# is thick oxide and needs no cascode.
 PAIR_N = (8.0, 0.45)
 LATCH_P = (0.7, 1.0)
 LATCH_Q_P = (1.2, 0.8)

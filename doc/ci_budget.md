@@ -54,4 +54,4 @@ With all three, the projection reaches about the allowed 90 CPU-minutes and no m
 
 ## The vddl logic and the primitives' own benches
 
-The re-timer (91 MOS) and the seven level shifters (12 MOS each) add 175 PSP instances to the driver, about 18 % of the 1,000 it is drawn for, and every one of them switches at each carrier edge during a burst. The 26 fF loads of the window bench and the timing of the re-timer alone give a first rate for that part: 104 us of the extracted re-timer took about 7 minutes per corner with `trtol=30` on this machine, in the `signoff sim` run of 2026-12-20 (five corners at once on 8 cores), and `trtol=100` roughly halves the timepoints in a scratch run at tt. The primitives' configuration now spends most of its CI time on that window bench, which counts the pulses of 32 enable windows at every corner. The CI time of each step is printed by `.ci/run` and recorded in the closing note of the change.
+The re-timer (91 MOS) and the seven level shifters (12 MOS each) add 175 PSP instances to the driver, about 18 % of the 1,000 it is drawn for. Only the four code-bit shifters stand still during a burst. The window bench gives a first rate for that part: 104 us of the extracted re-timer with 26 fF loads took about 7 minutes per corner with `trtol=30` on this machine, in the `signoff sim` run of 2026-12-20 (five corners at once on 8 cores), and `trtol=100` takes 28 % fewer timepoints in a scratch run of the schematic at tt. The primitives' configuration now spends most of its CI time on that window bench, which counts the pulses of 32 enable windows at every corner. The CI time of each step is printed by `.ci/run` and recorded in the closing note of the change.

@@ -28,7 +28,7 @@ While `en` is low, only the input inverters and the four transmission gates of t
 | `level_shifter_4x` | PMOS 8 um, NMOS 4 um | low | `a`, `b` |
 | `level_shifter_4x_high` | PMOS 8 um, NMOS 4 um | high | `clamp` |
 
-A thin-oxide inverter on vddl drives a thick-oxide pull-down pair (8 um, L 0.45 um), which sets a cross-coupled thick-oxide PMOS latch. A two-stage buffer drives the output. The plan drew the pull-down pair in thin oxide under thick-oxide cascodes. That version leaked 13 to 21 nA per cell at ff_hot through the off side of the pair, so the pair is thick oxide and the cascodes are gone. Its gates swing to vddl only, which the latch sizes allow for.
+A thin-oxide inverter on vddl drives a thick-oxide pull-down pair (8 um, L 0.45 um), which sets a cross-coupled thick-oxide PMOS latch. A two-stage buffer drives the output. The plan drew the pull-down pair in thin oxide under thick-oxide cascodes. In scratch runs of the schematic that version leaked 13 to 21 nA per cell at ff_hot through the off side of a 1.5 um pair, and 36 to 42 nA with a 4 um pair, so the pair is thick oxide and the cascodes are gone. Its gates swing to vddl only, which the latch sizes allow for.
 
 The 4x cells carry two keepers, a 0.3 um by 40 um NMOS on one latch node and a PMOS of the same size on the other. They agree with the idle state, so they carry no current while the driver is idle, and they decide the latch whenever the pull-down pair is off. With vdd up and vddl absent, `a` and `b` therefore settle low and `clamp` high. During a burst the keepers fight the latch, the NMOS with 1.4 to 4.4 uA and the PMOS with 0.4 to 1.2 uA over the five corners (each device alone with the full supply across it, in a scratch run of the kit's models). The unit cell has a cross-coupled NMOS pair instead, which holds either state without current, because a code bit may be high in power-down and a keeper would then draw current. It has no defined state while vddl is absent, which is harmless because `a` and `b` are low.
 
@@ -50,7 +50,7 @@ The rows are in `signoff/primitives.toml`, each at all five corners on the extra
 
 ## Results
 
-Figures from `signoff run signoff/primitives.toml` in the `.ci/run` of commit 82d7e7d on a clean clone, 2026-12-20, on the extracted cells, worst corner given.
+Figures from `signoff run signoff/primitives.toml` in the `.ci/run` of commit 82d7e7d on a clean clone, 2026-12-20, on the extracted cells, worst corner given. The three `ls_vddl_absent` rows come from `signoff sim signoff/primitives.toml level_shifter_supplies` of the same day on the bench as committed now.
 
 | Row | Limit | Figure | Corner |
 |---|---|---|---|
@@ -59,8 +59,8 @@ Figures from `signoff run signoff/primitives.toml` in the `.ci/run` of commit 82
 | `ls_4x_high_rise`, `ls_4x_high_fall` | at most 2 ns | 1.57 ns, 1.90 ns | ss_hot |
 | `ls_unit_duty`, `ls_4x_duty`, `ls_4x_high_duty` | at most 2.5 % | 0.79 %, 0.51 %, 1.05 % | ss_cold, ff_hot, ss_cold |
 | `ls_unit_leakage`, `ls_4x_leakage`, `ls_4x_high_leakage` | at most 12 nA | 5.2 nA, 7.7 nA, 10.7 nA | ff_hot |
-| `ls_vddl_absent_low` | at most 0.1 of vdd | 0.0019 | ss_hot |
-| `ls_vddl_absent_high` | at least 0.9 of vdd | 0.9991 | tt |
+| `ls_vddl_absent_low` | at most 0.1 of vdd | 0.039 | ss_hot |
+| `ls_vddl_absent_high` | at least 0.9 of vdd | 0.9987 | ss_hot |
 | `ls_vddl_absent_current` | at most 36 nA | 6.6 nA | ff_hot |
 | `window_a_least`, `window_a_most`, `window_b_least`, `window_b_most` | exactly 48 | 48 in every window | all |
 | `window_a_min_pulse`, `window_b_min_pulse` | at least 40 % | 48.1 % (a), 48.8 % (b) | ss_hot, tt |
@@ -78,7 +78,7 @@ Figures from `signoff run signoff/primitives.toml` in the `.ci/run` of commit 82
 | `retimer_switching` | at most 200 nA | 1585 nA, missed | ff_hot |
 | `retimer_shifters` | at most 36 nA | 7.7 nA | ff_hot |
 
-The supplies bench judges the settled outputs over the second half of each microsecond without vddl. At ss_hot the keeper needs about 250 ns after vdd is up to pull the `a` shifter's output down, and a first version of the bench that began reading 200 ns after vdd had risen saw 0.108 of vdd there.
+The supplies bench reads the outputs from 200 ns after vdd is up, and from 400 ns after vddl is gone. The keepers are slowest at ss_hot, where the `a` shifter's output is still at 0.039 of vdd 200 ns after vdd is up. With the keepers drawn between the latch and the output buffer, an earlier layout read 0.108 there.
 
 A negative alignment means that `clamp` rises before `b` falls, so that the clamp already conducts when the bridge lets go. The fault `no_retiming` (`tests/faults/no_retiming.patch`) makes the phase gates read `en` itself, and signoff must see it miss `burst_min_pulse`.
 
