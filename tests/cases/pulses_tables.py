@@ -15,7 +15,7 @@ RAMP = 0.2
 
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from switching_tables import Pwl  # noqa: E402
+from switching_tables import Pwl, wrdata_lines  # noqa: E402
 
 
 def level(value):
@@ -44,17 +44,7 @@ def train(count, width, first=START, skip=()):
 
 def table(columns, end, garble=None, drop_field=None, repeat=None):
     """A wrdata table sampled at every corner of every waveform, up to end."""
-    times = sorted({round(time, 9) for wave in columns.values() for time, _ in wave.points
-                    if time <= end} | {end})
-    lines = [" " + "".join(f"{name:<15} " for name in ["time"] + list(columns))]
-    for time in times:
-        values = [time * 1e-9] + [wave.at(time) for wave in columns.values()]
-        lines.append("".join(f"{value: .8e} " for value in values))
-    if garble:
-        row, column, word = garble
-        fields = lines[row].split()
-        fields[column] = word
-        lines[row] = " " + "  ".join(fields) + " "
+    lines = wrdata_lines(columns, end, garble)
     if drop_field:
         lines[drop_field] = " ".join(lines[drop_field].split()[:-1]) + " "
     if repeat:

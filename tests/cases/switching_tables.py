@@ -180,8 +180,12 @@ def table(groups=({},), outputs=None, end=END, drop=None, garble=None):
             columns[f"i(vshoot{number}_{leg})"] = shoot_wave(leg, group.get("shoot", {}))
     if drop:
         del columns[drop]
+    return "\n".join(wrdata_lines(columns, end, garble)) + "\n"
 
-    # sample at every corner of every waveform, up to the end of the data
+
+def wrdata_lines(columns, end, garble=None):
+    """Lines of a wrdata table sampled at every corner of every waveform, up to end;
+    garble puts a word in place of one field, as (row, column, word)."""
     times = sorted({round(time, 9) for wave in columns.values() for time, _ in wave.points
                     if time <= end} | {end})
     lines = [" " + "".join(f"{name:<15} " for name in ["time"] + list(columns))]
@@ -189,11 +193,11 @@ def table(groups=({},), outputs=None, end=END, drop=None, garble=None):
         values = [time * 1e-9] + [wave.at(time) for wave in columns.values()]
         lines.append("".join(f"{value: .8e} " for value in values))
     if garble:
-        row, column, text = garble
+        row, column, word = garble
         fields = lines[row].split()
-        fields[column] = text
+        fields[column] = word
         lines[row] = " " + "  ".join(fields) + " "
-    return "\n".join(lines) + "\n"
+    return lines
 
 
 def thresholds(drop=None, garbled=False):
