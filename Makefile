@@ -17,12 +17,15 @@ CELLS := hv_nmos_row_2 hv_nmos_row_16 hv_pmos_row_2 hv_pmos_row_16 \
          lv_nmos_row_2 lv_nmos_row_16 lv_pmos_row_2 lv_pmos_row_16 \
          output_leg_quarter output_leg_full tapered_chain_3 tapered_chain_5 \
          group_driver_1 group_driver_8 segment_unit_quarter segment_unit_full \
+         substrate_tap_row_4 substrate_tap_row_32 well_tap_row_4 well_tap_row_32 \
+         substrate_guard_ring_10x10 substrate_guard_ring_60x30 \
+         nwell_guard_ring_10x10 nwell_guard_ring_60x30 \
          $(CIRCUIT_CELLS)
 SOURCES := $(wildcard lattx/*.py lattx/primitives/*.py)
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all layout netlists pex check test signoff study budget clean
+.PHONY: all layout netlists pex check test rings signoff study budget clean
 
 all: layout netlists
 
@@ -84,10 +87,14 @@ build/pex/output_leg_full.extractor: build/gds/.stamp build/netlist/output_leg_f
 	  || { echo "pex: klayout-pex wrote no netlist for output_leg_full"; exit 1; }
 	echo "klayout-pex $$($(KPEX) --version | cut -d' ' -f2), 2.5D engine, $(PEX_MODE)" > $@
 
-check: test signoff
+check: test rings signoff
 
 test: all
 	$(PYTHON) -m pytest -q tests
+
+# the project's guard-ring check on every ring cell
+rings: layout
+	$(PYTHON) -m lattx.checks.guard_ring lattx/checks/rings.toml
 
 # every configuration, run whole; the verdict is signoff's
 signoff: all

@@ -2,7 +2,7 @@
 
 from lattx import level_shifter, retimer, stages
 from lattx.primitives import chain, cmos_cell, group_driver, output_leg, segment_unit
-from lattx.primitives import transistor_row
+from lattx.primitives import taps, transistor_row
 
 CELLS = {
     "hv_nmos_row_2": (transistor_row.generate,
@@ -30,6 +30,16 @@ CELLS = {
                        {"device": "sg13_lv_pmos", "fingers": 16, "finger_width": 1.0,
                         "length": 0.13}),
 }
+
+# Tap rows of 4 and 32 contacts, and guard rings by the size of their hole in um
+for _kind, _prefix in (("substrate", "substrate_tap_row"), ("nwell", "well_tap_row")):
+    for _contacts in (4, 32):
+        CELLS[f"{_prefix}_{_contacts}"] = (taps.tap_row, {"kind": _kind, "contacts": _contacts})
+for _kind in ("substrate", "nwell"):
+    for _width, _height in ((10, 10), (60, 30)):
+        CELLS[f"{_kind}_guard_ring_{_width}x{_height}"] = (
+            taps.guard_ring, {"kind": _kind, "inside_width": float(_width),
+                              "inside_height": float(_height)})
 
 # Leg sizing: wide fingers, one ballast per slice of two fingers
 CELLS["output_leg_quarter"] = (output_leg.generate,
