@@ -475,3 +475,65 @@ def test_missing_ring_list_fails(tmp_path):
     assert result.returncode == 1
     assert verdict(result) == ("guard rings: FAIL (absent.toml: cannot read "
                                "(No such file or directory))")
+
+
+# tap rows
+
+def tap_entry(name, gds, kind="substrate", supply="vss", contacts=4):
+    return (f'[[tap_row]]\nname = "{name}"\ngds = "{gds}"\ncell = "row"\nkind = "{kind}"\n'
+            f'supply = "{supply}"\ncontacts = {contacts}\n')
+
+
+def with_ring(tmp_path, rows):
+    """A clean ring and the given tap rows in one list."""
+    layouts.write(tmp_path / "clean.gds", "clean", [(Ring(), 0, 0)])
+    return run(tmp_path, [entry("ring", "clean.gds", "clean")] + rows)
+
+
+@pytest.mark.parametrize("kind, supply", [("substrate", "vss"), ("nwell", "vdd")])
+def test_clean_tap_row_passes(tmp_path, kind, supply):
+    layouts.tap_row(tmp_path / "row.gds", kind, 4, supply)
+    result = with_ring(tmp_path, [tap_entry("row", "row.gds", kind, supply, 4)])
+    assert result.returncode == 0
+    assert f"tap row row ({kind}, {supply}): 4 contacts, labels {supply}: pass" in result.stdout
+
+
+@pytest.mark.parametrize("drawn", [3, 5])
+def test_tap_row_with_one_contact_more_or_less_fails(tmp_path, drawn):
+    layouts.tap_row(tmp_path / "row.gds", contacts=drawn)
+    result = with_ring(tmp_path, [tap_entry("row", "row.gds", contacts=4)])
+    assert_fails(result, f"{drawn} contacts on the tap, not 4")
+
+
+def test_tap_row_on_the_wrong_supply_fails(tmp_path):
+    layouts.tap_row(tmp_path / "row.gds", label="vdd")
+    result = with_ring(tmp_path, [tap_entry("row", "row.gds")])
+    assert_fails(result, "vss is not reached")
+
+
+def test_tap_row_of_the_wrong_kind_fails(tmp_path):
+    layouts.tap_row(tmp_path / "row.gds", kind="nwell", label="vss")
+    result = with_ring(tmp_path, [tap_entry("row", "row.gds")])
+    assert_fails(result, "no substrate diffusion")
+
+
+def test_tap_row_contact_without_metal_fails(tmp_path):
+    layouts.tap_row(tmp_path / "row.gds", bare=1)
+    result = with_ring(tmp_path, [tap_entry("row", "row.gds")])
+    assert_fails(result, "1 contacts without Metal1")
+
+
+def test_missing_tap_row_gds_fails(tmp_path):
+    result = with_ring(tmp_path, [tap_entry("row", "none.gds")])
+    assert_fails(result, "none.gds: no such file")
+
+
+@pytest.mark.parametrize("text, message", [
+    ('[[tap_row]]\nname = "row"\n', "has no gds"),
+    ('[[tap_row]]\nname = "row"\ngds = "row.gds"\ncell = "row"\nkind = "substrate"\n'
+     'supply = "vss"\ncontacts = 0\n', "contacts must be a whole number above 0"),
+    ('tap_row = 3\n', "give each tap row as a [[tap_row]] table")])
+def test_malformed_tap_row_fails(tmp_path, text, message):
+    layouts.write(tmp_path / "clean.gds", "clean", [(Ring(), 0, 0)])
+    result = run(tmp_path, [text, entry("ring", "clean.gds", "clean")])
+    assert_fails(result, message)

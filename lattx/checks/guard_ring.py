@@ -14,6 +14,7 @@ from lattx import kit
 
 KINDS = ("substrate", "nwell")
 KEYS = ("name", "gds", "cell", "kind", "supply", "inside")
+TAP_KEYS = ("name", "gds", "cell", "kind", "supply", "contacts")
 TECH = os.path.join("ihp-sg13g2", "libs.tech", "klayout", "tech")
 SOURCE = re.compile(r"\s*(\d+)/(\d+)(@\d+)?\s*")
 
@@ -60,13 +61,15 @@ def layer_table(folder):
 class Ring:
     """One [[ring]] entry."""
 
+    keys = KEYS
+
     def __init__(self, entry, where):
         if not isinstance(entry, dict):
             raise RingError(f"{where} is not a table")
-        missing = [key for key in KEYS if key not in entry]
+        missing = [key for key in self.keys if key not in entry]
         if missing:
             raise RingError(f"{where} has no {', '.join(missing)}")
-        unknown = sorted(set(entry) - set(KEYS))
+        unknown = sorted(set(entry) - set(self.keys))
         if unknown:
             raise RingError(f"{where} has the unknown key {unknown[0]}")
         for key in ("name", "gds", "cell", "kind", "supply"):
@@ -82,12 +85,27 @@ class Ring:
             raise RingError(f"{where} ({self.name}): unknown kind '{self.kind}' "
                             f"(give {' or '.join(KINDS)})")
 
+        self.read_place(entry, where)
+
+    def read_place(self, entry, where):
         inside = entry["inside"]
         if (not isinstance(inside, list) or len(inside) != 2
                 or any(isinstance(value, bool) or not isinstance(value, (int, float))
                        or not math.isfinite(value) for value in inside)):
             raise RingError(f"{where} ({self.name}): inside must be [x, y] in um")
         self.inside = tuple(float(value) for value in inside)
+
+
+class TapRow(Ring):
+    """One [[tap_row]] entry: a straight row of taps with its number of contacts."""
+
+    keys = TAP_KEYS
+
+    def read_place(self, entry, where):
+        contacts = entry["contacts"]
+        if isinstance(contacts, bool) or not isinstance(contacts, int) or contacts < 1:
+            raise RingError(f"{where} ({self.name}): contacts must be a whole number above 0")
+        self.contacts = contacts
 
 
 def read_rings(path):
@@ -99,13 +117,17 @@ def read_rings(path):
     except tomllib.TOMLDecodeError as error:
         raise RingError(f"{path}: not TOML ({error})") from None
 
-    unknown = sorted(set(data) - {"ring"})
+    unknown = sorted(set(data) - {"ring", "tap_row"})
     if unknown:
         raise RingError(f"{path}: unknown key {unknown[0]}")
     entries = data.get("ring")
     if not isinstance(entries, list) or not entries:
         raise RingError(f"{path}: no rings (give each as a [[ring]] table)")
     rings = [Ring(entry, f"{path}: ring {index}") for index, entry in enumerate(entries, 1)]
+    rows = data.get("tap_row", [])
+    if not isinstance(rows, list):
+        raise RingError(f"{path}: give each tap row as a [[tap_row]] table")
+    rings += [TapRow(entry, f"{path}: tap row {index}") for index, entry in enumerate(rows, 1)]
 
     names = [ring.name for ring in rings]
     for name in names:
@@ -345,7 +367,8 @@ class Result:
         self.problems = []
 
     def line(self):
-        head = f"ring {self.ring.name} ({self.ring.kind}, {self.ring.supply})"
+        what = "tap row" if isinstance(self.ring, TapRow) else "ring"
+        head = f"{what} {self.ring.name} ({self.ring.kind}, {self.ring.supply})"
         if self.figures is None:
             return f"{head}: FAIL ({self.problems[0]})"
         verdict = f"FAIL ({', '.join(self.problems)})" if self.problems else "pass"
@@ -395,6 +418,37 @@ def check_ring(layouts, ring, supplies):
     return result
 
 
+def check_tap_row(layouts, row, supplies):
+    """Count the contacts on a tap row's diffusion and follow their metal to the labels."""
+    result = Result(row)
+    try:
+        flat = layouts.top(row.gds, row.cell)
+    except RingError as error:
+        result.problems.append(str(error))
+        return result
+    diffusion = flat.diffusion(row.kind)
+    if diffusion.is_empty():
+        result.problems.append(f"no {row.kind} diffusion")
+        return result
+
+    # every contact on the tap must be under Metal1
+    contacts = (flat.region("Cont") & diffusion).merged()
+    count = contacts.count()
+    bare = contacts - flat.region("Metal1")
+    if count != row.contacts:
+        result.problems.append(f"{count} contacts on the tap, not {row.contacts}")
+    if not bare.is_empty():
+        result.problems.append(f"{bare.count()} contacts without Metal1")
+
+    labels = reached_labels(flat, contacts) & supplies if count else set()
+    if row.supply not in labels:
+        result.problems.append(f"{row.supply} is not reached")
+    for other in sorted(labels - {row.supply}):
+        result.problems.append(f"shorted to {other}")
+    result.figures = f"{count} contacts, labels {', '.join(sorted(labels)) or 'none'}"
+    return result
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m lattx.checks.guard_ring",
@@ -407,8 +461,9 @@ def main(argv=None):
 
     try:
         rings = read_rings(arguments.rings)
-        print(f"{arguments.rings}: {len(rings)} ring{'s' * (len(rings) > 1)}, "
-              f"contact pitch {PITCH_UM:.3f} um")
+        rows = sum(isinstance(ring, TapRow) for ring in rings)
+        print(f"{arguments.rings}: {len(rings) - rows} ring{'s' * (len(rings) - rows > 1)} "
+              f"and {rows} tap row{'s' * (rows != 1)}, contact pitch {PITCH_UM:.3f} um")
         folder = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), TECH)
         known = layer_table(folder)
         print(f"layer table: {len(known)} layer/datatype pairs in {folder}")
@@ -421,12 +476,14 @@ def main(argv=None):
     supplies = {ring.supply for ring in rings}
     results = []
     for ring in rings:
-        result = check_ring(layouts, ring, supplies)
+        check = check_tap_row if isinstance(ring, TapRow) else check_ring
+        result = check(layouts, ring, supplies)
         print(result.line())
         results.append(result)
 
     # name the worst gaps over the rings that were measured
-    measured = [result for result in results if result.figures is not None]
+    measured = [result for result in results
+                if result.figures is not None and not isinstance(result.ring, TapRow)]
     for what in ("contact", "Metal1"):
         if measured:
             worst = max(measured, key=lambda result: result.gaps[what])

@@ -222,3 +222,25 @@ def write(path, top, rings, extra=None):
         cell.shapes(layout.layer(number, datatype)).insert(shape)
     layout.write(str(path))
     return path
+
+
+def tap_row(path, kind="substrate", contacts=4, label="vss", bare=0):
+    """Write a straight tap row of contacts at their pitch under Metal1 and a label; the
+    last `bare` contacts get no Metal1."""
+    layout = kdb.Layout()
+    layout.dbu = kit.DBU_UM
+    cell = layout.create_cell("row")
+    length = contacts * PITCH + 2 * 90
+    cell.shapes(layer(layout, "Activ")).insert(kdb.Box(0, 0, length, 460))
+    if kind == "substrate":
+        cell.shapes(layer(layout, "pSD")).insert(kdb.Box(-30, -30, length + 30, 490))
+    else:
+        cell.shapes(layer(layout, "NWell")).insert(kdb.Box(-240, -240, length + 240, 700))
+    for index in range(contacts):
+        x = 90 + SPACE // 2 + index * PITCH
+        cell.shapes(layer(layout, "Cont")).insert(kdb.Box(x, 150, x + CONT, 150 + CONT))
+        if index < contacts - bare:
+            cell.shapes(layer(layout, "Metal1")).insert(kdb.Box(x - 20, 100, x + CONT + 20, 360))
+    cell.shapes(layer(layout, "Metal1", "text")).insert(kdb.Text(label, kdb.Trans(180, 230)))
+    layout.write(str(path))
+    return path
