@@ -15,7 +15,7 @@ Two commands cover the work:
 | Command | What it does |
 |---|---|
 | `make` | builds every layout and netlists every schematic with the default sizes |
-| `make check` | runs the tests, then `signoff run` on every configuration |
+| `make check` | runs the tests and the guard-ring check (`make rings`), then `signoff run` on every configuration |
 
 Three more targets serve the design work and are not part of CI's check:
 
@@ -45,6 +45,8 @@ CI runs `.ci/run`, which installs what it uses (klayout-pex in its own environme
 | `group_driver_1`, `group_driver_8` | gating and pre-drivers of a binary group of 1 or 8 units |
 | `enable_retimer` | the vddl control of the burst: carrier input, `ena` and `enb` flip-flops, clock gate, phase gates and clear (ports carrier, en, a, b, clamp, vddl, vss) |
 | `level_shifter_unit`, `level_shifter_4x`, `level_shifter_4x_high` | vddl-to-vdd shifters: the unit for the code bits, the 4x for `a` and `b` (low while vddl is absent) and for `clamp` (high while vddl is absent) (ports in, out, vddl, vdd, vss) |
+| `substrate_tap_row_4`, `substrate_tap_row_32`, `well_tap_row_4`, `well_tap_row_32` | a `ptap1` on vss or an `ntap1` on vdd with 4 or 32 contacts under a Metal2 strap (port vss or vdd) |
+| `substrate_guard_ring_10x10`, `substrate_guard_ring_60x30`, `nwell_guard_ring_10x10`, `nwell_guard_ring_60x30` | closed p+ ring on vss, or n+ ring in N-well on vdd, around a hole of 10 x 10 um or 60 x 30 um (port vss or vdd) |
 
 In a transistor row the gates are strapped on Metal1 above the device, and the sources and drains run on two Metal2 rails across it. The HV rows lie under ThickGateOx and the LV rows do not. A 0.13 um gate is narrower than a contact with its poly enclosure, so each LV gate is widened into a 0.30 um poly head around its contact, which sits 0.3 um above the active.
 
@@ -175,11 +177,15 @@ The re-timer and the level shifters are transistor-level tables in `lattx/retime
 
 The outlines are those printed by `make layout` on 2026-12-20, and all four cells pass DRC and LVS in `signoff run signoff/primitives.toml` of that day.
 
+## Tap rows and guard rings
+
+The tap rows are drawn with the kit's tap PCells and the guard rings from shapes, by `lattx/primitives/taps.py`. signoff's LVS refuses a cell without a device, so these cells are judged by the project's guard-ring check instead, which `make rings` runs. `doc/guard_rings.md` describes the cells, the check and the open-ring fault.
+
 ## Repository
 
 | Folder | Contents |
 |---|---|
-| `lattx/` | generator: kit facts, templates, grids, exporter, primitives, and the benches' post-processors under `lattx/measure/` |
+| `lattx/` | generator: kit facts, templates, grids, exporter, primitives, the benches' post-processors under `lattx/measure/` and the guard-ring check under `lattx/checks/` |
 | `xschem/` | schematics and symbols |
 | `benches/` | ngspice decks for sign-off, `benches/study/` for the sizing study and `benches/budget/` for the CI budget probe |
 | `signoff/` | configurations, locked copies of the specification, pending list |
