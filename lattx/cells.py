@@ -1,6 +1,6 @@
 """The cells lattx builds, with their sizes."""
 
-from lattx import level_shifter, retimer, stages
+from lattx import level_shifter, matched, retimer, stages
 from lattx.primitives import chain, cmos_cell, group_driver, output_leg, segment_unit
 from lattx.primitives import transistor_row
 
@@ -67,6 +67,7 @@ for _name, (_leg, _gates) in UNITS.items():
 # Transistor-level cells, each a circuit.Circuit drawn by cmos_cell
 CIRCUITS = {circuit.name: circuit for circuit in (
     retimer.ENABLE_RETIMER, level_shifter.UNIT, level_shifter.DRIVE_4X,
-    level_shifter.DRIVE_4X_HIGH)}
+    level_shifter.DRIVE_4X_HIGH, matched.PAIR_2X2, matched.PAIR_4X8, matched.MIRROR_1TO1,
+    matched.MIRROR_1TO4)}
 for _name, _circuit in CIRCUITS.items():
     CELLS[_name] = (cmos_cell.generate, {"circuit": _circuit})

@@ -35,10 +35,13 @@ class Device:
 class Section:
     """Devices under one NWell and one oxide, drawn left to right as (pmos, nmos) columns.
 
-    well is the net of the NWell and of its taps; either name of a column may be None.
+    well is the net of the NWell and of its taps, None for a section of NMOS only; either
+    name of a column may be None. ties lists the columns that a tie column follows, or is
+    None to leave them to the generator.
     """
     well: str
     columns: tuple
+    ties: tuple = None
 
 
 @dataclass(frozen=True)
@@ -122,6 +125,11 @@ def check(circuit):
         if len(oxides) > 1:
             raise kit.ParameterError(f"{circuit.name}.sections", section.well,
                                      "mixes thick and thin oxide")
+        if section.ties is not None and (
+                list(section.ties) != sorted(set(section.ties))
+                or any(not 0 <= index < len(section.columns) - 1 for index in section.ties)):
+            raise kit.ParameterError(f"{circuit.name}.ties", section.ties,
+                                     "must rise and name columns that another follows")
     missing = sorted(set(names) - set(placed))
     twice = sorted({name for name in placed if placed.count(name) > 1})
     if missing or twice:
@@ -140,8 +148,8 @@ class Builder:
         self.devices = []
         self.sections = []
 
-    def section(self, well):
-        self.sections.append((well, []))
+    def section(self, well, ties=None):
+        self.sections.append((well, [], ties))
 
     def _add(self, name, model, drain, gate, source, bulk, size):
         width, length = size[0], size[1]
@@ -200,7 +208,8 @@ class Builder:
                     self.nmos(f"MN_{name}", output, on, source, nmos))
 
     def build(self):
-        sections = tuple(Section(well, tuple(columns)) for well, columns in self.sections)
+        sections = tuple(Section(well, tuple(columns), None if ties is None else tuple(ties))
+                         for well, columns, ties in self.sections)
         return check(Circuit(self.name, self.ports, tuple(self.devices), sections,
                              self.labels))
 

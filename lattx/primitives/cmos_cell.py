@@ -69,6 +69,7 @@ class Section:
     thick: bool
     has_well: bool
     columns: list
+    ties: tuple = None
     left: int = 0
     right: int = 0
     slots: list = field(default_factory=list)
@@ -134,7 +135,7 @@ def plan(circuit):
         placed = [d for column in columns for d in column.devices.values() if d is not None]
         sections.append(Section(well=section.well, thick=placed[0].thick,
                                 has_well=any(column.devices["p"] for column in columns),
-                                columns=columns))
+                                columns=columns, ties=section.ties))
         for column in columns:
             for polarity, device in column.devices.items():
                 if device is not None:
@@ -195,13 +196,19 @@ def place(floorplan, widths):
         section.slots = [x + WELL_MARGIN]
         cursor = section.slots[0] + TIE_SLOT + TIE_GAP
         previous = None
-        for column in section.columns:
+        for index, column in enumerate(section.columns):
             width = max([widths[d.name] for d in column.devices.values() if d is not None]
                         + [len(column.nets) * PITCH - (PITCH - WIRE)])
-            if previous is not None and cursor + width - (section.slots[-1] + TIE_SLOT) \
-                    > TIE_SPAN:
+            if section.ties is None:
+                wanted = previous is not None and cursor + width \
+                    - (section.slots[-1] + TIE_SLOT) > TIE_SPAN
+            else:
+                wanted = index - 1 in section.ties
+            if wanted:
                 section.slots.append(previous + TIE_GAP)
                 cursor = section.slots[-1] + TIE_SLOT + TIE_GAP
+            if section.ties is not None:
+                _check_chosen(section, cursor + width)
             column.left = cursor
             column.right = cursor + width
             previous = column.right
@@ -210,6 +217,20 @@ def place(floorplan, widths):
         section.right = section.slots[-1] + TIE_SLOT + WELL_MARGIN
         x = section.right
     return x
+
+
+def _check_chosen(section, right):
+    """Stop where chosen tie slots stand closer than the nBuLay notch allows or leave a
+    column ending at right beyond the latch-up reach of the last slot."""
+    slots = section.slots
+    if len(slots) > 1 and slots[-1] - slots[-2] - TIE_SLOT < TIE_CLEAR:
+        raise kit.ParameterError("ties", section.ties,
+                                 f"leave {(slots[-1] - slots[-2] - TIE_SLOT) / 1000:g} um "
+                                 f"between tie slots, less than {TIE_CLEAR / 1000:g} um")
+    if right - (slots[-1] + TIE_SLOT) > TIE_SPAN:
+        raise kit.ParameterError("ties", section.ties,
+                                 f"leave a column {(right - slots[-1] - TIE_SLOT) / 1000:g} um "
+                                 f"past its tie slot, more than {TIE_SPAN / 1000:g} um")
 
 
 def route(floorplan):
