@@ -45,6 +45,8 @@ CI runs `.ci/run`, which installs what it uses (klayout-pex in its own environme
 | `group_driver_1`, `group_driver_8` | gating and pre-drivers of a binary group of 1 or 8 units |
 | `enable_retimer` | the vddl control of the burst: carrier input, `ena` and `enb` flip-flops, clock gate, phase gates and clear (ports carrier, en, a, b, clamp, vddl, vss) |
 | `level_shifter_unit`, `level_shifter_4x`, `level_shifter_4x_high` | vddl-to-vdd shifters: the unit for the code bits, the 4x for `a` and `b` (low while vddl is absent) and for `clamp` (high while vddl is absent) (ports in, out, vddl, vdd, vss) |
+| `matched_pair_2x2`, `matched_pair_4x8` | two `sg13_lv_nmos` devices of 2 units of 2 fingers or 4 units of 8 fingers (2 um, L 0.5 um), common-centroid between dummies, for the receive VGA (ports da, db, ga, gb, s, vss). Thin oxide, because its `delvto_mm` of 3.9 mV um against 7 mV um for `sg13_hv_nmos` gives the same offset with far less area and input capacitance, and the VGA's small signals do not need 3.3 V |
+| `current_mirror_1to1`, `current_mirror_1to4` | `sg13_lv_nmos` mirror, diode of 2 units and output of 2 or 8 units (2 fingers of 2 um, L 1 um), common-centroid between dummies, for the receive VGA's bias (ports in, out, vss). Thin oxide for the same reason as the pair |
 
 In a transistor row the gates are strapped on Metal1 above the device, and the sources and drains run on two Metal2 rails across it. The HV rows lie under ThickGateOx and the LV rows do not. A 0.13 um gate is narrower than a contact with its poly enclosure, so each LV gate is widened into a 0.30 um poly head around its contact, which sits 0.3 um above the active.
 
@@ -150,7 +152,7 @@ Each section has a PMOS row under its well tap row and an NMOS row over a substr
 | sections on different well nets | 2.44 um | nBuLay space on different nets |
 | tie columns of one section | 1.98 um | nBuLay notch between the ties |
 
-The generator refuses a finger under 0.3 um that is off the 10 nm grid, which the PCell would draw without contacts, a column without a device and a well on vss. A section without PMOS gets no NWell. The verticals of a column never share an x, so a column is at least 0.52 um wide for each net it routes, and the channel holds every net on one straight track. Input ports that reach a single column get a 0.6 um track.
+The generator refuses a finger under 0.3 um that is off the 10 nm grid, which the PCell would draw without contacts, a column without a device and a well on vss. A section without PMOS gets no NWell, and its well may be None. A section's `ties` can name the columns that an inner tie column follows, for cells whose ties must stand symmetric. The generator then places exactly those and refuses ties that stand closer than the nBuLay notch or leave a column more than 30 um past its tie. The verticals of a column never share an x, so a column is at least 0.52 um wide for each net it routes, and the channel holds every net on one straight track. Input ports that reach a single column get a 0.6 um track.
 
 The tables in `tests/cases/sample_circuits.py` exercise the generator: five written samples and `random_circuit(seed)`, which draws random columns over eight signal nets and the three supplies. The five samples and the random tables of seeds 0 to 23 passed DRC and LVS in `signoff run --only drc,lvs` on configurations that list them with the primitives' limits, on 2026-12-20.
 
@@ -175,6 +177,19 @@ The re-timer and the level shifters are transistor-level tables in `lattx/retime
 
 The outlines are those printed by `make layout` on 2026-12-20, and all four cells pass DRC and LVS in `signoff run signoff/primitives.toml` of that day.
 
+## Matched pair and current mirror
+
+The matched pair and the current mirror of the receive VGA are transistor-level tables in `lattx/matched.py`, one row of NMOS units with a dummy at each end. `doc/matching.md` describes their design, their benches and rows, and compares their mismatch figures with a Pelgrom hand calculation, which `python3 -m lattx.pelgrom` recomputes from the kit's mismatch parameters.
+
+| Cell | Size (um) | MOS |
+|---|---|---|
+| `matched_pair_2x2` | 19.90 x 7.51 | 12 |
+| `matched_pair_4x8` | 87.04 x 7.51 | 80 |
+| `current_mirror_1to1` | 25.90 x 5.95 | 12 |
+| `current_mirror_1to4` | 49.56 x 5.95 | 24 |
+
+The outlines are those printed by `make layout` on 2026-12-20, and the MOS counts, one per finger and dummies included, are those of the extraction in the sign-off run of that day, in which all four cells pass DRC and LVS.
+
 ## Repository
 
 | Folder | Contents |
@@ -183,5 +198,5 @@ The outlines are those printed by `make layout` on 2026-12-20, and all four cell
 | `xschem/` | schematics and symbols |
 | `benches/` | ngspice decks for sign-off, `benches/study/` for the sizing study and `benches/budget/` for the CI budget probe |
 | `signoff/` | configurations, locked copies of the specification, pending list |
-| `doc/` | sizing study, segment unit and group driver, re-timer and level shifters, CI budget and the design review table |
+| `doc/` | sizing study, segment unit and group driver, re-timer and level shifters, matched pair and current mirror, CI budget and the design review table |
 | `tests/` | pytest, with `tests/cases/` for inputs written here and `tests/faults/` for the faults that signoff plants |
