@@ -3,7 +3,7 @@
 vvss vss 0 0
 vddl vddl 0 {vddl}
 
-* reference into the diode; a VCVS holds the output drain at the diode voltage
+* feed the diode 25 uA and hold the output drain at its voltage
 vref1 vddl ref1 0
 iref1 ref1 in1 {iref}
 eout1 out1 vss in1 vss 1
@@ -24,7 +24,7 @@ set diode_1to1 = $&diode
 let diode = v(in4)
 set diode_1to4 = $&diode
 
-* Id/gm from the diode step for 1 % more current, for the hand calculation
+* step the current 1 % for Id/gm
 alterparam iref=25.25u
 reset
 op

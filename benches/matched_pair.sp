@@ -3,7 +3,7 @@
 vvss vss 0 0
 vddl vddl 0 {vddl}
 
-* each device diode-connected on its own current, sources together on vss
+* feed each diode-connected device its own 50 uA, sources on vss
 ia2 vddl ga2 {ipair}
 ib2 vddl gb2 {ipair}
 xp2 ga2 gb2 ga2 gb2 vss vss matched_pair_2x2
@@ -22,7 +22,7 @@ set gate_2x2 = $&gate
 let gate = v(ga8)
 set gate_4x8 = $&gate
 
-* Id/gm from the gate step for 1 % more current, for the hand calculation
+* step the current 1 % for Id/gm
 alterparam ipair=50.5u
 reset
 op

@@ -117,4 +117,6 @@ The Id/gm values are from `signoff sim signoff/primitives.toml BENCH --corner tt
 
 A sigma from 20 samples scatters by about 16 % of itself, so a simulated figure agrees with the hand figure when it lies within 35 % of it, which still refuses a factor of 2 either way. All four 20-sample figures agree, but the 4x8 pair's lies 30 % above its hand figure and only 10 % under its limit. The 300-sample run puts all four within 9 % of the hand figures, which are slightly high for the mirrors. The 4x8 pair comes out better than the 2x2 pair by 2.95 in the 300-sample run and by 2.27 with 20 samples, against 2.85 by hand. The 1:4 mirror's figure is 0.83 (300 samples) and 0.74 (20 samples) of the 1:1 figure, against 0.79 by hand.
 
-With the committed seeds, a doubled mismatch would give 2.91 % for `mirror_1to4_error` against its 2.8 % limit, the thinnest of the four margins.
+The four rows met their limits with the same figures as the 20-sample column in `signoff run signoff/primitives.toml --only spec` of commit 10f4348 on 2026-12-20.
+
+The 20 sample decks that `signoff sim signoff/primitives.toml BENCH --samples 20 --corner tt` writes were also replayed in ngspice on 2026-12-20, with the four `sg13_lv_nmos` mismatch parameters doubled in a copy of the kit's library. Unchanged, the replay gives the figures of the table. Doubled, it gave 5.78 mV, 2.53 mV, 3.91 % and 2.91 %, so every row fails a doubled mismatch. The margin is thinnest for `mirror_1to4_error`, at 2.91 % against 2.8 %.
