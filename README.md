@@ -188,7 +188,7 @@ The matched pair and the current mirror of the receive VGA are transistor-level 
 | `current_mirror_1to1` | 25.90 x 5.95 | 12 |
 | `current_mirror_1to4` | 49.56 x 5.95 | 24 |
 
-The outlines are those printed by `make layout` on 2026-12-20, and the MOS counts, one per finger and dummies included, are those of the extraction in the sign-off run of that day, in which all four cells pass DRC and LVS.
+The outlines are those printed by `make layout` on 2026-12-20. The MOS counts, one per finger with the dummies, are those Magic extracted in `signoff run signoff/primitives.toml --only spec` of that day, and all four cells pass DRC and LVS in `signoff run signoff/primitives.toml --only drc,lvs` of the same day.
 
 ## Repository
 
