@@ -47,6 +47,8 @@ CI runs `.ci/run`, which installs what it uses (klayout-pex in its own environme
 | `level_shifter_unit`, `level_shifter_4x`, `level_shifter_4x_high` | vddl-to-vdd shifters: the unit for the code bits, the 4x for `a` and `b` (low while vddl is absent) and for `clamp` (high while vddl is absent) (ports in, out, vddl, vdd, vss) |
 | `substrate_tap_row_4`, `substrate_tap_row_32`, `well_tap_row_4`, `well_tap_row_32` | a `ptap1` on vss or an `ntap1` on vdd with 4 or 32 contacts under a Metal2 strap (port vss or vdd) |
 | `substrate_guard_ring_10x10`, `substrate_guard_ring_60x30`, `nwell_guard_ring_10x10`, `nwell_guard_ring_60x30` | closed p+ ring on vss, or n+ ring in N-well on vdd, around a hole of 10 x 10 um or 60 x 30 um (port vss or vdd) |
+| `matched_pair_2x2`, `matched_pair_4x8` | two `sg13_lv_nmos` devices of 2 units of 2 fingers or 4 units of 8 fingers (2 um, L 0.5 um), common-centroid between dummies, for the receive VGA (ports da, db, ga, gb, s, vss). Thin oxide, because its `delvto_mm` of 3.9 mV um against 7 mV um for `sg13_hv_nmos` gives the same offset with far less area and input capacitance, and the VGA's small signals do not need 3.3 V |
+| `current_mirror_1to1`, `current_mirror_1to4` | `sg13_lv_nmos` mirror, diode of 2 units and output of 2 or 8 units (2 fingers of 2 um, L 1 um), common-centroid between dummies, for the receive VGA's bias (ports in, out, vss). Thin oxide for the same reason as the pair |
 
 In a transistor row the gates are strapped on Metal1 above the device, and the sources and drains run on two Metal2 rails across it. The HV rows lie under ThickGateOx and the LV rows do not. A 0.13 um gate is narrower than a contact with its poly enclosure, so each LV gate is widened into a 0.30 um poly head around its contact, which sits 0.3 um above the active.
 
@@ -152,7 +154,7 @@ Each section has a PMOS row under its well tap row and an NMOS row over a substr
 | sections on different well nets | 2.44 um | nBuLay space on different nets |
 | tie columns of one section | 1.98 um | nBuLay notch between the ties |
 
-The generator refuses a finger under 0.3 um that is off the 10 nm grid, which the PCell would draw without contacts, a column without a device and a well on vss. A section without PMOS gets no NWell. The verticals of a column never share an x, so a column is at least 0.52 um wide for each net it routes, and the channel holds every net on one straight track. Input ports that reach a single column get a 0.6 um track.
+The generator refuses a finger under 0.3 um that is off the 10 nm grid, which the PCell would draw without contacts, a column without a device and a well on vss. A section without PMOS gets no NWell, and its well may be None. A section's `ties` can name the columns that an inner tie column follows, for cells whose ties must stand symmetric. The generator then places exactly those and refuses ties that stand closer than the nBuLay notch or leave a column more than 30 um past its tie. The verticals of a column never share an x, so a column is at least 0.52 um wide for each net it routes, and the channel holds every net on one straight track. Input ports that reach a single column get a 0.6 um track.
 
 The tables in `tests/cases/sample_circuits.py` exercise the generator: five written samples and `random_circuit(seed)`, which draws random columns over eight signal nets and the three supplies. The five samples and the random tables of seeds 0 to 23 passed DRC and LVS in `signoff run --only drc,lvs` on configurations that list them with the primitives' limits, on 2026-12-20.
 
@@ -177,6 +179,19 @@ The re-timer and the level shifters are transistor-level tables in `lattx/retime
 
 The outlines are those printed by `make layout` on 2026-12-20, and all four cells pass DRC and LVS in `signoff run signoff/primitives.toml` of that day.
 
+## Matched pair and current mirror
+
+The matched pair and the current mirror of the receive VGA are transistor-level tables in `lattx/matched.py`, one row of NMOS units with a dummy at each end. `doc/matching.md` describes their design, their benches and rows, and compares their mismatch figures with a Pelgrom hand calculation, which `python3 -m lattx.pelgrom` recomputes from the kit's mismatch parameters.
+
+| Cell | Size (um) | MOS |
+|---|---|---|
+| `matched_pair_2x2` | 19.90 x 7.51 | 12 |
+| `matched_pair_4x8` | 87.04 x 7.51 | 80 |
+| `current_mirror_1to1` | 25.90 x 5.95 | 12 |
+| `current_mirror_1to4` | 49.56 x 5.95 | 24 |
+
+The outlines are those printed by `make layout` on 2026-12-20. The MOS counts, one per finger with the dummies, are those Magic extracted in `signoff run signoff/primitives.toml --only spec` of that day, and all four cells pass DRC and LVS in `signoff run signoff/primitives.toml --only drc,lvs` of the same day.
+
 ## Tap rows and guard rings
 
 The tap rows are drawn with the kit's tap PCells and the guard rings from shapes, by `lattx/primitives/taps.py`. signoff's LVS refuses a cell without a device, so these cells are judged by the project's guard-ring check instead, which `make rings` runs. `doc/guard_rings.md` describes the cells, the check and the open-ring fault.
@@ -189,5 +204,5 @@ The tap rows are drawn with the kit's tap PCells and the guard rings from shapes
 | `xschem/` | schematics and symbols |
 | `benches/` | ngspice decks for sign-off, `benches/study/` for the sizing study and `benches/budget/` for the CI budget probe |
 | `signoff/` | configurations, locked copies of the specification, pending list |
-| `doc/` | sizing study, segment unit and group driver, re-timer and level shifters, CI budget and the design review table |
+| `doc/` | sizing study, segment unit and group driver, re-timer and level shifters, matched pair and current mirror, CI budget and the design review table |
 | `tests/` | pytest, with `tests/cases/` for inputs written here and `tests/faults/` for the faults that signoff plants |
