@@ -145,29 +145,28 @@ def test_metal_gap_against_pitch(tmp_path, gap, passes):
         assert f"Metal1 gap {gap / 1000:.3f} um over the 0.340 um pitch" in line
 
 
+def assert_gap_without(tmp_path, contact, hand, place):
+    """A clean ring without one contact reports the hand figure there and fails."""
+    result = one_ring(tmp_path, Ring(skip=[contact]))
+    line = ring_lines(result)["ring"]
+    assert gaps(line)[0] == pytest.approx(hand, abs=CLOSE)
+    assert place in line
+    assert_fails(result, "contact gap 0.520 um over the 0.340 um pitch")
+
+
 def test_hand_checked_gap_along_a_side(tmp_path):
     # The 10 um ring of 0.48 um has its contacts on a 0.34 um pitch from the corner contact
     # at (0.24, 0.24). Without contact 5 of the bottom side, contacts 4 and 6 stand two
     # pitches apart, so the gap between their edges is 2 * 0.34 - 0.16 = 0.52 um, centred
     # on the missing contact at x = 0.24 + 5 * 0.34 = 1.94 um.
-    hand = 2 * 0.34 - 0.16
-    result = one_ring(tmp_path, Ring(skip=[5]))
-    line = ring_lines(result)["ring"]
-    assert gaps(line)[0] == pytest.approx(hand, abs=CLOSE)
-    assert "contact gap 0.520 um at (1.940, 0.240)" in line
-    assert_fails(result, "contact gap 0.520 um over the 0.340 um pitch")
+    assert_gap_without(tmp_path, 5, 2 * 0.34 - 0.16, "contact gap 0.520 um at (1.940, 0.240)")
 
 
 def test_hand_checked_gap_around_a_corner(tmp_path):
     # Contact 28 is the corner contact at (9.76, 0.24). Its neighbours on the bottom and
     # right sides stand one pitch from the corner each, so along the centre line their
     # edges are 0.34 - 0.08 = 0.26 um from the corner on either side.
-    hand = 2 * (0.34 - 0.08)
-    result = one_ring(tmp_path, Ring(skip=[28]))
-    line = ring_lines(result)["ring"]
-    assert gaps(line)[0] == pytest.approx(hand, abs=CLOSE)
-    assert "at (9.760, 0.240)" in line
-    assert_fails(result, "contact gap 0.520 um over the 0.340 um pitch")
+    assert_gap_without(tmp_path, 28, 2 * (0.34 - 0.08), "at (9.760, 0.240)")
 
 
 def test_hand_checked_gap_at_an_inner_corner(tmp_path):
