@@ -31,10 +31,12 @@ all: layout netlists
 
 layout: build/gds/.stamp
 
-# generate every layout in one KLayout run
+# Generate every layout in one KLayout run. The kit's PCell library writes fixed file
+# names into the temporary folder, so each build keeps its own to avoid a race with
+# another build on the machine.
 build/gds/.stamp: $(SOURCES)
-	@mkdir -p build/gds
-	klayout -zz -r lattx/generate.py -rd out=build/gds
+	@mkdir -p build/gds build/tmp
+	TMPDIR=$(CURDIR)/build/tmp klayout -zz -r lattx/generate.py -rd out=build/gds
 	@touch $@
 
 netlists: $(NETLISTS)
