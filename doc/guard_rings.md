@@ -22,7 +22,7 @@ A guard ring is a closed tap loop of 0.4 um around a hole whose lower-left corne
 | `nwell_guard_ring_10x10` | 10 x 10 | n+ in N-well | vdd | 11.28 x 11.28 |
 | `nwell_guard_ring_60x30` | 60 x 30 | n+ in N-well | vdd | 61.28 x 31.28 |
 
-The sizes are the outlines printed by the generator on 2026-12-20 (`klayout -zz -r lattx/generate.py` for these eight cells). All eight cells pass DRC and pex in `signoff run` on a configuration that lists them with the primitives' limits, run the same day. Each has an xschem schematic and symbol that hold its supply port and, for a tap row, the kit's tap device.
+The sizes are the outlines printed by the generator on 2026-12-20 (`klayout -zz -r lattx/generate.py` for these eight cells). All eight cells pass DRC and pex in `signoff run signoff/primitives.toml` of commit c714a1a on 2026-12-20, and their LVS items stand open for the reason below. Each has an xschem schematic and symbol that hold its supply port and, for a tap row, the kit's tap device.
 
 ## Guard-ring check
 
@@ -51,4 +51,4 @@ The check measures a contact by the nearest point of the centre line, so a conta
 
 ## Open-ring fault
 
-`tests/faults/open_ring.patch` cuts the right side of `substrate_guard_ring_60x30` by one contact pitch, through its diffusion, pSD, Metal1 and contacts. The `open_ring` fault in `signoff/primitives.toml` plants it, rebuilds the layouts and runs `make rings`, which must fail on that ring. On the patched layout the check reports that no closed substrate diffusion loop lies around the point and that the diffusion that spans it is open.
+`tests/faults/open_ring.patch` cuts the right side of `substrate_guard_ring_60x30` by one contact pitch, through its diffusion, pSD, Metal1 and contacts. The `open_ring` fault in `signoff/primitives.toml` plants it, rebuilds the layouts and runs `make rings`, which must fail on that ring. It did in the same sign-off run, where the check printed `failed substrate_guard_ring_60x30`. On the patched layout the check reports that no closed substrate diffusion loop lies around the point and that the diffusion that spans it is open.
