@@ -13,7 +13,7 @@ A tap row is one kit tap PCell with a single line of contacts under a supply str
 
 ## Guard rings
 
-A guard ring is a closed tap loop of 0.4 um around a hole whose lower-left corner lies at the cell's origin. The kit's tap PCells draw rectangles only, so `lattx/primitives/taps.py` draws the ring from shapes, as four sides of Activ and of Metal1 that abut at the corners. The substrate ring is p+ (pSD 0.03 um beyond the active) and ties the substrate to vss. The N-well ring is n+ in an NWell that extends 0.24 um beyond the ring and covers the hole, so that the PMOS devices placed inside share the ring's well, and it ties that well to vdd. Contacts run along the middle of the ring with one in every corner, and those between two corners are spread evenly, 0.185 to 0.19 um apart at the sizes below. The supply pin lies on the bottom side's Metal1.
+A guard ring is a closed tap loop of 0.4 um around a hole whose lower-left corner lies at the cell's origin. The kit's tap PCells draw rectangles only, so `lattx/primitives/taps.py` draws the ring from shapes, as four sides of Activ and of Metal1 that abut at the corners. The substrate ring is p+ (pSD 0.03 um beyond the active) and ties the substrate to vss. The N-well ring is n+ in an NWell that extends 0.24 um beyond the ring and covers the hole, so that the PMOS devices placed inside share the ring's well, and it ties that well to vdd. Contacts run along the middle of the ring with one in every corner, and those between two corners are spread evenly, 0.18 to 0.19 um apart at the sizes below. The supply pin lies on the bottom side's Metal1.
 
 | Cell | Hole (um) | Kind | Supply | Size (um) |
 |---|---|---|---|---|
