@@ -31,19 +31,20 @@ let close_b_ns = (b_off - closing) * 1e9
 let close_clamp_ns = (clamp_on - closing) * 1e9
 let close_skew_ns = (clamp_on - b_off) * 1e9
 
-* ordering: each phase gate's carrier input settles before its delayed enable moves
+* ordering: each phase gate's carrier input settles before its delayed enable moves. The
+* gated copy gckb idles high, which already blocks the a gate, so the a gate's input counts
+* as settled from the sampling edge at the pin.
 meas tran en_rise when v(en16)=$&half rise=1
 meas tran start_fall when v(ck16)=$&half fall=1 from=$&en_rise
 meas tran start_rise when v(ck16)=$&half rise=1 from=$&start_fall
-meas tran a_gate_on when v(xd16.ckb)=$&half rise=1 from=$&start_fall
 meas tran a_enable_on when v(xd16.ena_db)=$&half fall=1 from=$&en_rise
-meas tran a_gate_off when v(xd16.ckb)=$&half rise=1 from=$&after_fall
+meas tran a_gate_off when v(xd16.gckb)=$&half rise=1 from=$&after_fall
 meas tran a_enable_off when v(xd16.ena_db)=$&half rise=1 from=$&en_fall
-meas tran b_gate_on when v(xd16.ckb)=$&half fall=1 from=$&start_rise
+meas tran b_gate_on when v(xd16.gckb)=$&half fall=1 from=$&start_rise
 meas tran b_enable_on when v(xd16.enb_d)=$&half rise=1 from=$&en_rise
-meas tran b_gate_off when v(xd16.ckb)=$&half fall=1 from=$&after_fall
+meas tran b_gate_off when v(xd16.gckb)=$&half fall=1 from=$&after_fall
 meas tran b_enable_off when v(xd16.enb_d)=$&half fall=1 from=$&en_fall
-let order_ns = min(min(a_enable_on - a_gate_on, a_enable_off - a_gate_off), min(b_enable_on - b_gate_on, b_enable_off - b_gate_off)) * 1e9
+let order_ns = min(min(a_enable_on - start_fall, a_enable_off - a_gate_off), min(b_enable_on - b_gate_on, b_enable_off - b_gate_off)) * 1e9
 
 print close_b_ns close_clamp_ns close_skew_ns order_ns
 .endc

@@ -42,6 +42,7 @@ class Section:
     well: str
     columns: tuple
     ties: tuple = None
+    compact: bool = False
 
 
 @dataclass(frozen=True)
@@ -148,8 +149,8 @@ class Builder:
         self.devices = []
         self.sections = []
 
-    def section(self, well, ties=None):
-        self.sections.append((well, [], ties))
+    def section(self, well, ties=None, compact=False):
+        self.sections.append((well, [], ties, compact))
 
     def _add(self, name, model, drain, gate, source, bulk, size):
         width, length = size[0], size[1]
@@ -180,12 +181,14 @@ class Builder:
         for pmos, nmos in ((second, first) if far_first else (first, second)):
             self.column(pmos, nmos)
 
-    def nand2(self, name, near, far, output, pmos, nmos, thick=False, far_first=False):
+    def nand2(self, name, near, far, output, pmos, nmos, thick=False, far_first=False,
+              near_pmos=None):
         """near drives the NMOS next to the output, far the one on vss; far_first draws
-        the far input's column first."""
+        the far input's column first, and near_pmos sizes the near input's PMOS apart."""
         well = self.sections[-1][0]
         stack = f"{name}_stack"
-        self._pair((self.pmos(f"MP_{name}_{near}", output, near, well, pmos, thick),
+        self._pair((self.pmos(f"MP_{name}_{near}", output, near, well, near_pmos or pmos,
+                              thick),
                     self.nmos(f"MN_{name}_{near}", output, near, stack, nmos, thick)),
                    (self.pmos(f"MP_{name}_{far}", output, far, well, pmos, thick),
                     self.nmos(f"MN_{name}_{far}", stack, far, SUBSTRATE, nmos, thick)),
@@ -208,8 +211,9 @@ class Builder:
                     self.nmos(f"MN_{name}", output, on, source, nmos))
 
     def build(self):
-        sections = tuple(Section(well, tuple(columns), None if ties is None else tuple(ties))
-                         for well, columns, ties in self.sections)
+        sections = tuple(Section(well, tuple(columns), None if ties is None else tuple(ties),
+                                 compact)
+                         for well, columns, ties, compact in self.sections)
         return check(Circuit(self.name, self.ports, tuple(self.devices), sections,
                              self.labels))
 

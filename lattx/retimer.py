@@ -16,8 +16,13 @@ NOR_P = (0.8, 0.13)
 NOR_N = (0.4, 0.13)
 NAND_P = (0.6, 0.13)
 NAND_N = (0.6, 0.13)
-INPUT_P = (1.0, 0.13)
-INPUT_N = (0.5, 0.13)
+GATE_P = (0.6, 0.13)
+GATE_HOLD_P = (0.15, 0.13)
+GATE_N = (1.5, 0.13)
+CLOSE_N = (0.15, 1.0)
+KEEP_P = (0.15, 1.0)
+WRITE_P = (0.3, 0.13)
+KEEP_N = (0.15, 2.0)
 CLAMP_P = (2.0, 0.13)
 CLAMP_N = (0.3, 0.13)
 CLEAR_P = (0.5, 0.13)
@@ -29,7 +34,7 @@ HOLD_CAP_N = (2.6, 2.6, 1)
 
 PORTS = [("carrier", "in"), ("en", "in"), ("a", "out"), ("b", "out"), ("clamp", "out"),
          ("vddl", "inout"), ("vss", "inout")]
-LABELS = ["ena", "enb", "clr", "hold", "ck", "ckb", "ena_db", "enb_d", "gck"]
+LABELS = ["ena", "enb", "clr", "hold", "gckb", "gck", "ena_db", "enb_d", "either"]
 
 
 def _transmission_gates(build, tag, data, on, off):
@@ -56,49 +61,65 @@ def _delay(build, tag, source, output, stages=3):
 
 
 def _clamp_gate(build):
-    """clamp = NOT (ena OR (ckb AND enb_d)), which is NOT ena AND NOT b, one stage after ckb.
-    ckb sits on the well side and on vss, so no inner node moves while idle."""
-    build.column(build.pmos("MP_clamp_ckb", "clamp_top", "ckb", "vddl", CLAMP_P),
-                 build.nmos("MN_clamp_ckb", "clamp_stack", "ckb", "vss", CLAMP_N))
+    """clamp = NOT (ena OR (gckb AND enb_d)), which is NOT ena AND NOT b, one stage after
+    gckb. gckb sits on the well side and on vss."""
+    build.column(build.pmos("MP_clamp_gckb", "clamp_top", "gckb", "vddl", CLAMP_P),
+                 build.nmos("MN_clamp_gckb", "clamp_stack", "gckb", "vss", CLAMP_N))
     build.column(build.pmos("MP_clamp_enb_d", "clamp_top", "enb_d", "vddl", CLAMP_P),
                  build.nmos("MN_clamp_enb_d", "clamp", "enb_d", "clamp_stack", CLAMP_N))
     build.column(build.pmos("MP_clamp_ena", "clamp", "ena", "clamp_top", CLAMP_P),
                  build.nmos("MN_clamp_ena", "clamp", "ena", "vss", CLAMP_N))
 
 
+def _sampling_flip_flop(build):
+    """ena: en sampled on the falling carrier edge, clocked from the pin.
+
+    Only the input and pass gates are clocked, and weak keepers hold the master and the
+    slave, so that the carrier and the local ffa_ckb each drive two gates. ffa_ckb and the
+    gates it drives form a compact clock group of their own, which keeps that net on a few
+    micrometres of Metal1 and poly. With en low every node holds still while the carrier
+    runs, and only ffa_ckb switches.
+    """
+    build.section("vddl", compact=True)
+    build.column(build.pmos("MP_ffa_pass", "ffa_s", "carrier", "ffa_mb", WRITE_P),
+                 build.nmos("MN_ffa_in", "ffa_m", "carrier", "en", MIN_N))
+    build.inverter("ffa_ck", "carrier", "ffa_ckb", MIN_P, MIN_N)
+    build.column(build.pmos("MP_ffa_in", "ffa_m", "ffa_ckb", "en", MIN_P),
+                 build.nmos("MN_ffa_pass", "ffa_s", "ffa_ckb", "ffa_mb", MIN_N))
+
+    # master and slave stages beside the group
+    build.section("vddl")
+    build.inverter("ffa_mk", "ffa_mb", "ffa_m", KEEP_P, KEEP_N)
+    build.inverter("ffa_mf", "ffa_m", "ffa_mb", WRITE_P, MIN_N)
+    build.inverter("ffa_sk", "ena", "ffa_s", KEEP_P, KEEP_N)
+    build.nor2("ffa_sf", "ffa_s", "clr", "ena", QUIET_P, MIN_N)
+
+
 def enable_retimer(name="enable_retimer"):
     build = circuit.Builder(name, PORTS, LABELS)
-    build.section("vddl")
 
-    # carrier input stage, with every gate on ck or ckb beside it to keep the switched
-    # wiring short
-    build.nor2("phase_a", "ena_db", "ckb", "ax", NOR_P, NOR_N)
-    build.transmission("ffa_in", "en", "ffa_m", "ck", "ckb", MIN_P, MIN_N)
-    build.transmission("ffa_mh", "ffa_mk", "ffa_m", "ckb", "ck", MIN_P, MIN_N)
-    build.inverter("in_b", "carrier", "ckb", INPUT_P, INPUT_N)
-    build.inverter("in", "ckb", "ck", INPUT_P, INPUT_N)
-    build.transmission("ffa_pass", "ffa_mb", "ffa_s", "ckb", "ck", MIN_P, MIN_N)
-    build.transmission("ffa_sh", "ffa_sk", "ffa_s", "ck", "ckb", MIN_P, MIN_N)
-    build.nand2("phase_b", "enb_d", "ckb", "nb", NAND_P, NAND_N, far_first=True)
+    # ena flip-flop at the carrier pin, then the clock gate's carrier devices
+    _sampling_flip_flop(build)
+    build.nand2("gate", "either", "carrier", "gckb", GATE_P, GATE_N, far_first=True,
+                near_pmos=GATE_HOLD_P)
+
+    # phase and clamp gates next to the gated copy gckb, which idles high
+    build.nand2("phase_b", "enb_d", "gckb", "nb", NAND_P, NAND_N, far_first=True)
+    build.inverter("b", "nb", "b", OUT_P, OUT_N)
     _clamp_gate(build)
-    build.nand2("gate", "either", "ck", "gckb", MIN_P, MIN_N, far_first=True)
-
-    # phase and clamp outputs next to their gates
+    build.nor2("phase_a", "ena_db", "gckb", "ax", NOR_P, NOR_N, far_first=True)
     build.inverter("a1", "ax", "a_b", FIRST_P, FIRST_N)
     build.inverter("a2", "a_b", "a", OUT_P, OUT_N)
-    build.inverter("b", "nb", "b", OUT_P, OUT_N)
 
-    # ena: en sampled on the falling carrier edge, ungated
-    _flip_flop_stages(build, "ffa", "clr", "ena")
-
-    # enb clock gate, opened by ena or enb only
-    build.nor2("either", "ena", "enb", "either_b", QUIET_P, MIN_N)
-    build.inverter("either", "either_b", "either", QUIET_P, MIN_N)
-    build.inverter("gate", "gckb", "gck", MIN_P, MIN_N)
-
-    # enb: ena sampled on the rising edge of the gated clock
+    # enb: ena sampled on the rising edge of the gated copy
+    build.inverter("gck", "gckb", "gck", MIN_P, MIN_N)
     _transmission_gates(build, "ffb", "ena", "gckb", "gck")
     _flip_flop_stages(build, "ffb", "clr", "enb")
+
+    # clock gate, opened by ena or the delayed enb that the b and clamp gates read; its slow
+    # fall closes the copy well after those gates at the closing edge
+    build.nor2("either", "enb_d", "ena", "either_b", QUIET_P, MIN_N)
+    build.inverter("either", "either_b", "either", MIN_P, CLOSE_N)
 
     # delayed copies that the phase gates read
     _delay(build, "dla", "ena", "ena_db")

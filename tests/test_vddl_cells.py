@@ -78,26 +78,54 @@ def test_bad_shifter_parameters_stop(default, drive):
         level_shifter.level_shifter("bad", drive, default)
 
 
-def test_only_the_input_stage_and_the_ena_flip_flop_take_the_carrier():
-    # Every gate on the carrier nets switches in power-down; an addition must be deliberate.
+def test_only_the_ena_flip_flop_and_the_clock_gate_take_the_carrier():
+    # Every gate on the carrier or the local ffa_ckb switches in power-down; an addition
+    # must be deliberate.
     table = retimer.ENABLE_RETIMER
     clocked = sorted(device.name for device in table.devices
-                     if device.gate in ("carrier", "ck", "ckb"))
+                     if device.gate in ("carrier", "ffa_ckb"))
     print("carrier loads:", clocked)
     assert clocked == sorted([
-        "MP_in_b", "MN_in_b", "MP_in", "MN_in",
-        "MP_ffa_in", "MN_ffa_in", "MP_ffa_mh", "MN_ffa_mh",
-        "MP_ffa_pass", "MN_ffa_pass", "MP_ffa_sh", "MN_ffa_sh",
-        "MP_phase_a_ckb", "MN_phase_a_ckb", "MP_phase_b_ckb", "MN_phase_b_ckb",
-        "MP_clamp_ckb", "MN_clamp_ckb", "MP_gate_ck", "MN_gate_ck"])
+        "MP_ffa_ck", "MN_ffa_ck", "MP_ffa_in", "MN_ffa_in", "MP_ffa_pass", "MN_ffa_pass",
+        "MP_gate_carrier", "MN_gate_carrier"])
 
 
-def test_carrier_devices_of_the_gates_sit_on_the_rails():
+def test_ffa_ckb_stays_in_the_compact_group():
+    table = retimer.ENABLE_RETIMER
+    compact = [section for section in table.sections if section.compact]
+    print("compact sections:", compact)
+    assert len(compact) == 1
+    inside = {name for pair in compact[0].columns for name in pair}
+    users = {device.name for device in table.devices
+             if "ffa_ckb" in (device.gate, device.source, device.drain)}
+    assert users <= inside
+
+
+def test_gated_copy_devices_sit_on_the_rails():
     table = devices_by_name(retimer.ENABLE_RETIMER)
-    for name in ("MP_phase_a_ckb", "MP_clamp_ckb"):
+    for name in ("MP_phase_a_gckb", "MP_clamp_gckb", "MP_gate_carrier"):
         assert table[name].source == "vddl", name
-    for name in ("MN_phase_b_ckb", "MN_gate_ck", "MN_clamp_ckb"):
+    for name in ("MN_phase_b_gckb", "MN_gate_carrier", "MN_clamp_gckb"):
         assert table[name].source == "vss", name
+
+
+def test_gates_after_the_ena_flip_flop_read_the_gated_copy():
+    table = retimer.ENABLE_RETIMER
+    readers = sorted(device.name for device in table.devices if device.gate == "gckb")
+    print("gckb readers:", readers)
+    assert {name.rsplit("_", 1)[0] for name in readers if name.endswith("_gckb")} == {
+        "MP_phase_a", "MN_phase_a", "MP_phase_b", "MN_phase_b", "MP_clamp", "MN_clamp"}
+
+
+def test_clock_gate_closes_on_the_net_the_b_and_clamp_gates_read():
+    # The copy must close after the b and clamp gates at the closing edge, so it is opened
+    # by ena or the very enb_d that they read, never by enb itself.
+    table = devices_by_name(retimer.ENABLE_RETIMER)
+    either = {table[name].gate for name in ("MP_either_enb_d", "MP_either_ena")}
+    assert either == {"enb_d", "ena"}
+    assert table["MN_phase_b_enb_d"].gate == "enb_d"
+    assert table["MN_clamp_enb_d"].gate == "enb_d"
+    assert table["MN_gate_either"].gate == "either"
 
 
 def test_enb_clock_gate_never_sees_en():

@@ -3,7 +3,7 @@
 from dataclasses import dataclass, field
 
 from lattx import circuit as tables, kit
-from lattx.primitives import draw, logic
+from lattx.primitives import clock_group, draw, logic
 
 # Rows of a device and of the taps, as in the logic stages, in nm
 COMB_GAP = logic.COMB_GAP
@@ -52,15 +52,23 @@ KINDS = ("source", "gate", "drain")
 
 @dataclass
 class Column:
-    """One x slot: its devices by polarity, their routed terminals and the Metal2 verticals."""
+    """One x slot: its devices by polarity, their routed terminals and the Metal2 verticals,
+    or a compact clock group drawn as a whole."""
     devices: dict
     terminals: list = field(default_factory=list)
     nets: list = field(default_factory=list)
     left: int = 0
     right: int = 0
+    block: object = None
 
     def x(self, net):
         return self.left + self.nets.index(net) * PITCH
+
+    def verticals(self):
+        """(net, x) of every Metal2 vertical into the channel."""
+        if self.block is not None:
+            return [(net, self.left + offset) for net, offset in self.block.verticals]
+        return [(net, self.x(net)) for net in self.nets]
 
 
 @dataclass
@@ -122,6 +130,13 @@ def plan(circuit):
         if section.well == tables.SUBSTRATE:
             raise kit.ParameterError(f"{circuit.name}.sections", section.well,
                                      "a well cannot be the substrate net")
+        if section.compact:
+            block = clock_group.check(section, circuit, section.well)
+            column = Column(devices={"p": None, "n": None}, block=block,
+                            terminals=[("p", "block", net) for net in block.exits])
+            sections.append(Section(well=section.well, thick=block.thick, has_well=True,
+                                    columns=[column]))
+            continue
         columns = []
         for pair in section.columns:
             if pair == (None, None):
@@ -144,6 +159,8 @@ def plan(circuit):
     # routed terminals of each column, sources first, then gates and drains
     for section in sections:
         for column in section.columns:
+            if column.block is not None:
+                continue
             for kind in KINDS:
                 for polarity in "pn":
                     device = column.devices[polarity]
@@ -176,6 +193,9 @@ def plan(circuit):
     # a vertical for each tracked net of a column and for nets that join within one
     for section in sections:
         for column in section.columns:
+            if column.block is not None:
+                column.nets = column.block.exits
+                continue
             nets = [net for _, _, net in column.terminals]
             column.nets = [net for net in dict.fromkeys(nets)
                            if net in tracked or nets.count(net) >= 2]
@@ -197,8 +217,11 @@ def place(floorplan, widths):
         cursor = section.slots[0] + TIE_SLOT + TIE_GAP
         previous = None
         for index, column in enumerate(section.columns):
-            width = max([widths[d.name] for d in column.devices.values() if d is not None]
-                        + [len(column.nets) * PITCH - (PITCH - WIRE)])
+            if column.block is not None:
+                width = column.block.width
+            else:
+                width = max([widths[d.name] for d in column.devices.values() if d is not None]
+                            + [len(column.nets) * PITCH - (PITCH - WIRE)])
             if section.ties is None:
                 wanted = previous is not None and cursor + width \
                     - (section.slots[-1] + TIE_SLOT) > TIE_SPAN
@@ -211,6 +234,8 @@ def place(floorplan, widths):
                 _check_chosen(section, cursor + width)
             column.left = cursor
             column.right = cursor + width
+            if column.block is not None:
+                column.block.left = cursor
             previous = column.right
             cursor = column.right + COLUMN_GAP
         section.slots.append(max(previous + TIE_GAP, section.slots[-1] + TIE_SLOT + TIE_CLEAR))
@@ -238,8 +263,8 @@ def route(floorplan):
     verticals = {}
     for section in floorplan.sections:
         for column in section.columns:
-            for net in column.nets:
-                verticals.setdefault(net, []).append(column.x(net))
+            for net, x in column.verticals():
+                verticals.setdefault(net, []).append(x)
     floorplan.joins = {}
     for net in floorplan.tracked:
         if net not in floorplan.rails:
@@ -296,6 +321,10 @@ def generate(name, circuit, templates, grids):
                for device in circuit.devices}
 
     # x of every column, then the tracks
+    blocks = [column.block for section in floorplan.sections for column in section.columns
+              if column.block is not None]
+    for block in blocks:
+        clock_group.layout(block, templates, params)
     right = place(floorplan, {owner: box[2] - box[0] for owner, box in actives.items()})
     route(floorplan)
     count = max(floorplan.tracks.values(), default=-1) + 1
@@ -346,6 +375,12 @@ def generate(name, circuit, templates, grids):
     rows = {}
     for number, section in enumerate(floorplan.sections):
         for column in section.columns:
+            if column.block is not None:
+                rails = {"vss": metals[("vss", number)], "well": metals[("well", number)]}
+                clock_group.draw_block(design, grid, templates, column.block, params, p_edge,
+                                       {net: track_ys[floorplan.tracks[net]]
+                                        for net in column.block.exits}, rails)
+                continue
             for polarity, device in column.devices.items():
                 if device is None:
                     continue
@@ -362,6 +397,8 @@ def generate(name, circuit, templates, grids):
     # Metal2 verticals from the rows into the channel
     for section in floorplan.sections:
         for column in section.columns:
+            if column.block is not None:
+                continue
             for net in column.nets:
                 x = column.x(net)
                 ends = []
