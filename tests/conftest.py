@@ -1,5 +1,6 @@
 """Shared fixtures of the lattx tests."""
 
+import glob
 import os
 import subprocess
 import sys
@@ -34,6 +35,26 @@ def generator(tmp_path):
         return result
     run.out = tmp_path
     return run
+
+
+@pytest.fixture
+def built():
+    """Path of a cell's GDS as make wrote it with the default sizes."""
+    def path(cell):
+        gds = os.path.join(ROOT, "build", "gds", f"{cell}.gds")
+        if not os.path.exists(gds):
+            pytest.fail(f"build/gds/{cell}.gds is missing: run make first")
+
+        # refuse a layout older than the generator, as make would rebuild it
+        sources = glob.glob(os.path.join(ROOT, "lattx", "*.py")) + \
+            glob.glob(os.path.join(ROOT, "lattx", "primitives", "*.py"))
+        newer = [source for source in sources if os.path.getmtime(source) > os.path.getmtime(gds)]
+        if newer:
+            pytest.fail(f"build/gds/{cell}.gds is older than "
+                        f"{os.path.relpath(newer[0], ROOT)}: run make first")
+        print("read", os.path.relpath(gds, ROOT))
+        return gds
+    return path
 
 
 def read_cell(path, cell):

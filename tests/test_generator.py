@@ -1,4 +1,4 @@
-"""Generator runs in KLayout: bad parameters stop it, good ones draw the cells."""
+"""Generator stops on bad parameters; ports and devices of the built rows and legs."""
 
 import os
 
@@ -49,12 +49,10 @@ ROWS = ["hv_nmos_row_2", "hv_nmos_row_16", "hv_pmos_row_2", "hv_pmos_row_16",
 
 
 @pytest.mark.parametrize("cell", ROWS)
-def test_row_ports_and_fingers(generator, cell):
+def test_row_ports_and_fingers(built, cell):
     from lattx import cells
     params = cells.CELLS[cell][1]
-    result = generator(cell)
-    assert result.returncode == 0
-    layout, top, found = labels(generator.out / f"{cell}.gds", cell)
+    layout, top, found = labels(built(cell), cell)
     assert found == {"D": (10, 2), "S": (10, 2), "G": (8, 2), "B": (8, 2)}
 
     # one gate per finger over the active
@@ -85,10 +83,8 @@ def pin_boxes(layout, top):
 
 
 @pytest.mark.parametrize("cell", ["output_leg_quarter", "output_leg_full"])
-def test_leg_ports_and_slices(generator, cell):
-    result = generator(cell)
-    assert result.returncode == 0
-    layout, top, found = labels(generator.out / f"{cell}.gds", cell)
+def test_leg_ports_and_slices(built, cell):
+    layout, top, found = labels(built(cell), cell)
     assert found == {"out": (126, 2), "vdd": (30, 2), "vss": (30, 2), "gp": (8, 2),
                      "gn": (8, 2), "gc": (8, 2)}
 
