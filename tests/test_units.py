@@ -177,19 +177,17 @@ def test_unit_sheet(name):
         assert f"lab={net}}}" in text
 
 
-def drawn_cell(generator, name):
-    """Draw one cell and read back its layout and port labels."""
-    result = generator(name)
-    assert result.returncode == 0
-    layout, top = read_cell(generator.out / f"{name}.gds", name)
+def drawn_cell(built, name):
+    """Layout and port labels of one cell as make built it."""
+    layout, top = read_cell(built(name), name)
     found = port_labels(layout, top)
     print(found)
     return layout, top, found
 
 
 @pytest.mark.parametrize("name", ["group_driver_1", "group_driver_8"])
-def test_group_layout(generator, name):
-    layout, top, found = drawn_cell(generator, name)
+def test_group_layout(built, name):
+    layout, top, found = drawn_cell(built, name)
     wanted = {port: PIN_LAYERS["Metal2"] for port in stages.GROUP_PORTS}
     wanted.update(vdd=PIN_LAYERS["Metal3"], vss=PIN_LAYERS["Metal3"])
     assert found == wanted
@@ -212,8 +210,8 @@ def leg_gates(params):
 
 
 @pytest.mark.parametrize("name", ["segment_unit_full", "segment_unit_quarter"])
-def test_unit_layout(generator, name):
-    layout, top, found = drawn_cell(generator, name)
+def test_unit_layout(built, name):
+    layout, top, found = drawn_cell(built, name)
     wanted = {"outp": PIN_LAYERS["TopMetal1"], "outn": PIN_LAYERS["TopMetal1"],
               "vdd": PIN_LAYERS["Metal3"], "vss": PIN_LAYERS["Metal3"]}
     wanted.update({net: PIN_LAYERS["Metal2"] for net in ("pu_p", "pd_p_b", "pu_n", "pd_n_b", "cl")})
