@@ -170,11 +170,16 @@ def test_chain_bad_parameter_stops(generator, params, name):
     ("tapered_chain_5", ""),
     ("tapered_chain_3", "idle_input=low,max_finger_width=6,last_weak=2.5"),
 ])
-def test_chain_ports_and_gates(generator, name, overrides):
-    result = generator(name, overrides)
-    assert result.returncode == 0
+def test_chain_ports_and_gates(generator, built, name, overrides):
+    # draw the overridden chain, and read the default one as make built it
+    if overrides:
+        result = generator(name, overrides)
+        assert result.returncode == 0
+        path = generator.out / f"{name}.gds"
+    else:
+        path = built(name)
     layout = kdb.Layout()
-    layout.read(str(generator.out / f"{name}.gds"))
+    layout.read(str(path))
     top = layout.cell(name)
     assert labels(layout, top) == {"in": PIN_LAYERS["Metal2"], "out": PIN_LAYERS["Metal2"],
                                    "vdd": PIN_LAYERS["Metal3"], "vss": PIN_LAYERS["Metal3"]}
