@@ -62,9 +62,9 @@ def test_ballast_hand_calculation_matches_kit_formula():
     assert ballast_ohm() == pytest.approx(96.27, abs=0.05)
 
 
-def test_full_leg_pullup_against_hand_calculation(tmp_path):
-    if not os.path.exists(os.path.join(ROOT, "build", "gds", "output_leg_full.gds")):
-        pytest.fail("build/gds/output_leg_full.gds is missing: run make first")
+def test_full_leg_pullup_against_hand_calculation(tmp_path, built):
+    # check that the leg signoff extracts is built and current
+    built("output_leg_full")
     switch = switch_ohm(tmp_path)
     hand = (ballast_ohm() + switch) / SLICES
     extracted = extracted_ohm()
