@@ -17,6 +17,8 @@ Two commands cover the work:
 | `make` | builds every layout and netlists every schematic with the default sizes |
 | `make check` | runs the tests and the guard-ring check (`make rings`), then `signoff run` on every configuration |
 
+The tests read the cells with their default sizes from `build/gds/` and run the generator only for other sizes, bad parameters and sample cells. A test fails when its cell is missing there or older than a generator source, so run `make` before you call pytest alone.
+
 Three more targets serve the design work and are not part of CI's check:
 
 | Command | What it does |
