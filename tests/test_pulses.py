@@ -161,6 +161,38 @@ FAULTS = [
      {}, "--windows applies to --set items only"),
     ("no supply option", "no_pulse", ["--set", "x:v(ph1)"], {"supply": None},
      "the following arguments are required: --supply"),
+    ("missing file, window groups", "absent", ["--set", "x:v(ph1)", "--windows",
+                                               "p:0:50e-9:1", "--windows", "q:1e-7:50e-9:1"],
+     {}, "cannot read the data file"),
+    ("overlapping window groups", "straddle", ["--set", "x:v(ph1)", "--windows",
+                                               "p:0:100e-9:2", "--windows", "q:150e-9:25e-9:1"],
+     {}, "the windows of p and q overlap"),
+    ("window groups, one unnamed", "gap_window", ["--set", "x:v(ph1)", "--windows",
+                                                  "0:50e-9:1", "--windows", "q:1e-7:50e-9:1"],
+     {}, "name every --windows when you give more than one"),
+    ("two window groups of one name", "gap_window", ["--set", "x:v(ph1)", "--windows",
+                                                     "p:0:50e-9:1", "--windows",
+                                                     "p:1e-7:50e-9:1"],
+     {}, "two --windows are named p"),
+    ("pulse between window groups", "gap_window", ["--set", "x:v(ph1)", "--windows",
+                                                   "p:0:50e-9:1", "--windows",
+                                                   "q:150e-9:50e-9:1"],
+     {}, "v(ph1) has a pulse at 1.1e-07 s outside every window"),
+    ("pulse across the edge of a group", "straddle", ["--set", "x:v(ph1)", "--windows",
+                                                      "p:0:100e-9:1", "--windows",
+                                                      "q:100e-9:100e-9:1"],
+     {}, "v(ph1) is high across the edge of window 1 of p at 1e-07 s"),
+    ("group window without a pulse", "gap_window", ["--set", "x:v(ph1)", "--windows",
+                                                    "p:0:50e-9:2", "--windows",
+                                                    "q:1e-7:50e-9:2"],
+     {}, "v(ph1) has no pulse in window 2 of p"),
+    ("group beyond the data", "straddle", ["--set", "x:v(ph1)", "--windows", "p:0:100e-9:1",
+                                           "--windows", "q:100e-9:100e-9:2"],
+     {}, "the windows of q run from 1e-07 s to 3e-07 s, beyond the data"),
+    ("garbled group name", "straddle", ["--set", "x:v(ph1)", "--windows", "p-1:0:100e-9:2"],
+     {}, "is not a plain name"),
+    ("group without its count", "straddle", ["--set", "x:v(ph1)", "--windows", "p:0:100e-9"],
+     {}, "'p' is not a number"),
 ]
 
 
@@ -179,6 +211,35 @@ def test_windows_count_apart(case):
     found = figures(run(case, "--set", "w:v(ph)", "--windows", f"50e-9:{50 * 62.5e-9}:2"))
     assert found == pytest.approx({"w_pulses_min": 47, "w_pulses_max": 48,
                                    "w_min_pct": 4.0}, abs=CLOSE)
+
+
+GROUPS = {
+    "groups_short_first": (["short:50e-9:375e-9:3", "full:1175e-9:3125e-9:1"],
+                           {"w_short_pulses_min": 2, "w_short_pulses_max": 4,
+                            "w_short_min_pct": 39.9, "w_full_pulses_min": 47,
+                            "w_full_pulses_max": 47, "w_full_min_pct": 40.1}),
+    "groups_full_first": (["full:50e-9:3125e-9:1", "short:3175e-9:375e-9:3"],
+                          {"w_short_pulses_min": 2, "w_short_pulses_max": 4,
+                           "w_short_min_pct": 40.1, "w_full_pulses_min": 49,
+                           "w_full_pulses_max": 49, "w_full_min_pct": 39.9}),
+}
+
+
+@pytest.mark.parametrize("case", sorted(GROUPS))
+@pytest.mark.parametrize("order", ["time", "reversed"])
+def test_window_groups_count_apart(case, order):
+    # each group's figures come from its own windows, whichever group is given first
+    windows, expected = GROUPS[case]
+    if order == "reversed":
+        windows = windows[::-1]
+    items = ["--set", "w:v(ph)"]
+    for group in windows:
+        items += ["--windows", group]
+    found = figures(run(case, *items))
+    assert found == pytest.approx(expected, abs=CLOSE)
+    for group in ("short", "full"):
+        print(f"w_{group}_min_pct = {found[f'w_{group}_min_pct']} against min 40: "
+              f"{'meets' if found[f'w_{group}_min_pct'] >= 40 else 'fails'}")
 
 
 def test_failed_item_prints_none_of_its_figures():

@@ -45,13 +45,16 @@ class PhaseSet:
         self.columns = column_list(columns, where)
 
     def figures(self, widths, period):
-        counts = [len(found) for column in self.columns for found in widths[column]]
-        narrowest = min(min(found) for column in self.columns for found in widths[column])
-        return {
-            f"{self.name}_pulses_min": min(counts),
-            f"{self.name}_pulses_max": max(counts),
-            f"{self.name}_min_pct": 100 * narrowest / period,
-        }
+        found = {}
+        for group in widths[self.columns[0]]:
+            prefix = self.name if group is None else f"{self.name}_{group}"
+            windows = [pulses for column in self.columns for pulses in widths[column][group]]
+            found.update({
+                f"{prefix}_pulses_min": min(len(pulses) for pulses in windows),
+                f"{prefix}_pulses_max": max(len(pulses) for pulses in windows),
+                f"{prefix}_min_pct": 100 * min(min(pulses) for pulses in windows) / period,
+            })
+        return found
 
 
 class Pair:
@@ -66,7 +69,7 @@ class Pair:
         self.columns = [field.strip() for field in fields[1:]]
 
     def figures(self, widths, period):
-        a, b = (widths[column][0] for column in self.columns)
+        a, b = (widths[column][None][0] for column in self.columns)
         return {
             f"{self.name}_a_pulses": len(a),
             f"{self.name}_b_pulses": len(b),
@@ -95,8 +98,9 @@ class Windows:
     def __init__(self, text):
         where = f"--windows {text}"
         fields = text.split(":")
-        if len(fields) != 3:
-            raise MeasureError(f"{where}: give START:PITCH:COUNT")
+        if len(fields) not in (3, 4):
+            raise MeasureError(f"{where}: give START:PITCH:COUNT or NAME:START:PITCH:COUNT")
+        self.name = plain_name(fields.pop(0), where) if len(fields) == 4 else None
         self.start = number(fields[0], where)
         self.pitch = number(fields[1], where)
         if self.pitch <= 0:
@@ -104,37 +108,72 @@ class Windows:
         if not re.fullmatch(r"[1-9]\d*", fields[2]):
             raise MeasureError(f"{where}: the count must be a whole number above 0")
         self.count = int(fields[2])
+        self.end = self.start + self.count * self.pitch
+
+    def label(self, index):
+        return f"window {index + 1}" + (f" of {self.name}" if self.name else "")
 
     def bounds(self):
         return [(self.start + index * self.pitch, self.start + (index + 1) * self.pitch)
                 for index in range(self.count)]
 
+
+class WindowGroups:
+    """Groups of equal windows, each with figures of its own, so that windows of unequal
+    length can be held to different counts. Every pulse must lie inside one window."""
+
+    def __init__(self, texts):
+        self.groups = [Windows(text) for text in texts]
+        names = [group.name for group in self.groups]
+        if len(names) > 1 and None in names:
+            raise MeasureError("name every --windows when you give more than one")
+        for name in names:
+            if names.count(name) > 1:
+                raise MeasureError(f"two --windows are named {name}")
+
+        # keep the groups apart in time
+        ordered = sorted(self.groups, key=lambda group: group.start)
+        for earlier, later in zip(ordered, ordered[1:]):
+            if later.start < earlier.end:
+                raise MeasureError(f"the windows of {earlier.name} and {later.name} overlap")
+
     def split(self, column, spans, times):
-        if self.start < times[0] or self.start + self.count * self.pitch > times[-1]:
-            raise MeasureError(f"the windows run from {self.start:g} s to "
-                               f"{self.start + self.count * self.pitch:g} s, beyond the data")
-        bounds = self.bounds()
+        for group in self.groups:
+            if group.start < times[0] or group.end > times[-1]:
+                named = f" of {group.name}" if group.name else ""
+                raise MeasureError(f"the windows{named} run from {group.start:g} s to "
+                                   f"{group.end:g} s, beyond the data")
+        windows = sorted(((low, high, group, index) for group in self.groups
+                          for index, (low, high) in enumerate(group.bounds())),
+                         key=lambda window: window[0])
+
+        # place each pulse in the window that holds it whole
+        found = {group.name: [[] for _ in range(group.count)] for group in self.groups}
         for start, end in spans:
-            if end <= bounds[0][0] or start >= bounds[-1][1]:
-                raise MeasureError(f"{column} has a pulse at {start:g} s outside every window")
-        found = []
-        for number_, (low, high) in enumerate(bounds):
-            inside = []
-            for start, end in spans:
-                if start < low < end or start < high < end:
-                    raise MeasureError(f"{column} is high across the edge of window "
-                                       f"{number_ + 1} at {low if start < low else high:g} s")
-                if low <= start and end <= high:
-                    inside.append(end - start)
-            if not inside:
-                raise MeasureError(f"{column} has no pulse in window {number_ + 1}")
-            found.append(inside)
+            holding = [(group, index) for low, high, group, index in windows
+                       if low <= start and end <= high]
+            if holding:
+                group, index = holding[0]
+                found[group.name][index].append(end - start)
+                continue
+            for low, high, group, index in windows:
+                for edge in (low, high):
+                    if start < edge < end:
+                        raise MeasureError(f"{column} is high across the edge of "
+                                           f"{group.label(index)} at {edge:g} s")
+            raise MeasureError(f"{column} has a pulse at {start:g} s outside every window")
+
+        # an empty window is a burst that never started
+        for group in self.groups:
+            for index, widths in enumerate(found[group.name]):
+                if not widths:
+                    raise MeasureError(f"{column} has no pulse in {group.label(index)}")
         return found
 
 
 def pulse_widths(table, column, supply, windows=None):
     """Widths of the intervals in which the column is above half of the supply, as one list,
-    or one list for each window."""
+    or one list for each window, under the name of each group of windows."""
     values = table.wave(column).values
     margin = Wave(column, table.times,
                   [value - level / 2 for value, level in zip(values, supply.values)])
@@ -146,7 +185,7 @@ def pulse_widths(table, column, supply, windows=None):
     if not spans:
         raise MeasureError(f"{column} never rises above half of {supply.name}")
     if windows is None:
-        return [[end - start for start, end in spans]]
+        return {None: [[end - start for start, end in spans]]}
     return windows.split(column, spans, table.times)
 
 
@@ -156,7 +195,7 @@ def setup(arguments):
         raise MeasureError("--period must be positive")
 
     # read the items and keep their figure names apart
-    windows = Windows(arguments.windows) if arguments.windows else None
+    windows = WindowGroups(arguments.windows) if arguments.windows else None
     if windows and arguments.pair:
         raise MeasureError("--windows applies to --set items only")
     items = [PhaseSet(text) for text in arguments.set] + [Pair(text) for text in arguments.pair]
@@ -195,9 +234,12 @@ def main(argv=None):
     parser.add_argument("--set", action="append", default=[], metavar="NAME:COL1,COL2,...",
                         help="phase signals; prints NAME_pulses_min, NAME_pulses_max and "
                              "NAME_min_pct (repeatable)")
-    parser.add_argument("--windows", metavar="START:PITCH:COUNT",
+    parser.add_argument("--windows", action="append", default=[],
+                        metavar="[NAME:]START:PITCH:COUNT",
                         help="count each --set column in COUNT windows of PITCH seconds from "
-                             "START, each window as a column of its own")
+                             "START, each window as a column of its own; repeat with a NAME "
+                             "for each group of windows, whose figures are printed as "
+                             "SET_NAME_pulses_min and so on")
     parser.add_argument("--pair", action="append", default=[], metavar="NAME:COLA:COLB",
                         help="half-cycles of a burst; prints NAME_a_pulses, NAME_b_pulses, "
                              "NAME_count_diff (a minus b) and NAME_min_pct (repeatable)")

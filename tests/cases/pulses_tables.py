@@ -152,6 +152,28 @@ def windows(fewer_first):
                  50.0 + 2 * pitch + 10.0)
 
 
+def groups(short_first):
+    """Two groups of windows from 50 ns. short has three windows of 6 periods holding 2, 3 and
+    4 pulses, full has one of 50 periods holding 47 pulses, every pulse half a period wide
+    but one in each group. With short first, its narrowest pulse is 39.9 % of the period
+    and full's 40.1 %. With full first, full holds 49 pulses and its narrowest is 39.9 %,
+    short holds 4, 3 and 2 and its narrowest is 40.1 %."""
+    half = PERIOD / 2
+    pitch = 6 * PERIOD
+    short_width = (0.399 if short_first else 0.401) * PERIOD
+    full_width = (0.401 if short_first else 0.399) * PERIOD
+    short_start = 50.0 if short_first else 50.0 + 50 * PERIOD
+    full_start = 50.0 + 3 * pitch if short_first else 50.0
+    spans = []
+    for window, count in enumerate((2, 3, 4) if short_first else (4, 3, 2)):
+        spans += train(count, lambda index: short_width if window == 1 and index == 1 else half,
+                       first=short_start + 50.0 + window * pitch)
+    spans += train(47 if short_first else 49, lambda index: full_width if index == 20 else half,
+                   first=full_start + 50.0)
+    return table({"v(vddl)": level(VDDL), "v(ph)": pulses(sorted(spans))},
+                 50.0 + 3 * pitch + 50 * PERIOD + 10.0)
+
+
 def straddle():
     """One pulse from 90 ns to 120 ns across the edge of a window at 100 ns."""
     return small([(10.0, 20.0), (90.0, 120.0)], end=200.0)
@@ -196,6 +218,8 @@ def cases():
         "hand": table(hand(), START + 49 * PERIOD),
         "windows_more_first": windows(False),
         "windows_fewer_first": windows(True),
+        "groups_short_first": groups(True),
+        "groups_full_first": groups(False),
         "straddle": straddle(),
         "gap_window": gap_window(),
         "threshold": threshold(),
