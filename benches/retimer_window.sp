@@ -1,46 +1,52 @@
-* Re-timer window bench: 32 enable phases at 16 MHz
-* Each 3 us enable window starts at its own phase of the carrier, 52 periods after the last.
-* The enable source below is written by benches/retimer_window.py.
+* Re-timer window bench at 16 MHz
 vddl vddl 0 {vddl}
 vck carrier 0 pulse(0 {vddl} 0 0.2n 0.2n 31.05n 62.5n)
+
+* A window of whole periods gives as many a and b pulses as it holds periods, at any phase
+* of en. Each of the 32 phase windows holds 3 periods, so that it has a first, a middle and
+* a last pulse of each phase. en stays low for 3 periods between windows, which lets the
+* burst stop and keeps the clear (at least 200 ns after en falls) from firing, so that each
+* window after the first starts from a re-timer stopped by its own sampling. The last
+* window holds 48 periods. The source is written by benches/retimer_window.py.
 ven en 0 pwl(0 0
-+ 1.876500e-07 0 1.878500e-07 {vddl} 3.187650e-06 {vddl} 3.187850e-06 0
-+ 3.439353e-06 0 3.439553e-06 {vddl} 6.439353e-06 {vddl} 6.439553e-06 0
-+ 6.691306e-06 0 6.691506e-06 {vddl} 9.691306e-06 {vddl} 9.691506e-06 0
-+ 9.943259e-06 0 9.943459e-06 {vddl} 1.294326e-05 {vddl} 1.294346e-05 0
-+ 1.319521e-05 0 1.319541e-05 {vddl} 1.619521e-05 {vddl} 1.619541e-05 0
-+ 1.644717e-05 0 1.644737e-05 {vddl} 1.944717e-05 {vddl} 1.944737e-05 0
-+ 1.969912e-05 0 1.969932e-05 {vddl} 2.269912e-05 {vddl} 2.269932e-05 0
-+ 2.295107e-05 0 2.295127e-05 {vddl} 2.595107e-05 {vddl} 2.595127e-05 0
-+ 2.620302e-05 0 2.620322e-05 {vddl} 2.920302e-05 {vddl} 2.920323e-05 0
-+ 2.945498e-05 0 2.945518e-05 {vddl} 3.245498e-05 {vddl} 3.245518e-05 0
-+ 3.270693e-05 0 3.270713e-05 {vddl} 3.570693e-05 {vddl} 3.570713e-05 0
-+ 3.595888e-05 0 3.595908e-05 {vddl} 3.895888e-05 {vddl} 3.895908e-05 0
-+ 3.921084e-05 0 3.921104e-05 {vddl} 4.221084e-05 {vddl} 4.221104e-05 0
-+ 4.246279e-05 0 4.246299e-05 {vddl} 4.546279e-05 {vddl} 4.546299e-05 0
-+ 4.571474e-05 0 4.571494e-05 {vddl} 4.871474e-05 {vddl} 4.871494e-05 0
-+ 4.896670e-05 0 4.896690e-05 {vddl} 5.196670e-05 {vddl} 5.196690e-05 0
-+ 5.221860e-05 0 5.221880e-05 {vddl} 5.521860e-05 {vddl} 5.521880e-05 0
-+ 5.546890e-05 0 5.546910e-05 {vddl} 5.846890e-05 {vddl} 5.846910e-05 0
-+ 5.872256e-05 0 5.872276e-05 {vddl} 6.172256e-05 {vddl} 6.172276e-05 0
-+ 6.197451e-05 0 6.197471e-05 {vddl} 6.497451e-05 {vddl} 6.497471e-05 0
-+ 6.522646e-05 0 6.522666e-05 {vddl} 6.822646e-05 {vddl} 6.822666e-05 0
-+ 6.847842e-05 0 6.847862e-05 {vddl} 7.147842e-05 {vddl} 7.147862e-05 0
-+ 7.173037e-05 0 7.173057e-05 {vddl} 7.473037e-05 {vddl} 7.473057e-05 0
-+ 7.498232e-05 0 7.498252e-05 {vddl} 7.798232e-05 {vddl} 7.798252e-05 0
-+ 7.823428e-05 0 7.823447e-05 {vddl} 8.123428e-05 {vddl} 8.123448e-05 0
-+ 8.148623e-05 0 8.148643e-05 {vddl} 8.448623e-05 {vddl} 8.448643e-05 0
-+ 8.473818e-05 0 8.473838e-05 {vddl} 8.773818e-05 {vddl} 8.773838e-05 0
-+ 8.799013e-05 0 8.799033e-05 {vddl} 9.099013e-05 {vddl} 9.099033e-05 0
-+ 9.124209e-05 0 9.124229e-05 {vddl} 9.424209e-05 {vddl} 9.424229e-05 0
-+ 9.449404e-05 0 9.449424e-05 {vddl} 9.749404e-05 {vddl} 9.749424e-05 0
-+ 9.774599e-05 0 9.774619e-05 {vddl} 1.007460e-04 {vddl} 1.007462e-04 0
-+ 1.009999e-04 0 1.010000e-04 {vddl} 1.039999e-04 {vddl} 1.040000e-04 0)
++ 1.876500e-07 0 1.878500e-07 {vddl} 3.751500e-07 {vddl} 3.753500e-07 0
++ 5.643531e-07 0 5.645531e-07 {vddl} 7.518531e-07 {vddl} 7.520531e-07 0
++ 9.413063e-07 0 9.415063e-07 {vddl} 1.128806e-06 {vddl} 1.129006e-06 0
++ 1.318259e-06 0 1.318459e-06 {vddl} 1.505759e-06 {vddl} 1.505959e-06 0
++ 1.695212e-06 0 1.695412e-06 {vddl} 1.882713e-06 {vddl} 1.882913e-06 0
++ 2.072166e-06 0 2.072366e-06 {vddl} 2.259666e-06 {vddl} 2.259866e-06 0
++ 2.449119e-06 0 2.449319e-06 {vddl} 2.636619e-06 {vddl} 2.636819e-06 0
++ 2.826072e-06 0 2.826272e-06 {vddl} 3.013572e-06 {vddl} 3.013772e-06 0
++ 3.203025e-06 0 3.203225e-06 {vddl} 3.390525e-06 {vddl} 3.390725e-06 0
++ 3.579978e-06 0 3.580178e-06 {vddl} 3.767478e-06 {vddl} 3.767678e-06 0
++ 3.956931e-06 0 3.957131e-06 {vddl} 4.144431e-06 {vddl} 4.144631e-06 0
++ 4.333884e-06 0 4.334084e-06 {vddl} 4.521384e-06 {vddl} 4.521584e-06 0
++ 4.710837e-06 0 4.711038e-06 {vddl} 4.898338e-06 {vddl} 4.898538e-06 0
++ 5.087791e-06 0 5.087991e-06 {vddl} 5.275291e-06 {vddl} 5.275491e-06 0
++ 5.464744e-06 0 5.464944e-06 {vddl} 5.652244e-06 {vddl} 5.652444e-06 0
++ 5.841697e-06 0 5.841897e-06 {vddl} 6.029197e-06 {vddl} 6.029397e-06 0
++ 6.218600e-06 0 6.218800e-06 {vddl} 6.406100e-06 {vddl} 6.406300e-06 0
++ 6.593900e-06 0 6.594100e-06 {vddl} 6.781400e-06 {vddl} 6.781600e-06 0
++ 6.972556e-06 0 6.972756e-06 {vddl} 7.160056e-06 {vddl} 7.160256e-06 0
++ 7.349509e-06 0 7.349709e-06 {vddl} 7.537009e-06 {vddl} 7.537209e-06 0
++ 7.726463e-06 0 7.726663e-06 {vddl} 7.913962e-06 {vddl} 7.914163e-06 0
++ 8.103416e-06 0 8.103616e-06 {vddl} 8.290916e-06 {vddl} 8.291116e-06 0
++ 8.480369e-06 0 8.480569e-06 {vddl} 8.667869e-06 {vddl} 8.668069e-06 0
++ 8.857322e-06 0 8.857522e-06 {vddl} 9.044822e-06 {vddl} 9.045022e-06 0
++ 9.234275e-06 0 9.234475e-06 {vddl} 9.421775e-06 {vddl} 9.421975e-06 0
++ 9.611228e-06 0 9.611428e-06 {vddl} 9.798728e-06 {vddl} 9.798928e-06 0
++ 9.988181e-06 0 9.988381e-06 {vddl} 1.017568e-05 {vddl} 1.017588e-05 0
++ 1.036513e-05 0 1.036533e-05 {vddl} 1.055263e-05 {vddl} 1.055283e-05 0
++ 1.074209e-05 0 1.074229e-05 {vddl} 1.092959e-05 {vddl} 1.092979e-05 0
++ 1.111904e-05 0 1.111924e-05 {vddl} 1.130654e-05 {vddl} 1.130674e-05 0
++ 1.149599e-05 0 1.149619e-05 {vddl} 1.168349e-05 {vddl} 1.168369e-05 0
++ 1.187485e-05 0 1.187505e-05 {vddl} 1.206235e-05 {vddl} 1.206255e-05 0
++ 1.219688e-05 0 1.219708e-05 {vddl} 1.519688e-05 {vddl} 1.519708e-05 0)
 xdut carrier en a b clamp vddl vss enable_retimer
 vvss vss 0 0
 
 * Each output drives the input charge of a 4x level shifter, 22 to 26 fF for a full swing
-* at tt, ss_cold and ff_hot. Lumped loads keep 100 us of simulation affordable.
+* at tt, ss_cold and ff_hot. Lumped loads cost less to simulate than the shifters.
 cla a vss 26f
 clb b vss 26f
 clc clamp vss 26f
@@ -52,7 +58,7 @@ clc clamp vss 26f
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-tran 0.1n 104.2u 0 5n
+tran 0.1n 15.4u 0 5n
 wrdata retimer_window.txt v(vddl) v(a) v(b)
 .endc
 .end

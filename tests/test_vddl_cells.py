@@ -134,3 +134,31 @@ def test_window_bench_holds_its_generated_enable():
     close = [phase for phase in phases
              if min(abs(phase - edge) for edge in edges) <= 0.2e-9]
     assert len(close) == 4
+
+    # one window of 3 whole periods at each phase, in order, then one of 48
+    windows = window.windows()
+    periods = [round((fall - rise) / window.PERIOD, 6) for rise, fall in windows]
+    print("periods high:", periods)
+    assert periods == [3] * 32 + [48]
+    starts = [(rise - window.START) % window.PERIOD for rise, _ in windows[:32]]
+    assert starts == pytest.approx(phases, abs=1e-15)
+
+    # en low long enough to stop a burst, too short for the clear of at least 200 ns
+    lows = [later[0] - earlier[1] for earlier, later in zip(windows, windows[1:])]
+    print("low between windows (ns):", round(min(lows) * 1e9, 3), "to",
+          round(max(lows) * 1e9, 3))
+    assert all(1.5 * window.PERIOD < low < 200e-9 for low in lows)
+
+    # each burst, from en rising to 1.5 periods after it falls, inside a counted window
+    with open(os.path.join(ROOT, "signoff", "primitives.toml")) as handle:
+        config = handle.read()
+    bounds = []
+    for group in window.counted():
+        print("counted:", group)
+        assert f"--windows {group}" in config
+        _, start, pitch, count = group.split(":")
+        bounds += [(float(start) + index * float(pitch), float(start) + (index + 1) * float(pitch))
+                   for index in range(int(count))]
+    assert len(bounds) == len(windows)
+    for (rise, fall), (low, high) in zip(windows, bounds):
+        assert low <= rise and fall + 1.5 * window.PERIOD < high
