@@ -51,9 +51,9 @@ cla a vss 26f
 clb b vss 26f
 clc clamp vss 26f
 
-* A looser truncation tolerance takes 28 % fewer timepoints than trtol=30, and the narrowest
-* widths moved by at most 0.13 % of the period, in a scratch run of the schematic at tt.
-.option rshunt=1e12 chgtol=1e-16 trtol=100
+* With trtol=100 the extracted cell stopped at ss_cold, 7.4 us in, on a timestep too small
+* at the clamp gate's inner node. trtol=30, as in the other re-timer benches, runs through.
+.option rshunt=1e12 chgtol=1e-16 trtol=30
 .control
 set num_threads=1
 set wr_vecnames
