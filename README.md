@@ -31,6 +31,8 @@ CI runs `.ci/run`, which installs what it uses (klayout-pex in its own environme
 
 `signoff` is the sign-off command this project needs. lattx writes none of the checks it makes. Two configurations are run, `signoff/primitives.toml` for the primitives and `signoff/tx_driver.toml` for the driver, and each includes its locked limits file. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every row, cell, fault and view of the specification that is not built or not met yet.
 
+`python3 -m lattx.bench_times build/signoff/NAME` reads the build folder of a finished run and prints the number of ngspice runs of each bench with their total and mean wall-clock time, as a Markdown table. ngspice prints no CPU time in batch mode, so the times come from the modification times of each run's deck and log, and they approach CPU time only while nothing else loads the machine.
+
 ## Cells
 
 | Cell | Contents |
@@ -204,5 +206,5 @@ The tap rows are drawn with the kit's tap PCells and the guard rings from shapes
 | `xschem/` | schematics and symbols |
 | `benches/` | ngspice decks for sign-off, `benches/study/` for the sizing study and `benches/budget/` for the CI budget probe |
 | `signoff/` | configurations, locked copies of the specification, pending list |
-| `doc/` | sizing study, segment unit and group driver, re-timer and level shifters, matched pair and current mirror, CI budget and the design review table |
+| `doc/` | sizing study, segment unit and group driver, re-timer and level shifters, power-down current of the driver, matched pair and current mirror, CI budget and the design review table |
 | `tests/` | pytest, with `tests/cases/` for inputs written here and `tests/faults/` for the faults that signoff plants |
