@@ -31,7 +31,7 @@ def main():
         if name.startswith("random_"):
             table = sample_circuits.random_circuit(int(name.split("_")[1]))
         else:
-            table = sample_circuits.SAMPLES[name]
+            table = dict(sample_circuits.SAMPLES, **sample_circuits.COMPACT)[name]
         design = cmos_cell.generate(name, table, device_templates, grid_set)
         layout = pcell.new_layout()
         top = export.write(design, layout, name, device_templates)

@@ -242,7 +242,65 @@ def test_generator_refuses(case, table, name, reason):
     assert reason in str(error.value)
 
 
-DRAWN = list(sample_circuits.SAMPLES) + [f"random_{seed}" for seed in range(4)]
+def compact(**changes):
+    return dataclasses.replace(sample_circuits.CLOCK_GROUP, **changes)
+
+
+def compact_replaced(name, **changes):
+    return tuple(dataclasses.replace(device, **changes) if device.name == name else device
+                 for device in sample_circuits.CLOCK_GROUP.devices)
+
+
+GROUP_COLUMNS = sample_circuits.CLOCK_GROUP.sections[0].columns
+REST = sample_circuits.CLOCK_GROUP.sections[1]
+COMPACT_LIMITS = [
+    ("two columns",
+     compact(sections=(circuit.Section("vddl", GROUP_COLUMNS[:2], compact=True),
+                       circuit.Section("vddl", REST.columns + (GROUP_COLUMNS[2],)))),
+     "sample_clock_group.compact", "must be three columns"),
+    ("no inverter in the middle",
+     compact(devices=compact_replaced("clock_n", source="d")),
+     "sample_clock_group.compact", "inverter on the rails"),
+    ("first column on the local clock",
+     compact(devices=compact_replaced("in_n", gate="ckb")),
+     "sample_clock_group.compact.in_n", "must take ck on its gates"),
+    ("last column on the carrier",
+     compact(devices=compact_replaced("pass_n", gate="ck")),
+     "sample_clock_group.compact.pass_n", "must take ckb on its gates"),
+    ("pass device too wide",
+     compact(devices=compact_replaced("pass_p", width=0.35)),
+     "sample_clock_group.compact.pass_p", "at most 0.3 um"),
+    ("pass device on a rail",
+     compact(devices=compact_replaced("in_p", source="vddl")),
+     "sample_clock_group.compact.in_p", "may not join the clock or a rail"),
+    ("local clock leaves the group",
+     compact(devices=compact_replaced("slave_n", gate="ckb")),
+     "sample_clock_group.compact", "must stay inside the group"),
+]
+
+
+@pytest.mark.parametrize("case, table, name, reason", COMPACT_LIMITS,
+                         ids=[case[0] for case in COMPACT_LIMITS])
+def test_compact_group_refuses(case, table, name, reason):
+    with pytest.raises(kit.ParameterError) as error:
+        cmos_cell.plan(table)
+    print(case, error.value)
+    assert error.value.name == name
+    assert reason in str(error.value)
+
+
+def test_compact_group_is_one_slot():
+    layout = cmos_cell.plan(sample_circuits.CLOCK_GROUP)
+    (column,) = layout.sections[0].columns
+    print("exits:", column.block.exits)
+    assert sorted(column.block.exits) == ["ck", "d", "m", "mb", "s"]
+    assert "ckb" not in layout.tracked
+    assert layout.sections[0].has_well and not layout.sections[0].thick
+
+
+DRAWN = (list(sample_circuits.SAMPLES) + list(sample_circuits.COMPACT)
+         + [f"random_{seed}" for seed in range(4)])
+DRAWN_TABLES = dict(TABLES, **sample_circuits.COMPACT)
 
 
 @pytest.fixture(scope="module")
@@ -277,7 +335,7 @@ def gates_by_oxide(layout, top):
 
 @pytest.mark.parametrize("name", DRAWN)
 def test_drawn_ports_labels_and_gates(drawn, name):
-    sample = TABLES[name]
+    sample = DRAWN_TABLES[name]
     layout, top = read_cell(drawn / f"{name}.gds", name)
 
     # every port and label on Metal3, and nothing else labelled
@@ -315,6 +373,31 @@ def test_drawn_wells_and_oxide(drawn):
     spans = sorted((box.left, box.right) for box in (p.bbox() for p in oxide.each()))
     section_wells = sorted((p.bbox().left, p.bbox().right) for p in wells.each())
     assert spans == [section_wells[1], (section_wells[3][0], section_wells[4][1])]
+
+
+def test_drawn_compact_group(drawn):
+    layout, top = read_cell(drawn / "sample_clock_group.gds", "sample_clock_group")
+
+    def region(layer):
+        return kdb.Region(top.begin_shapes_rec(layout.find_layer(layer, 0))).merged()
+    well, active, poly = region(31), region(1), region(5)
+    group = kdb.Region(kdb.Box(0, 0, 8000, 20000))
+
+    # each column joins its PMOS and NMOS gates on one poly line
+    joined = [polygon for polygon in (poly & group).each()
+              if (active & well).interacting(kdb.Region(polygon)).count()
+              and (active - well).interacting(kdb.Region(polygon)).count()]
+    print("poly lines across the well edge:", len(joined))
+    assert len(joined) == 3
+
+    # the NMOS of the group sit under the well, at the NWell space from its edge
+    nmos = ((active & group) - well).interacting(poly)
+    lowest_well = min(polygon.bbox().bottom for polygon in well.each())
+    tops = sorted(polygon.bbox().top for polygon in nmos.each()
+                  if polygon.bbox().top > lowest_well - 2000)
+    print("well bottom", lowest_well, "nmos tops", tops)
+    assert tops and all(lowest_well - top >= 310 for top in tops)
+    assert max(tops) > lowest_well - 1000
 
 
 def netlist_devices(text):

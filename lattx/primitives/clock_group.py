@@ -33,6 +33,11 @@ ENDCAP = kit.CUT_RULES["Cont"]["above"][1]
 LARGEST = 300
 PASS_COLUMNS = ("first", "last")
 
+# The tie column on the left brings its nBuLay to 0.24 um under the well edge, 0.7 um above
+# the NMOS of the group, so the first column keeps clear of it along x for the 1 um space
+# to unrelated N+ active (NBL.e)
+LEFT_CLEAR = 600
+
 
 @dataclass
 class Block:
@@ -133,7 +138,7 @@ def layout(block, templates, params):
     # a pass column, its two lanes and the carrier's vertical, the inverter, the last pass
     # column and its lanes
     lanes = {key: widths[key] + ACTIVE_SPACE for key in PASS_COLUMNS}
-    first = 0
+    first = LEFT_CLEAR
     carrier = first + lanes["first"] + PITCH + WIRE + METAL2_SPACE
     inverter = carrier + WIRE + METAL2_SPACE
     last = inverter + widths["inverter"] + ACTIVE_SPACE

@@ -147,6 +147,31 @@ OXIDES = Circuit(
 
 SAMPLES = {circuit.name: circuit for circuit in (LATCH, GATES, SHIFTER, MIXED, OXIDES)}
 
+# Compact clock group: a latch pair clocked by ck and a local ckb, then its inverters
+CLOCK_GROUP = Circuit(
+    name="sample_clock_group",
+    ports=(("ck", "in"), ("d", "in"), ("q", "out"), ("vddl", "inout"), ("vss", "inout")),
+    devices=(
+        pmos("pass_p", "s", "ck", "mb", 0.3),
+        nmos("in_n", "m", "ck", "d", 0.15),
+        pmos("clock_p", "ckb", "ck", "vddl", 0.15),
+        nmos("clock_n", "ckb", "ck", "vss", 0.15),
+        pmos("in_p", "m", "ckb", "d", 0.15),
+        nmos("pass_n", "s", "ckb", "mb", 0.15),
+        pmos("master_p", "mb", "m", "vddl", 0.3),
+        nmos("master_n", "mb", "m", "vss", 0.15),
+        pmos("slave_p", "q", "s", "vddl", 0.3),
+        nmos("slave_n", "q", "s", "vss", 0.15),
+    ),
+    sections=(Section("vddl", (("pass_p", "in_n"), ("clock_p", "clock_n"), ("in_p", "pass_n")),
+                      compact=True),
+              Section("vddl", (("master_p", "master_n"), ("slave_p", "slave_n")))),
+    labels=("m", "s"),
+)
+
+# Tables drawn with the generator's compact group, whose layout needs the kit's devices
+COMPACT = {CLOCK_GROUP.name: CLOCK_GROUP}
+
 
 # Section layouts of the random tables, as (well, thick)
 RANDOM_SECTIONS = ([("vddl", False)], [("vddl", False), ("vdd", True)],
