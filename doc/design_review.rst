@@ -31,7 +31,7 @@ The design review of the tx_driver plan found nine faults before any design work
      - The re-timer's ordering rule was reversed.
      - high
      - The flip-flops are clocked from the delayed carrier and the gates use the undelayed one. The second plan round moved the delay to the flip-flop outputs.
-     - The re-timer's rows ``window_a_least`` to ``window_b_min_pulse`` (exactly 48 ``a`` and 48 ``b`` pulses in every 3 us window, en at 32 phases, four of them 0.15 ns from a sampling edge) and ``order_margin`` (the carrier input of each phase gate settles at least 2.28 ns before its delayed enable moves, at ff_cold), in the ``signoff run`` of CI on commit 82d7e7d, 2026-12-20 (``doc/enable_retimer.md``). The driver-level rows are not built yet.
+     - The re-timer's rows ``window_a_least`` to ``window_b_min_pulse`` (exactly 3 ``a`` and 3 ``b`` pulses in every window of 3 periods, en at 32 phases, four of them 0.15 ns from a sampling edge), ``window_full_a_least`` to ``window_full_b_min_pulse`` (exactly 48 of each in one 3 us window) and ``order_margin`` (the carrier input of each phase gate settles at least 1.47 ns before its delayed enable moves, at ff_cold), in ``signoff run signoff/primitives.toml`` of commit 190b5bf, 2026-12-20 (``doc/enable_retimer.md``). The driver-level rows are not built yet.
    * - R5
      - The coil's flyback at the closing edge counts as a 49th pulse.
      - high
@@ -41,7 +41,7 @@ The design review of the tx_driver plan found nine faults before any design work
      - A stopped carrier or a power-up state drives DC into the coil.
      - medium
      - ``ena`` and ``enb`` are cleared once ``en`` has been low for about 200 ns.
-     - The re-timer's rows ``stop_low`` and ``stop_high`` (271 to 964 ns from ``en`` falling to ``clamp`` high with the carrier stopped) and ``clear_delay`` and ``clear_delay_mc`` (at least 271 ns over the corners and 437 ns over 20 mismatch samples at tt), in the ``signoff run`` of CI on commit 82d7e7d, 2026-12-20. The driver-level characterisation case is not written yet.
+     - The re-timer's rows ``stop_low`` and ``stop_high`` (269 to 946 ns from ``en`` falling to ``clamp`` high with the carrier stopped) and ``clear_delay`` and ``clear_delay_mc`` (at least 268 ns over the corners and 426 ns over 20 mismatch samples at tt), in ``signoff run signoff/primitives.toml`` of commit 190b5bf, 2026-12-20. The driver-level characterisation case is not written yet.
    * - R7
      - The clock gate turned ``en`` edges into clock edges.
      - medium
@@ -61,7 +61,7 @@ The design review of the tx_driver plan found nine faults before any design work
 Second review
 -------------
 
-Three more cases were found by reading the plan and the specification. Each held for the plan as written. The re-timer and the level shifters now hold each rule in their own rows, and the last column gives the figures of the ``signoff run`` of CI on commit 82d7e7d, 2026-12-20 on the extracted cells, worst corner first.
+Three more cases were found by reading the plan and the specification. Each held for the plan as written. The re-timer and the level shifters now hold each rule in their own rows, and the last column gives the figures of ``signoff run signoff/primitives.toml`` of commit 190b5bf, 2026-12-20, on the extracted cells, worst corner first.
 
 .. list-table::
    :header-rows: 1
@@ -74,11 +74,11 @@ Three more cases were found by reading the plan and the specification. Each held
    * - 1
      - At 8 MHz the closing edge can come 187.5 ns after ``en`` falls, so a clear delay of 200 ns nominal leaves about 6 % margin, and a short delay cuts the last ``b`` half-cycle below 40 % of the period. The benches run only at 16 MHz and 300 MHz, so no row shows it.
      - The clear delay is at least 200 ns at every corner and with mismatch. An 8 MHz burst with ``en`` falling just after a falling carrier edge is run at all corners.
-     - Met. ``clear_delay`` 271 ns at ff_hot, ``clear_delay_mc`` 437 ns at tt, and the 8 MHz burst of bench ``retimer`` ends with equal counts and its narrowest half-cycle at 49.5 % (ss_hot).
+     - Met. ``clear_delay`` 268 ns at ff_hot, ``clear_delay_mc`` 426 ns at tt, and the 8 MHz burst of bench ``retimer`` ends with equal counts and its narrowest half-cycle at 49.4 % (ss_hot).
    * - 2
      - ``en`` is asynchronous to the carrier and drives the clock gate. Rising as the latch closes, it can leave a short gated-clock pulse and an extra ``a`` half-cycle. Rising while the carrier is high, it loses the first falling edge and starts the burst late.
      - ``en`` never drives the clock gate. The ``ena`` flip-flop is clocked ungated, and the ``enb`` clock is opened by ``ena`` or ``enb`` only. The power-down budget is recomputed for the ungated flip-flop.
-     - Met for the timing. With ``en`` rising on a rising and on a falling edge, the bursts keep equal counts and 49.0 % as their narrowest half-cycle (ss_hot). The power-down rows give 82 nA static, within the 0.15 uA line, and 1.58 uA switching at ff_hot, against the 0.2 uA line. That miss stands in ``signoff/pending``.
+     - Met. With ``en`` rising on a rising and on a falling edge, the bursts keep equal counts and 48.9 % as their narrowest half-cycle (ss_hot). The power-down rows give 84 nA static, within the 0.15 uA line, and 46 nA switching at ff_hot, within the 0.2 uA line. The ungated ``ena`` flip-flop is clocked from the pin through a compact clock group (``doc/enable_retimer.md``).
    * - 3
      - With vdd up and vddl absent, the level shifters of ``a``, ``b`` and ``clamp`` have no defined output, so the bridge can drive DC into the coil or fight itself.
      - The ``a``, ``b`` and ``clamp`` shifters settle to phases low and clamp high when vddl is absent, with no static current. A bench raises vdd before vddl and removes vddl first.
@@ -102,7 +102,7 @@ After the output leg landed, the plan was changed (wide fingers, shared group dr
      - The power-down budget missed most of the re-timer's current.
      - high
      - The ordering delay moved to the flip-flop outputs, the ``enb`` clock gate became a plain AND opened by ``ena`` or ``enb``, and ``b`` a NOR without an inverted carrier. The re-timer is a power-down design with its own budget.
-     - The re-timer's rows ``retimer_static`` (82 nA at ff_hot, met) and ``retimer_switching`` (1.58 uA at ff_hot against 0.2 uA, missed and pending), from the ``signoff run`` of CI on commit 82d7e7d, 2026-12-20. The wiring of the carrier nets, not the devices, makes the miss (``doc/enable_retimer.md``). The vdd side of the budget is covered by the rows ``g1_leakage``, ``g8_leakage`` and ``quarter_leakage``, the chains' and the level shifters' leakage rows.
+     - The re-timer's rows ``retimer_static`` (84 nA at ff_hot) and ``retimer_switching`` (46 nA at ff_hot), both met in ``signoff run signoff/primitives.toml`` of commit 190b5bf, 2026-12-20. The vdd side of the budget is covered by the rows ``g1_leakage``, ``g8_leakage`` and ``quarter_leakage``, the chains' and the level shifters' leakage rows. ``doc/power_down.md`` sums the driver from these parts to 0.51 uA at ff_hot, with the buffer tree and the groups of two and four estimated.
    * - T2
      - The instance target was below what a self-contained segment unit needs.
      - high
@@ -113,3 +113,28 @@ After the output leg landed, the plan was changed (wide fingers, shared group dr
      - high
      - The bench sets the state itself, by ``.nodeset`` on labelled re-timer nets or by a short transient, and checks the level-shifted ``a``, ``b`` and ``clamp`` at every point.
      - Not built yet. It needs the re-timer, the driver and the code-sweep bench.
+
+Third plan round
+----------------
+
+The segment unit, the group drivers and the re-timer were built, and two measurements changed the plan: the projected simulation time of the extracted driver and the re-timer's switched capacitance. The plan was read once more, and five faults were found and fixed in it. The rows below are those that the re-timer holds now. U1 to U4 wait for the driver and its layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 10 30 32
+
+   * - Finding
+     - Fault
+     - Severity
+     - Fix
+     - Covered by
+   * - U5
+     - The gated carrier copy closed while the carrier was high, on the undelayed ``enb``, and reopened ``b`` until the delayed ``enb`` fell.
+     - high
+     - The copy is gated by ``ena`` OR the delayed ``enb_d``, the net that the ``b`` and clamp gates read, so that it closes after them.
+     - Rows ``close_order`` (2.58 ns at ff_cold, at least 0.2 ns) and ``close_order_mc`` (3.99 ns over 20 samples at tt), and ``copy_stays_closed`` (the copy does not move again once closed), in ``signoff run signoff/primitives.toml`` of commit 190b5bf, 2026-12-20. Test ``test_clock_gate_closes_on_the_net_the_b_and_clamp_gates_read`` holds the table to it.
+   * - Preamble
+     - The re-timer switched about 60 fF from vddl per carrier period in power-down (1.58 uA at ff_hot), because one buffered ``ck`` and ``ckb`` pair ran along the whole cell to every gate.
+     - high
+     - Only the ``ena`` flip-flop sees the carrier while ``en`` is low, clocked from the pin with a local inverted clock in a compact clock group. Every other gate reads the gated copy.
+     - Row ``retimer_switching``, 46 nA at ff_hot and 27 nA at ff_cold against 200 nA (2.2 fF per period), and rows ``carrier_cap_idle`` and ``carrier_cap_burst`` (at most 16.5 fF against 20 fF), in ``signoff run signoff/primitives.toml`` of commit 190b5bf, 2026-12-20. ``doc/enable_retimer.md`` lists the eight layouts and circuits tried.

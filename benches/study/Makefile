@@ -35,7 +35,7 @@ $(error EXTRACTED must be yes or no, not '$(EXTRACTED)')
 endif
 SUMMARY_RUNS := $(DEVICE_RUNS) $(CORNER_RUNS) $(LINEAR_RUN) $(MC_RUNS) $(if $(filter yes,$(EXTRACTED)),$(EXTRACTED_RUNS))
 
-.PHONY: all clean FORCE
+.PHONY: all carrier clean FORCE
 
 all: $(BUILD)/summary.txt
 
@@ -104,6 +104,22 @@ $(BUILD)/summary.txt: $(SUMMARY_RUNS) FORCE
 	@if [ "$(EXTRACTED)" = no ]; then echo "extracted sweep left out (EXTRACTED=no)" >> $@.part; fi
 	@mv $@.part $@
 	@echo "study: summary in $@"
+
+# edges of the kit's smallest inverter into loads, for the carrier input limit
+CARRIER_FIGURES := $(foreach t,-40 125,$(foreach c,10 20 30 40,rise_$(c)ff_t$(t)_ns fall_$(c)ff_t$(t)_ns))
+carrier: $(BUILD)/carrier/figures.txt
+	@cat $<
+
+$(BUILD)/carrier/figures.txt: carrier_drive.sp
+	@echo "study: carrier"
+	@rm -rf $(@D) && mkdir -p $(@D)
+	@cp $(SPICEINIT) $(@D)/.spiceinit
+	@cd $(@D) && ngspice -b $(CURDIR)/carrier_drive.sp > ngspice.log 2>&1 \
+	  || { echo "study: ngspice failed in $(@D)"; tail -n 20 ngspice.log; exit 1; }
+	@cd $(@D) && for figure in $(CARRIER_FIGURES); do \
+	  grep -E "^$$figure = $(NUMBER)$$" ngspice.log \
+	    || { echo "study: $$figure missing in $(@D)" >&2; exit 1; }; \
+	done > figures.part && mv figures.part figures.txt
 
 clean:
 	rm -rf $(BUILD)

@@ -160,7 +160,9 @@ Each section has a PMOS row under its well tap row and an NMOS row over a substr
 
 The generator refuses a finger under 0.3 um that is off the 10 nm grid, which the PCell would draw without contacts, a column without a device and a well on vss. A section without PMOS gets no NWell, and its well may be None. A section's `ties` can name the columns that an inner tie column follows, for cells whose ties must stand symmetric. The generator then places exactly those and refuses ties that stand closer than the nBuLay notch or leave a column more than 30 um past its tie. The verticals of a column never share an x, so a column is at least 0.52 um wide for each net it routes, and the channel holds every net on one straight track. Input ports that reach a single column get a 0.6 um track.
 
-The tables in `tests/cases/sample_circuits.py` exercise the generator: five written samples and `random_circuit(seed)`, which draws random columns over eight signal nets and the three supplies. The five samples and the random tables of seeds 0 to 23 passed DRC and LVS in `signoff run --only drc,lvs` on configurations that list them with the primitives' limits, on 2026-12-20.
+A section marked `compact` holds a local clock inverter and the two pass columns around it, and `lattx/primitives/clock_group.py` draws it as a whole. Its NMOS sit just under the well instead of on the NMOS row, one poly line joins the gates of each column, and the local clock runs on a short Metal1 strip instead of the channel, so that it carries well under 1 fF of wiring. The section must hold exactly three columns: a pass column whose gates take the carrier, an inverter on the rails from the carrier to the local clock, and a pass column whose gates take the local clock, each device one finger of at most 0.3 um. The local clock may reach nothing else, and the generator stops on any other table. The `ena` flip-flop of the re-timer uses one (`doc/enable_retimer.md`, section Layout).
+
+The tables in `tests/cases/sample_circuits.py` exercise the generator: five written samples, a compact clock group and `random_circuit(seed)`, which draws random columns over eight signal nets and the three supplies. The five samples and the random tables of seeds 0 to 23 passed DRC and LVS in `signoff run --only drc,lvs` on configurations that list them with the primitives' limits, on 2026-12-20.
 
 | Sample | Contents | Size (um) |
 |---|---|---|
@@ -169,6 +171,9 @@ The tables in `tests/cases/sample_circuits.py` exercise the generator: five writ
 | `sample_shifter` | level shifter, thin input stage and thick cascoded latch | 26.74 x 16.78 |
 | `sample_mixed` | corner cases of the routing and a section with an inner tie column | 58.29 x 10.74 |
 | `sample_oxides` | thin and thick sections side by side on one well, two thick sections on another | 30.76 x 10.22 |
+| `sample_clock_group` | a compact clock group clocking a latch pair, then two inverters | 17.46 x 9.07 |
+
+`sample_clock_group` passed DRC and LVS in `signoff run --only drc,lvs` on a configuration that lists it with the primitives' limits, on 2026-12-20, at commit 190b5bf.
 
 ## Enable re-timer and level shifters
 
@@ -176,12 +181,12 @@ The re-timer and the level shifters are transistor-level tables in `lattx/retime
 
 | Cell | Size (um) | MOS |
 |---|---|---|
-| `enable_retimer` | 146.97 x 17.54 | 93 |
+| `enable_retimer` | 146.55 x 17.54 | 85 |
 | `level_shifter_unit` | 25.98 x 18.26 | 12 |
 | `level_shifter_4x` | 61.70 x 24.26 | 12 |
 | `level_shifter_4x_high` | 61.70 x 24.26 | 12 |
 
-The outlines are those printed by `make layout` on 2026-12-20, and all four cells pass DRC and LVS in `signoff run signoff/primitives.toml` of that day.
+The outlines are those printed by `make layout` on 2026-12-20, and all four cells pass DRC and LVS in `signoff run signoff/primitives.toml` of that day, the re-timer at commit 190b5bf. The re-timer's MOS count is that of its netlist extracted by `signoff extract` at that commit.
 
 ## Matched pair and current mirror
 

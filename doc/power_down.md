@@ -2,7 +2,7 @@
 
 Between pulses `en` is low. The bridge is off and the clamp pair holds both outputs at vdd, so the coil carries no current and only the off devices of the vdd domain hold the full supply. Those are the pull-downs of the 32 legs and one device in each stage of the gate chains, the buffer tree and the level shifters. The re-timer keeps its carrier input stage and its `ena` flip-flop switching at the carrier frequency, and everything else in the vddl domain stands still. The locked specification holds the mean of the vdd and vddl currents in this state to 1 uA (row `powerdown`, with `en` low, the carrier running at 16 MHz and full code).
 
-The driver is not built yet, so its power-down current is added up here from the benches of its parts. The sum is made at ff_hot and ff_cold, the corners at which the parts leak and switch the most. Every measured figure on this page comes from `spec/values.csv` of `signoff run signoff/primitives.toml --only spec` at commit f53b650 on 2026-12-20, which simulates the extracted cells.
+The driver is not built yet, so its power-down current is added up here from the benches of its parts. The sum is made at ff_hot and ff_cold, the corners at which the parts leak and switch the most. Every measured figure on this page comes from `spec/values.csv` of `signoff run signoff/primitives.toml` at commit 190b5bf on 2026-12-20, which simulates the extracted cells. The parts other than the re-timer gave the same figures in the run of commit f53b650 of the same day, before the re-timer was redrawn.
 
 ## Parts
 
@@ -15,12 +15,12 @@ The driver is not built yet, so its power-down current is added up here from the
 | buffer tree | 3 branches | estimated as three `tapered_chain_5`, `chain5_leakage` of the chain bench, 2.28 and 0.035 nA each | 6.83 | 0.104 |
 | code-bit shifters | 4 | `ls_unit_leakage` of the level-shifter bench, 5.18 and 0.151 nA each | 20.70 | 0.604 |
 | sum without the re-timer | | | 371.66 | 1.734 |
-| re-timer, vddl with the carrier held low, including the input stages of the `a`, `b` and `clamp` shifters | 1 | `retimer_static` of the re-timer power-down bench | RETIMER | RETIMER |
-| re-timer, vddl added by the carrier at 16 MHz | 1 | `retimer_switching` of the re-timer power-down bench | RETIMER | RETIMER |
-| `a`, `b` and `clamp` shifters, vdd | 3 | `retimer_shifters` of the re-timer power-down bench | RETIMER | RETIMER |
-| driver | | | 371.66 + RETIMER | 1.734 + RETIMER |
+| re-timer, vddl with the carrier held low, including the input stages of the `a`, `b` and `clamp` shifters | 1 | `retimer_static` of the re-timer power-down bench | 84.13 | 2.46 |
+| re-timer, vddl added by the carrier at 16 MHz | 1 | `retimer_switching` of the re-timer power-down bench | 46.12 | 27.05 |
+| `a`, `b` and `clamp` shifters, vdd | 3 | `retimer_shifters` of the re-timer power-down bench | 7.75 | 0.30 |
+| driver | | | 509.66 | 31.54 |
 
-The sums are taken from the unrounded figures. Without the re-timer the driver draws 0.372 uA at ff_hot and 0.002 uA at ff_cold, so the three re-timer rows together may take up to 0.628 uA at ff_hot and 0.998 uA at ff_cold before the `powerdown` row is missed.
+The sums are taken from the unrounded figures. The driver comes to 0.510 uA at ff_hot and 0.032 uA at ff_cold, against the 1 uA of the `powerdown` row. The re-timer takes 0.138 uA of it at ff_hot, and the carrier's share of that is 0.046 uA.
 
 ## Against the budget
 
@@ -29,13 +29,13 @@ The power-down budget of the lattx architecture (section Power-down) splits the 
 | Budget line | Budget (uA) | ff_hot (uA) | ff_cold (uA) |
 |---|---|---|---|
 | bridge pull-downs | 0.35 | 0.265 | 0.000 |
-| chains, buffer tree and level shifters | 0.15 | 0.107 + RETIMER | 0.002 + RETIMER |
-| re-timer, clock gate and code inputs, static | 0.15 | RETIMER | RETIMER |
-| carrier input stage and the ungated `ena` flip-flop, switching at 16 MHz | 0.2 | RETIMER | RETIMER |
-| margin | 0.15 | | |
-| sum | 1.0 | 0.372 + RETIMER | 0.002 + RETIMER |
+| chains, buffer tree and level shifters | 0.15 | 0.115 | 0.002 |
+| re-timer, clock gate and code inputs, static | 0.15 | 0.084 | 0.002 |
+| carrier input stage and the ungated `ena` flip-flop, switching at 16 MHz | 0.2 | 0.046 | 0.027 |
+| margin | 0.15 | 0.490 left | 0.968 left |
+| sum | 1.0 | 0.510 | 0.032 |
 
-At ff_hot the second line holds 79.60 nA of chains, 6.83 nA of buffer tree and 20.70 nA of code-bit shifters, which leaves 0.043 uA for the vdd current of the `a`, `b` and `clamp` shifters. The code-bit shifters are counted whole in that line, because their bench gives vdd and vddl together, so the code inputs of the third line are already in it.
+At ff_hot the second line holds 79.60 nA of chains, 6.83 nA of buffer tree, 20.70 nA of code-bit shifters and 7.75 nA of the `a`, `b` and `clamp` shifters' vdd current, 0.115 uA in all. The code-bit shifters are counted whole in that line, because their bench gives vdd and vddl together, so the code inputs of the third line are already in it.
 
 ## How the sum is made
 
@@ -54,5 +54,3 @@ The group drivers of two and four units are not drawn, and their figures are the
 The level-shifter bench idles the code-bit shifters with their input low, while at full code every code bit is high, and no bench holds that state. Its figure also contains the off device of the bench's load stage (PMOS 8 um, NMOS 4 um on the shifter's own vdd source), which the driver does not have.
 
 At ff_cold a leg leaks about as little as the operating point resolves. The quarter leg reads -0.0001 nA there, and at ss_cold the full leg, the quarter leg, the group of one and the quarter unit read -0.0001 to -0.0003 nA, so the ff_cold bridge line is zero within that resolution.
-
-You fill the cells marked RETIMER from `retimer_static`, `retimer_switching` and `retimer_shifters` at ff_hot and ff_cold of the sign-off run of the redesigned re-timer, and name that run with its commit and date beside them. The `a`, `b` and `clamp` shifters' vdd current then also completes the second budget line.
