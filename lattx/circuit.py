@@ -37,7 +37,8 @@ class Section:
 
     well is the net of the NWell and of its taps, None for a section of NMOS only; either
     name of a column may be None. ties lists the columns that a tie column follows, or is
-    None to leave them to the generator.
+    None to leave them to the generator. A compact section is drawn as one clock group
+    (lattx/primitives/clock_group.py).
     """
     well: str
     columns: tuple

@@ -217,31 +217,6 @@ def test_check_refuses(case, table, name, reason):
     assert reason in str(error.value)
 
 
-GENERATOR_LIMITS = [
-    ("narrow finger off the 10 nm grid", latch(devices=replaced("inv_n", width=0.155)),
-     "sample_latch.inv_n.width", "uncontacted"),
-    ("well on the substrate net",
-     latch(sections=(circuit.Section("vss", sample_circuits.LATCH.sections[0].columns),),
-           devices=tuple(dataclasses.replace(d, bulk="vss") for d in
-                         sample_circuits.LATCH.devices)),
-     "sample_latch.sections", "substrate"),
-    ("empty column",
-     latch(sections=(circuit.Section("vddl", sample_circuits.LATCH.sections[0].columns +
-                                     ((None, None),)),)),
-     "sample_latch.columns", "holds no device"),
-]
-
-
-@pytest.mark.parametrize("case, table, name, reason", GENERATOR_LIMITS,
-                         ids=[case[0] for case in GENERATOR_LIMITS])
-def test_generator_refuses(case, table, name, reason):
-    with pytest.raises(kit.ParameterError) as error:
-        cmos_cell.plan(table)
-    print(case, error.value)
-    assert error.value.name == name
-    assert reason in str(error.value)
-
-
 def compact(**changes):
     return dataclasses.replace(sample_circuits.CLOCK_GROUP, **changes)
 
@@ -279,9 +254,24 @@ COMPACT_LIMITS = [
 ]
 
 
-@pytest.mark.parametrize("case, table, name, reason", COMPACT_LIMITS,
-                         ids=[case[0] for case in COMPACT_LIMITS])
-def test_compact_group_refuses(case, table, name, reason):
+GENERATOR_LIMITS = [
+    ("narrow finger off the 10 nm grid", latch(devices=replaced("inv_n", width=0.155)),
+     "sample_latch.inv_n.width", "uncontacted"),
+    ("well on the substrate net",
+     latch(sections=(circuit.Section("vss", sample_circuits.LATCH.sections[0].columns),),
+           devices=tuple(dataclasses.replace(d, bulk="vss") for d in
+                         sample_circuits.LATCH.devices)),
+     "sample_latch.sections", "substrate"),
+    ("empty column",
+     latch(sections=(circuit.Section("vddl", sample_circuits.LATCH.sections[0].columns +
+                                     ((None, None),)),)),
+     "sample_latch.columns", "holds no device"),
+]
+
+
+@pytest.mark.parametrize("case, table, name, reason", GENERATOR_LIMITS + COMPACT_LIMITS,
+                         ids=[case[0] for case in GENERATOR_LIMITS + COMPACT_LIMITS])
+def test_generator_refuses(case, table, name, reason):
     with pytest.raises(kit.ParameterError) as error:
         cmos_cell.plan(table)
     print(case, error.value)

@@ -46,6 +46,8 @@ class Block:
     devices: dict
     local: str
     carrier: str
+    shapes: dict = field(default_factory=dict)
+    shift: dict = field(default_factory=dict)
     offsets: dict = field(default_factory=dict)
     terminals: dict = field(default_factory=dict)
     width: int = 0
@@ -64,10 +66,6 @@ class Block:
     def verticals(self):
         """(net, x offset) of the Metal2 verticals that reach the channel."""
         return list(self.terminals.values())
-
-    @property
-    def nets(self):
-        return list(dict.fromkeys(net for net, _ in self.verticals))
 
     @property
     def thick(self):
@@ -126,7 +124,6 @@ def layout(block, templates, params):
     block.shapes = shapes
 
     # each column's devices shifted so that their gates share one x
-    block.shift = {}
     widths = {}
     for key, pair in shapes.items():
         gate = max(probe["G0"][0] - probe["ACTIVE"][0] for probe in pair.values())

@@ -54,4 +54,41 @@ With all three, the projection reaches about the allowed 90 CPU-minutes and no m
 
 ## The vddl logic and the primitives' own benches
 
-The re-timer (91 MOS) and the seven level shifters (12 MOS each) add 175 PSP instances to the driver, about 18 % of the 1,000 it is drawn for. Only the four code-bit shifters stand still during a burst. The window bench gives a first rate for that part: 104 us of the extracted re-timer with 26 fF loads took about 7 minutes per corner with `trtol=30` on this machine, in the `signoff sim` run of 2026-12-20 (five corners at once on 8 cores), and `trtol=100` takes 28 % fewer timepoints in a scratch run of the schematic at tt. The primitives' configuration now spends most of its CI time on that window bench, which counts the pulses of 32 enable windows at every corner. The CI time of each step is printed by `.ci/run` and recorded in the closing note of the change.
+The re-timer (85 MOS) and the seven level shifters (12 MOS each) add 169 PSP instances to the driver. Only the four code-bit shifters stand still during a burst.
+
+The clean-clone CI run of commit 32d6391 on 2026-12-20 (`HOME=$(mktemp -d) bash .ci/run` on this 8-core machine) took 18 min 21 s of wall time and 55.7 CPU-minutes in all, of which `make check` took 894 s of wall time. `.ci/run` prints the table below at its end with `python3 -m lattx.bench_times build/signoff/primitives/spec`. Each figure is the wall time of one ngspice run, from its deck to its log, summed over the corners and samples of the bench. signoff ran at most 8 runs at once, one thread each, so the figures approach CPU seconds on a machine that nothing else loads.
+
+| Bench | Runs | Seconds | Per run |
+|---|---|---|---|
+| `retimer` | 5 | 678 | 136 |
+| `group` | 5 | 521 | 104 |
+| `retimer_window` | 5 | 404 | 81 |
+| `powerdown` | 5 | 154 | 31 |
+| `retimer_order` | 25 | 147 | 5.9 |
+| `retimer_clear` | 25 | 92 | 3.7 |
+| `retimer_burst` | 5 | 78 | 15.6 |
+| `chain` | 5 | 43 | 8.7 |
+| `retimer_powerdown` | 5 | 34 | 6.7 |
+| `quarter` | 5 | 26 | 5.2 |
+| `matched_pair` | 20 | 25 | 1.2 |
+| `output_leg` | 5 | 18 | 3.5 |
+| `level_shifter` | 5 | 17 | 3.3 |
+| `current_mirror` | 20 | 14 | 0.7 |
+| `level_shifter_supplies` | 5 | 9 | 1.8 |
+| all | 145 | 2260 | 15.6 |
+
+The re-timer's benches take 1433 s of this, 24 minutes.
+
+To compare them with the first drawn re-timer, each of its benches was also timed by its CPU time, user and system of `signoff sim signoff/primitives.toml BENCH` with all its corners and samples, measured with `/usr/bin/time` one bench after another on this machine on 2026-12-20. The earlier figures come from a checkout of commit f53b650, the later ones from the working tree at commit 32d6391, whose cells equal those of the CI run.
+
+| Bench | Commit f53b650 (s) | Commit 32d6391 (s) |
+|---|---|---|
+| `retimer_window` | 2081 | 366 |
+| `retimer` | 717 | 638 |
+| `retimer_order` | | 131 |
+| `retimer_clear` | 99 | 88 |
+| `retimer_burst` | 71 | 69 |
+| `retimer_powerdown` | 47 | 39 |
+| re-timer in all | 3015 | 1331 |
+
+The re-timer's benches now take 22 CPU-minutes, 44 % of the 50 they took before, with the new `retimer_order` bench included. The window bench holds 15.4 us of simulated time per corner instead of 104.2 us, and `retimer`, with five re-timers and fifteen shifters over 2.2 us, is now the dearest of them.
