@@ -48,7 +48,7 @@ The 4x cells carry two keepers, a 0.3 um by 40 um NMOS on one latch node and a P
 | `level_shifter_supplies` | `benches/level_shifter_supplies.sp` | vdd up 1 us before vddl, vddl removed 1 us before vdd while the 4x cells are away from their idle state |
 | `retimer_window` | `benches/retimer_window.sp` | 32 enable windows of 3 periods at 16 MHz, each at its own carrier phase, four of them 0.15 ns before or after a sampling edge, then one window of 48 periods (3 us) |
 | `retimer_burst` | `benches/retimer_burst.sp` | a short 16 MHz burst into the three shifters, `en` rising 0.15 periods after a rising edge and falling 0.6 periods after one: closing edge, alignment and ordering margin |
-| `retimer_order` | `benches/retimer_order.sp` | a burst of three periods with 26 fF loads: the closing order of the gated copy, and the carrier input capacitance with `en` low and in mid-burst |
+| `retimer_order` | `benches/retimer_order.sp` | a short burst with 26 fF loads: the closing order of the gated copy, and the carrier input capacitance with `en` low and in mid-burst |
 | `retimer` | `benches/retimer.sp` | five re-timers with their shifters: `en` on a rising and on a falling edge, an 8 MHz burst closing 1.5 periods after `en` falls, the carrier stopped low and high |
 | `retimer_clear` | `benches/retimer_clear.sp` | the carrier stopped high in a burst, `en` falling, the clear |
 | `retimer_powerdown` | `benches/retimer_powerdown.sp` | `en` low, the carrier running at 16 MHz and then held low, with the three shifters on vdd |
