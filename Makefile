@@ -25,7 +25,7 @@ SOURCES := $(wildcard lattx/*.py lattx/primitives/*.py)
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all layout netlists pex check test rings signoff study budget clean
+.PHONY: all layout netlists pex merged second check test rings signoff study budget clean
 
 all: layout netlists
 
@@ -89,9 +89,26 @@ build/pex/output_leg_full.extractor: build/gds/.stamp build/netlist/output_leg_f
 	  || { echo "pex: klayout-pex wrote no netlist for output_leg_full"; exit 1; }
 	echo "klayout-pex $$($(KPEX) --version | cut -d' ' -f2), 2.5D engine, $(PEX_MODE)" > $@
 
-check: test rings signoff
+# Extract with capacitance only through signoff (Magic) and merge the parallel devices, for the
+# driver and the budget probes. klayout-pex 0.6.12 cannot serve here: its LVS runs with device
+# combination off, and with combination on it found no rppd in segment_unit_full.
+MERGED_CELLS := segment_unit_full group_driver_1 group_driver_8 enable_retimer \
+                level_shifter_4x level_shifter_4x_high
 
-test: all
+merged: $(MERGED_CELLS:%=build/merged/%.spice)
+	signoff run benches/merged.toml --only pex
+
+build/merged/%.spice: build/gds/.stamp build/netlist/%.spice benches/c_only.toml lattx/merge.py
+	@mkdir -p build/merged
+	signoff extract benches/c_only.toml $*
+	mv build/extracted/$*.spice build/merged/$*.finger.spice
+	$(PYTHON) -m lattx.merge build/merged/$*.finger.spice $@
+	echo "Magic $$(magic --version | head -n 1) through signoff extract, capacitance only, parallel devices merged by lattx.merge" \
+	  > build/merged/$*.extractor
+
+check: test rings second signoff
+
+test: all merged
 	$(PYTHON) -m pytest -q tests
 
 # the project's guard-ring check on every ring cell
@@ -109,5 +126,9 @@ study:
 clean:
 	rm -rf build
 
-budget: all
+# the group bench on the per-finger and the merged netlists, at tt and ss_cold
+second: merged
+	$(MAKE) -C benches/budget second
+
+budget: all merged
 	$(MAKE) -C benches/budget

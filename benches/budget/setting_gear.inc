@@ -1,0 +1,2 @@
+* gear, the defaults
+.options klu rshunt=1e12 method=gear
