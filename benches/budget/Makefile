@@ -39,14 +39,14 @@ $(BUILD)/cells_%.spice: $(CELLS:%=$(MERGED)/%.spice)
 	done > $@
 
 # one timed burst on one thread: burst, netlist kind and setting from the folder's name
-$(BUILD)/%/figures.txt: burst.sp burst_16m.inc burst_300m.inc corner_tt.inc $(SETTINGS:%=setting_%.inc) \
+$(BUILD)/%/figures.txt: burst.sp probe.inc burst_16m.inc burst_300m.inc corner_tt.inc $(SETTINGS:%=setting_%.inc) \
                         $(BUILD)/cells_finger.spice $(BUILD)/cells_merged.spice
 	@rm -rf $(@D) && mkdir -p $(@D)
 	@burst=$$(dirname $*); run=$$(basename $*); netlist=$${run%%_*}; setting=$${run#*_}; \
 	  cp $(SPICEINIT) $(@D)/.spiceinit && cp corner_tt.inc $(@D)/corner.inc \
 	  && cp $(ROOT)/signoff/tx_driver.coil.sp $(@D)/coil.sp && cp burst_$$burst.inc $(@D)/burst.inc \
 	  && cp setting_$$setting.inc $(@D)/setting.inc && cp $(BUILD)/cells_$$netlist.spice $(@D)/cells.spice \
-	  && cp burst.sp $(@D)/
+	  && cp burst.sp probe.inc $(@D)/
 	@echo "budget: $*"
 	@cd $(@D) && /usr/bin/time -f 'cpu_s = %U' -o time.txt ngspice -b burst.sp > ngspice.log 2>&1 \
 	  || { tail -n 20 ngspice.log; exit 1; }
@@ -65,8 +65,42 @@ $(BUILD)/%/agree.txt: $(BUILD)/%/figures.txt
 	    --within out_a_pulses:0 --within out_b_pulses:0 > build/budget/$*/agree.txt; \
 	  echo "agree_code = $$?" >> build/budget/$*/agree.txt
 
+# cells as signoff extracts them for the primitives, the units with wire resistance
+$(BUILD)/cells_rc.spice: $(MERGED)/segment_unit_full.spice $(MERGED)/group_driver_8.spice
+	@mkdir -p $(@D)
+	cd $(ROOT) && signoff extract signoff/primitives.toml segment_unit_full group_driver_8 \
+	  && cat build/extracted/segment_unit_full.spice build/extracted/group_driver_8.spice > build/budget/cells_rc.spice \
+	  && rm build/extracted/segment_unit_full.spice build/extracted/group_driver_8.spice
+
+# operating points of the group, timed, on the merged or the wire-resistance netlist
+$(BUILD)/codes_%/figures.txt: codes.sp corner_tt.inc $(BUILD)/cells_%.spice
+	@rm -rf $(@D) && mkdir -p $(@D)
+	@cp $(SPICEINIT) $(@D)/.spiceinit && cp corner_tt.inc $(@D)/corner.inc \
+	  && cp $(ROOT)/signoff/tx_driver.coil.sp $(@D)/coil.sp && cp $(BUILD)/cells_$*.spice $(@D)/cells.spice \
+	  && cp codes.sp $(@D)/
+	@echo "budget: codes on $*"
+	@cd $(@D) && /usr/bin/time -f 'cpu_s = %U' -o time.txt ngspice -b codes.sp > ngspice.log 2>&1 \
+	  || { tail -n 20 ngspice.log; exit 1; }
+	@grep -E '^points = ' $(@D)/ngspice.log > $(@D)/points.txt && grep -qE '^full += ' $(@D)/ngspice.log \
+	  || { echo "budget: the sweep did not finish in $(@D)"; exit 1; }
+	@cat $(@D)/time.txt $(@D)/points.txt > $@
+
+# the circuit powered down for 1.5 us, timed
+$(BUILD)/idle/figures.txt: idle.sp idle.inc probe.inc corner_tt.inc $(BUILD)/cells_merged.spice
+	@rm -rf $(@D) && mkdir -p $(@D)
+	@cp $(SPICEINIT) $(@D)/.spiceinit && cp corner_tt.inc $(@D)/corner.inc \
+	  && cp $(ROOT)/signoff/tx_driver.coil.sp $(@D)/coil.sp && cp $(BUILD)/cells_merged.spice $(@D)/cells.spice \
+	  && cp idle.sp idle.inc probe.inc $(@D)/
+	@echo "budget: idle"
+	@cd $(@D) && /usr/bin/time -f 'cpu_s = %U' -o time.txt ngspice -b idle.sp > ngspice.log 2>&1 \
+	  || { tail -n 20 ngspice.log; exit 1; }
+	@grep -E '^quiet_max = ' $(@D)/ngspice.log > $(@D)/quiet.txt \
+	  || { echo "budget: the idle run did not finish in $(@D)"; exit 1; }
+	@cat $(@D)/time.txt $(@D)/quiet.txt > $@
+
 # count the PSP instances and collect the runs, one line each
-$(BUILD)/summary.txt: $(BURST_RUNS) $(AGREE_RUNS)
+$(BUILD)/summary.txt: $(BURST_RUNS) $(AGREE_RUNS) $(BUILD)/codes_merged/figures.txt \
+                      $(BUILD)/codes_rc/figures.txt $(BUILD)/idle/figures.txt
 	@for cell in $(CELLS); do \
 	  finger=$$(grep -ciE '^x.* sg13_(hv|lv)_(n|p)mos ' $(MERGED)/$$cell.finger.spice); \
 	  merged=$$(grep -ciE '^x.* sg13_(hv|lv)_(n|p)mos ' $(MERGED)/$$cell.spice); \
@@ -78,6 +112,7 @@ $(BUILD)/summary.txt: $(BURST_RUNS) $(AGREE_RUNS)
 	  agrees=$$(grep -q '^agree_code = 0$$' $$folder/agree.txt && echo yes || echo no); \
 	  echo "$$(echo $$folder | sed 's|$(BUILD)/||; s|/| |')" $$(tr '\n' ' ' < $$run) "agrees = $$agrees"; \
 	done >> $@.part
+	@for run in codes_merged codes_rc idle; do echo "$$run" $$(tr '\n' ' ' < $(BUILD)/$$run/figures.txt); done >> $@.part
 	@mv $@.part $@ && cat $@
 
 # the group bench on both netlists of the group of eight
