@@ -48,9 +48,9 @@ CELLS["output_leg_quarter"] = (output_leg.generate,
                                 "ballast_width": 21.0, "ballast_length": 10.1,
                                 "clamp_fingers": 2, "clamp_width": 40.0, "clamp_length": 0.45})
 CELLS["output_leg_full"] = (output_leg.generate,
-                            {"slices": 6, "pullup_width": 80.0, "pullup_length": 0.4,
-                             "pulldown_width": 44.0, "pulldown_length": 0.8,
-                             "ballast_width": 28.0, "ballast_length": 10.1,
+                            {"slices": 4, "pullup_width": 120.0, "pullup_length": 0.4,
+                             "pulldown_width": 66.0, "pulldown_length": 0.8,
+                             "ballast_width": 42.0, "ballast_length": 10.1,
                              "clamp_fingers": 4, "clamp_width": 45.0, "clamp_length": 0.45})
 
 # Working sizes of the chain test cells

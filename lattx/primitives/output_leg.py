@@ -17,10 +17,15 @@ GATE_BAND = 2400
 GATE_STRAP = 600
 GATE_LEFT = 100
 BALLAST_GAP = 1000
-HEAD_OVER = 3000
+HEAD_OVER = 4000
 HEAD_OUT = 500
 REGION_GAP = 1500
 TOP_INSET = 820
+WIDE_METAL = 10000
+WIDE_SPACE = 600
+SLIT_WIDTH = 30000
+BAND_HEIGHT = 25000
+BAND_SPACE = 2000
 
 
 def generate(name, slices, pullup_width, pullup_length, pulldown_width, pulldown_length,
@@ -63,7 +68,10 @@ def generate(name, slices, pullup_width, pullup_length, pulldown_width, pulldown
     bounds = [first + index * pitch for index in range(slices + 1)]
     bounds[-1] = width - METAL_EDGE
     clamp_slot = (METAL_EDGE, first - SPACE // 2)
-    slots = [(bounds[i] + SPACE // 2, bounds[i + 1] - (SPACE // 2 if i < slices - 1 else 0))
+
+    # Keep the wide-metal space between drain columns once the last one passes 10 um.
+    gap = WIDE_SPACE if bounds[-1] - bounds[-2] > WIDE_METAL else SPACE
+    slots = [(bounds[i] + gap // 2, bounds[i + 1] - (gap // 2 if i < slices - 1 else 0))
              for i in range(slices)]
 
     # rows from the bottom: ballasts, vdd band, pull-ups, gates, pull-downs, vss band
@@ -126,7 +134,7 @@ def generate(name, slices, pullup_width, pullup_length, pulldown_width, pulldown
         draw.rect(design, "Metal1", left, well_metal[1], right, metal_top)
         for metal in ("Metal2", "Metal3"):
             draw.rect(design, metal, left, vdd_band[1], right, top)
-    for left, right in _gaps(down_drains, width):
+    for left, right in _gaps(down_drains, width, first):
         draw.rect(design, "Metal1", left, down_bottom, right, substrate_metal[3])
         for metal in ("Metal2", "Metal3"):
             draw.rect(design, metal, left, down_bottom, right, vss_band[0])
@@ -165,9 +173,13 @@ def generate(name, slices, pullup_width, pullup_length, pulldown_width, pulldown
              clamp_box[1] - 2 * SPACE)
 
     # ballast heads and feet strapped along their width
+    # The head's own Metal1 holds one row of Via1, so the pad is carried in over the
+    # body, under the strap, to spread the slice current over more cuts.
     for head, foot, straps in zip(heads, feet, zip(head_straps, foot_straps)):
-        for box, strap in zip((head, foot), straps):
-            draw.via(design, "Metal1", "Metal2", *box)
+        pads = ((head[0], straps[0][1], head[2], head[3]),
+                (foot[0], foot[1], foot[2], straps[1][3]))
+        for pad, strap in zip(pads, straps):
+            draw.via(design, "Metal1", "Metal2", *pad)
             for metal in ("Metal2", "Metal3"):
                 draw.rect(design, metal, *strap)
             draw.via(design, "Metal2", "Metal3", *strap)
@@ -178,18 +190,34 @@ def generate(name, slices, pullup_width, pullup_length, pulldown_width, pulldown
             if top >= strap[3]:
                 draw.via(design, "Metal3", "Metal4", slot[0], strap[1], slot[1], strap[3])
 
-    # free columns up to the output plate on TopMetal1
+    # split a plate too wide for TopMetal1 without a slit into bands of whole ballasts
+    # The gaps fall over the heads, so that every foot keeps its TopVia1 rows.
+    plate_left, plate_right = TOP_INSET, width - TOP_INSET
+    per_band = slices
+    if plate_right - plate_left > SLIT_WIDTH:
+        per_band = max(1, (BAND_HEIGHT + BALLAST_GAP) // ballast_pitch)
+    bands = []
+    top = region_top
+    for first_ballast in range(0, slices, per_band):
+        last_ballast = min(first_ballast + per_band, slices) - 1
+        bottom = feet[last_ballast][1] - HEAD_OUT
+        bands.append((plate_left, bottom, plate_right, top))
+        top = bottom - BAND_SPACE
+
+    # free columns up to the output bands on TopMetal1
     for slot, top in outs:
         top = min(top, region_top)
         if slot != clamp_slot:
             for metal in ("Metal4", "Metal5"):
                 draw.rect(design, metal, slot[0], region_bottom, slot[1], top)
             draw.via(design, "Metal4", "Metal5", slot[0], region_bottom, slot[1], top)
-        draw.via(design, "Metal5", "TopMetal1", max(slot[0], TOP_INSET), region_bottom,
-                 min(slot[1], width - TOP_INSET), top)
-    plate = (TOP_INSET, region_bottom, width - TOP_INSET, region_top)
-    draw.rect(design, "TopMetal1", *plate)
-    draw.pin(design, "TopMetal1", *plate, "out")
+        for band in bands:
+            if min(top, band[3]) > band[1]:
+                draw.via(design, "Metal5", "TopMetal1", max(slot[0], plate_left), band[1],
+                         min(slot[1], plate_right), min(top, band[3]))
+    for band in bands:
+        draw.rect(design, "TopMetal1", *band)
+    draw.pin(design, "TopMetal1", *bands[-1], "out")
 
     # well over the pull-ups
     well_box = draw.box_of(well_tap.pins["ACTIVE"])
@@ -245,8 +273,8 @@ def _strips(design, device, fingers):
     return spans
 
 
-def _gaps(drains, width):
+def _gaps(drains, width, left_edge=METAL_EDGE):
     """Source strap spans between the drain stacks and out to the cell sides."""
-    edges = [METAL_EDGE] + [edge for span in drains for edge in span] + [width - METAL_EDGE]
+    edges = [left_edge] + [edge for span in drains for edge in span] + [width - METAL_EDGE]
     return [(left + (SPACE if index else 0), right - (SPACE if index < len(drains) else 0))
             for index, (left, right) in enumerate(zip(edges[0::2], edges[1::2]))]

@@ -139,17 +139,24 @@ def generate(name, leg, gates, templates, grids):
     for band in (low, high):
         draw.stack(design, "Metal3", "Metal5", join[0], band[1], join[2], band[3])
 
-    # split the TopMetal1 output straps so that none needs a slit
-    for side in "pn":
-        plate = legs[side]["out"]
-        count = -(-(plate[3] - plate[1] + STRAP_GAP) // (STRAP + STRAP_GAP))
-        pitch = draw.snap((plate[3] - plate[1] + STRAP_GAP) // count)
-        for number in range(count):
-            bottom = plate[1] + number * pitch
-            top = plate[3] if number == count - 1 else bottom + pitch - STRAP_GAP
-            draw.rect(design, "TopMetal1", 0, bottom, width, top)
-            if number == 0:
-                draw.pin(design, "TopMetal1", 0, bottom, width, top, f"out{side}")
+    # split the TopMetal1 output straps over each band of the leg so that none needs a slit
+    out = leg_pins["out"]
+    bands = [box for box in (draw.box_of(element) for element in leg_design.elements.values()
+                             if isinstance(element, Rect) and element.layer[0] == "TopMetal1")
+             if (box[0], box[2]) == (out[0], out[2])]
+    for side, (y, transform) in placements.items():
+        labelled = False
+        for band in bands:
+            plate = draw.moved(band, column, y, transform)
+            count = -(-(plate[3] - plate[1] + STRAP_GAP) // (STRAP + STRAP_GAP))
+            pitch = draw.snap((plate[3] - plate[1] + STRAP_GAP) // count)
+            for number in range(count):
+                bottom = plate[1] + number * pitch
+                top = plate[3] if number == count - 1 else bottom + pitch - STRAP_GAP
+                draw.rect(design, "TopMetal1", 0, bottom, width, top)
+                if not labelled:
+                    draw.pin(design, "TopMetal1", 0, bottom, width, top, f"out{side}")
+                    labelled = True
 
     # label the inputs on the stages' input wires
     for side, nets in BLOCKS.items():
