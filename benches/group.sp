@@ -54,14 +54,14 @@ xc4 m3 b coil_x16
 * replicas of one slice at a hundredth of its width, gates on the unit's gate nets;
 * the smaller of their two channel currents, read from the model, is the crowbar
 * current without the gate's displacement current
-xrup1 rm1 xu1.gpu_p vdd vdd sg13_hv_pmos w=1.6u l=0.40u ng=1
-xrdn1 rm1 xu1.gpd_p 0 0 sg13_hv_nmos w=0.88u l=0.8u ng=1
-xrup2 rm2 xu1.gpu_n vdd vdd sg13_hv_pmos w=1.6u l=0.40u ng=1
-xrdn2 rm2 xu1.gpd_n 0 0 sg13_hv_nmos w=0.88u l=0.8u ng=1
-xrup3 rm3 xu80.gpu_p vdd vdd sg13_hv_pmos w=1.6u l=0.40u ng=1
-xrdn3 rm3 xu80.gpd_p 0 0 sg13_hv_nmos w=0.88u l=0.8u ng=1
-xrup4 rm4 xu80.gpu_n vdd vdd sg13_hv_pmos w=1.6u l=0.40u ng=1
-xrdn4 rm4 xu80.gpd_n 0 0 sg13_hv_nmos w=0.88u l=0.8u ng=1
+xrup1 rm1 xu1.gpu_p vdd vdd sg13_hv_pmos w=2.4u l=0.40u ng=1
+xrdn1 rm1 xu1.gpd_p 0 0 sg13_hv_nmos w=1.32u l=0.8u ng=1
+xrup2 rm2 xu1.gpu_n vdd vdd sg13_hv_pmos w=2.4u l=0.40u ng=1
+xrdn2 rm2 xu1.gpd_n 0 0 sg13_hv_nmos w=1.32u l=0.8u ng=1
+xrup3 rm3 xu80.gpu_p vdd vdd sg13_hv_pmos w=2.4u l=0.40u ng=1
+xrdn3 rm3 xu80.gpd_p 0 0 sg13_hv_nmos w=1.32u l=0.8u ng=1
+xrup4 rm4 xu80.gpu_n vdd vdd sg13_hv_pmos w=2.4u l=0.40u ng=1
+xrdn4 rm4 xu80.gpd_n 0 0 sg13_hv_nmos w=1.32u l=0.8u ng=1
 
 * threshold probes: each diode-connected device carries 0.1 uA times W over L, so
 * its gate-source voltage is the threshold that the post-processor uses
