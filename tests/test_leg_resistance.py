@@ -16,8 +16,8 @@ HEAD_OHM_UM = 35.0
 WIDTH_OFFSET_UM = 0.006
 
 # full leg as drawn
-SLICES = 6
-BALLAST_WIDTH_UM = 28.0
+SLICES = 4
+BALLAST_WIDTH_UM = 42.0
 BALLAST_LENGTH_UM = 10.1
 
 
@@ -58,8 +58,8 @@ def extracted_ohm():
 
 
 def test_ballast_hand_calculation_matches_kit_formula():
-    # 260 ohm/sq over 10.1 / 28.006 squares plus 2 x 1.25 ohm of heads
-    assert ballast_ohm() == pytest.approx(96.27, abs=0.05)
+    # 260 ohm/sq over 10.1 / 42.006 squares plus 2 x 0.83 ohm of heads
+    assert ballast_ohm() == pytest.approx(64.18, abs=0.05)
 
 
 def test_full_leg_pullup_against_hand_calculation(tmp_path, built):

@@ -3,7 +3,7 @@
 .temp 27
 vdd vdd 0 3.3
 vout out 0 3.2
-xup out 0 vdd vdd sg13_hv_pmos w=160u l=0.40u ng=2
+xup out 0 vdd vdd sg13_hv_pmos w=240u l=0.40u ng=2
 .control
 set num_threads=1
 op
