@@ -5,9 +5,9 @@ export PDK := ihp-sg13g2
 BUILD := ../../build/study
 SPICEINIT := $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit
 
-CANDIDATES := C1 C2 C3 C4 C5 W1 W2
+CANDIDATES := C1 C2 C3 C4 C5 W1 W2 W3
 CORNERS := tt ss_hot ss_cold ff_hot ff_cold
-CHOSEN := W1
+CHOSEN := W3
 SEEDS := $(shell seq -w 1 20)
 
 SWEEP_FIGURES := peak_v min_step_ratio idd_max_ma leg_ohm up_share down_share seg_max_ma seg_idd_code_ma
@@ -15,7 +15,8 @@ CODE_FIGURES := $(SWEEP_FIGURES) leak_ua clamp_ohm seg_limit_ma segment_ohm
 EXTRACTED_FIGURES := peak_v min_step_ratio idd_max_ma leg_ohm seg_max_ma seg_idd_code_ma
 LINEAR_FIGURES := $(SWEEP_FIGURES) hand_peak_v hand_idd_max_ma hand_ratio max_error_mv
 DEVICE_FIGURES := $(foreach n,060 080 100,nmos_l$(n)_ron_kohm_um nmos_l$(n)_leak_pa_um) $(foreach p,040 045,pmos_l$(p)_ron_kohm_um) \
-                  down_w44_ron_kohm_um down_w44_leak_pa_um up_w80_ron_kohm_um clamp_w45_ron_kohm_um
+                  down_w44_ron_kohm_um down_w44_leak_pa_um up_w80_ron_kohm_um clamp_w45_ron_kohm_um \
+                  down_w66_ron_kohm_um down_w66_leak_pa_um up_w120_ron_kohm_um
 NUMBER := [-+]?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?
 
 COMMON := sweep.inc bridge.inc ../../signoff/tx_driver.coil.sp

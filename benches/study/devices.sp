@@ -3,7 +3,7 @@ Switch device probe
 .include corner.inc
 
 * The length probes have two 5 um fingers each. Per micron figures change with finger width,
-* so the drawn probes use exactly the fingers of the chosen leg.
+* so the drawn probes use exactly the fingers of the 6-slice and the 4-slice leg.
 vsupply vdd 0 {vdd}
 
 * measure on-resistance at 0.1 V
@@ -23,6 +23,10 @@ vdown ddown 0 0.1
 xdown ddown vdd 0 0 sg13_hv_nmos w=88u l=0.8u ng=2
 vup dup 0 {vdd - 0.1}
 xup dup 0 vdd vdd sg13_hv_pmos w=160u l=0.40u ng=2
+vdown66 ddown66 0 0.1
+xdown66 ddown66 vdd 0 0 sg13_hv_nmos w=132u l=0.8u ng=2
+vup120 dup120 0 {vdd - 0.1}
+xup120 dup120 0 vdd vdd sg13_hv_pmos w=240u l=0.40u ng=2
 vclamp dclamp 0 {vdd - 0.1}
 xclamp dclamp 0 vdd vdd sg13_hv_pmos w=180u l=0.45u ng=4
 
@@ -35,6 +39,8 @@ vl100 dl100 0 {vdd}
 xl100 dl100 0 0 0 sg13_hv_nmos w=10u l=1.0u ng=2
 vldown dldown 0 {vdd}
 xldown dldown 0 0 0 sg13_hv_nmos w=88u l=0.8u ng=2
+vldown66 dldown66 0 {vdd}
+xldown66 dldown66 0 0 0 sg13_hv_nmos w=132u l=0.8u ng=2
 
 .control
 set num_threads=1
@@ -53,6 +59,9 @@ let down_ron = 88e-3*abs(0.1/i(vdown))
 let up_ron = 160e-3*abs(0.1/i(vup))
 let clamp_ron = 180e-3*abs(0.1/i(vclamp))
 let down_leak = 1e12/88*abs(i(vldown))
+let down66_ron = 132e-3*abs(0.1/i(vdown66))
+let up120_ron = 240e-3*abs(0.1/i(vup120))
+let down66_leak = 1e12/132*abs(i(vldown66))
 
 echo "nmos_l060_ron_kohm_um = $&nmos_l060_ron"
 echo "nmos_l080_ron_kohm_um = $&nmos_l080_ron"
@@ -66,6 +75,9 @@ echo "down_w44_ron_kohm_um = $&down_ron"
 echo "up_w80_ron_kohm_um = $&up_ron"
 echo "clamp_w45_ron_kohm_um = $&clamp_ron"
 echo "down_w44_leak_pa_um = $&down_leak"
+echo "down_w66_ron_kohm_um = $&down66_ron"
+echo "up_w120_ron_kohm_um = $&up120_ron"
+echo "down_w66_leak_pa_um = $&down66_leak"
 .endc
 
 .end
