@@ -16,17 +16,17 @@ The design review of the tx_driver plan found nine faults before any design work
      - The bridge is not linear with MOS switches alone.
      - high
      - Each leg gets an ``rppd`` ballast segment per slice of two fingers that carries two thirds or more of the leg resistance.
-     - The output-stage study (``make study``), code sweep at five corners. The chosen leg W1, redrawn with wide fingers, gives a smallest step ratio of 0.855 (study run of 2026-12-20, ``W1/ff_hot``) and 0.858 with the extracted leg (``extracted/ff_hot``, commit 6fc0acf). The leg's own row ``leg_full_spread`` in ``signoff/primitives.toml`` holds the pull-up resistance at half supply within 10 % of its small-signal value on the extracted leg. The driver's ``monotonic`` and ``monotonic_mc`` rows are not built yet.
+     - The output-stage study (``make study``), code sweep at five corners. The chosen leg W3, drawn as 4 slices of wide fingers, gives a smallest step ratio of 0.856 (study run of 2026-12-20 at commit aef9ee5, ``W3/ff_hot``) and 0.859 with the extracted leg (``extracted/ff_hot`` of the same run). The leg's own row ``leg_full_spread`` in ``signoff/primitives.toml`` holds the pull-up resistance at half supply within 10 % of its small-signal value on the extracted leg. The driver's ``monotonic`` and ``monotonic_mc`` rows are not built yet.
    * - R2
      - Power-down leakage was budgeted 6 to 10 times too low.
      - high
      - The coil is clamped to vdd by a PMOS clamp pair, and pull-downs use a long channel. The study chose L 0.8 um, which leaks least for a given on-resistance. Every device that holds the supply in power-down is long and narrow.
-     - The study's power-down run (0.265 uA for 32 legs of W1 against the 0.35 uA bridge line, run ``W1/ff_hot`` of 2026-12-20), the rows ``leg_full_leakage`` and ``leg_quarter_leakage`` (10.9 nA and 2.73 nA per leg, the bridge line over 32 legs), and the rows ``g1_leakage``, ``g8_leakage`` and ``quarter_leakage`` of a group driver with its units (21.6 nA for one unit at ff_hot, sign-off run of commit 15f5154). The driver's ``powerdown`` row is not built yet.
+     - The study's power-down run (0.253 uA for 32 legs of W3 against the 0.35 uA bridge line, run ``W3/ff_hot`` of 2026-12-20 at commit aef9ee5), the rows ``leg_full_leakage`` and ``leg_quarter_leakage`` (10.9 nA and 2.73 nA per leg, the bridge line over 32 legs), and the rows ``g1_leakage``, ``g8_leakage`` and ``quarter_leakage`` of a group driver with its units (20.9 nA for one unit at ff_hot, sign-off run of commit aef9ee5). The driver's ``powerdown`` row is not built yet.
    * - R3
      - The halved-segment fault could not fail the monotonic row.
      - high
      - The fault halves the ``code[0]`` unit, whose ballast is drawn per slice, so halving the slices halves the whole leg.
-     - Not built yet. The leg is drawn as slices of one ballast each, which the fault relies on. The full leg now has 6 slices, so the halved unit has 3.
+     - Not built yet. The leg is drawn as slices of one ballast each, which the fault relies on. The full leg now has 4 slices, so the halved unit has 2.
    * - R4
      - The re-timer's ordering rule was reversed.
      - high
@@ -36,7 +36,7 @@ The design review of the tx_driver plan found nine faults before any design work
      - The coil's flyback at the closing edge counts as a 49th pulse.
      - high
      - The dead time is bounded, and the clamp takes the coil current as the bridge lets go. Each clamp side is at most 3.5 ohm at the slow corners.
-     - The study's clamp run (3.05 ohm per side, run ``W1/ss_hot`` of 2026-12-20) and the rows ``leg_full_clamp`` and ``leg_quarter_clamp`` (at most 56 ohm per full leg, 3.5 ohm per side of 16 legs). The rows ``*_gap``, ``*_dead_time``, ``*_ringback`` and ``*_quiet`` of the group and quarter benches hold the hand-over and the dead time of the extracted units at five corners (gap 0, largest dead time 0.80 ns, quiet within 2.13 ns, sign-off run of commit 15f5154), and the fault ``no_clamp`` must fail ``g1_quiet``. The driver's burst rows are not built yet.
+     - The study's clamp run (3.05 ohm per side, run ``W3/ss_hot`` of 2026-12-20 at commit aef9ee5) and the rows ``leg_full_clamp`` and ``leg_quarter_clamp`` (at most 56 ohm per full leg, 3.5 ohm per side of 16 legs). The rows ``*_gap``, ``*_dead_time``, ``*_ringback`` and ``*_quiet`` of the group and quarter benches hold the hand-over and the dead time of the extracted units at five corners (gap 0, largest dead time 0.80 ns, quiet within 2.21 ns, sign-off run of commit aef9ee5), and the fault ``no_clamp`` must fail ``g1_quiet``. The driver's burst rows are not built yet.
    * - R6
      - A stopped carrier or a power-up state drives DC into the coil.
      - medium
@@ -56,7 +56,7 @@ The design review of the tx_driver plan found nine faults before any design work
      - The peak row had under 10 % margin, and the buses were sized for the wrong current.
      - medium
      - Legs are sized with the wcs resistor and 0.5 ohm of wiring headroom, and buses for the mid-code divider current.
-     - The study's peak run (2.648 V, 5.9 % above the row, run ``W1/ss_hot`` of 2026-12-20, and 2.641 V with the extracted leg) and the rows ``leg_full_pullup`` and ``leg_full_pulldown`` (at most 28 ohm per full leg). The study found a mid-code supply current of up to 0.84 A (run ``W1/ff_cold``), above the 0.6 A the buses were planned for. The buses are not built yet.
+     - The study's peak run (2.648 V, 5.9 % above the row, run ``W3/ss_hot`` of 2026-12-20 at commit aef9ee5, and 2.642 V with the extracted leg) and the rows ``leg_full_pullup`` and ``leg_full_pulldown`` (at most 28 ohm per full leg). The study found a mid-code supply current of up to 0.84 A (run ``W3/ff_cold``), above the 0.6 A the buses were planned for. The buses are not built yet.
 
 Second review
 -------------

@@ -43,7 +43,7 @@ CI runs `.ci/run`, which installs what it uses (klayout-pex in its own environme
 | `hv_pmos_row_2`, `hv_pmos_row_16` | `sg13_hv_pmos` row, 2 um fingers, L 0.45 um, strapped, with its well tap (ports D, G, S, B) |
 | `lv_nmos_row_2`, `lv_nmos_row_16` | `sg13_lv_nmos` row, 1 um fingers, L 0.13 um, strapped, with its substrate tap (ports D, G, S, B) |
 | `lv_pmos_row_2`, `lv_pmos_row_16` | `sg13_lv_pmos` row, 1 um fingers, L 0.13 um, strapped, with its well tap (ports D, G, S, B) |
-| `output_leg_quarter`, `output_leg_full` | output leg of 2 or 6 slices and its clamp device (ports out, vdd, vss, gp, gn, gc) |
+| `output_leg_quarter`, `output_leg_full` | output leg of 2 or 4 slices and its clamp device (ports out, vdd, vss, gp, gn, gc) |
 | `tapered_chain_3`, `tapered_chain_5` | tapered inverter chain skewed for power-down, 3 or 5 stages (ports in, out, vdd, vss) |
 | `segment_unit_quarter`, `segment_unit_full` | two output legs and the last stage of each of their five gate chains |
 | `group_driver_1`, `group_driver_8` | gating and pre-drivers of a binary group of 1 or 8 units |
@@ -69,10 +69,10 @@ A slice of the output leg is a pull-up `sg13_hv_pmos`, a pull-down `sg13_hv_nmos
 
 | Cell | Slices | Pull-up per slice | Pull-down per slice | Ballast per slice | Clamp | Size (um) |
 |---|---|---|---|---|---|---|
-| `output_leg_full` | 6 | 2 x 80 um, L 0.40 um | 2 x 44 um, L 0.8 um | 28 um by 10.1 um | 4 x 45 um, L 0.45 um | 30.0 x 213.0 |
+| `output_leg_full` | 4 | 2 x 120 um, L 0.40 um | 2 x 66 um, L 0.8 um | 42 um by 10.1 um | 4 x 45 um, L 0.45 um | 44.0 x 250.3 |
 | `output_leg_quarter` | 2 | 2 x 60 um, L 0.40 um | 2 x 40 um, L 0.8 um | 21 um by 10.1 um | 2 x 40 um, L 0.45 um | 23.0 x 139.7 |
 
-From the bottom up, the leg holds the stack of ballasts under the `out` plate on TopMetal1, the vdd strap with its well tap, the pull-ups with the clamp at their left, the pull-downs and the vss strap with its substrate tap. The vdd and vss straps (Metal2 and Metal3, pins on Metal3) run across the whole cell width, so legs placed side by side join them. The gate straps `gp` and `gn` lie between the pull-ups and the pull-downs, and `gc` lies above the clamp. All three are on Metal1 and reach the left side only. Each slice's drain runs on Metal4 and Metal5 from its pull-down, over its pull-up, down to its own ballast head. The leg's own rows (on-resistance, clamp resistance, resistance spread and leakage) are in `signoff/primitives.toml`.
+From the bottom up, the leg holds the stack of ballasts under the `out` plate on TopMetal1, the vdd strap with its well tap, the pull-ups with the clamp at their left, the pull-downs and the vss strap with its substrate tap. The vdd and vss straps (Metal2 and Metal3, pins on Metal3) run across the whole cell width, so legs placed side by side join them. The gate straps `gp` and `gn` lie between the pull-ups and the pull-downs, and `gc` lies above the clamp. All three are on Metal1 and reach the left side only. Each slice's drain runs on Metal4 and Metal5 from its pull-down, over its pull-up, down to its own ballast head. The Metal1 of each ballast head and foot is carried 4 um in over the body, under its Metal2 and Metal3 strap, so that it holds rows of Via1 along the whole ballast width. In the full leg the `out` plate would be wider than TopMetal1 may be without a slit, so it is drawn as two bands of two ballasts each, 2 um apart, and the segment unit's output straps follow those bands. The leg's own rows (on-resistance, clamp resistance, resistance spread and leakage) are in `signoff/primitives.toml`.
 
 ## Logic stages
 
@@ -136,7 +136,7 @@ The segment unit stacks leg p under a mirrored leg n, so that their vss straps m
 
 | Cell | Leg | Size (um) | MOS in the extracted netlist |
 |---|---|---|---|
-| `segment_unit_full` | `output_leg_full` | 41.06 x 427.28 | 68 |
+| `segment_unit_full` | `output_leg_full` | 55.06 x 502.00 | 52 |
 | `segment_unit_quarter` | `output_leg_quarter` | 33.48 x 280.72 | |
 | `group_driver_1` | | 29.90 x 37.98 | |
 | `group_driver_8` | | 46.90 x 87.98 | 50 |

@@ -13,30 +13,30 @@ CI must end within 60 minutes on two cores, and the extracted driver may take ab
 | `c_0.2n` | C | 0.2 ns | 50.4 | 0.202 | 3.0188 |
 | `c_1n` | C | 1 ns | 30.7 | 0.123 | 3.0188 |
 
-The figures are from `make budget` of 2026-12-20 at commit 5dcb8a6 (`build/budget/summary.txt`). The same `rc_0.2n` run took 84.8 s in an earlier run of that day, so CPU times here move by about 15 % from run to run. The probe netlist holds 594 PSP instances: 68 in each unit and 50 in the group driver, one per drawn finger. Dropping the wire resistance moves the plateau by 9 mV (0.3 %), and the largest step does not move it at all. A 5 ns step gave no gain over 1 ns in a trial run by hand the same day (53.5 s against 54.6 s with R and C), because the time goes into the edges.
+The figures are from `make budget` of 2026-12-20 at commit 5dcb8a6 (`build/budget/summary.txt`). The same `rc_0.2n` run took 84.8 s in an earlier run of that day, so CPU times here move by about 15 % from run to run. The probe netlist holds 594 PSP instances: 68 in each unit of 6-slice legs and 50 in the group driver, one per drawn finger. Dropping the wire resistance moves the plateau by 9 mV (0.3 %), and the largest step does not move it at all. A 5 ns step gave no gain over 1 ns in a trial run by hand the same day (53.5 s against 54.6 s with R and C), because the time goes into the edges.
 
-Both extractors keep one device per finger. In the leg, klayout-pex and Magic each give 28 PSP instances (12 pull-up, 12 pull-down and 4 clamp fingers), and klayout-pex's LVS runs with device combination switched off. With combination switched on, the same deck merges the two fingers of each slice and the clamp's four, and the leg holds 13 (see the output-stage study, section Extraction with klayout-pex).
+Both extractors keep one device per finger. In the leg, klayout-pex and Magic each give 28 PSP instances (12 pull-up, 12 pull-down and 4 clamp fingers), and klayout-pex's LVS runs with device combination switched off. With combination switched on, the same deck merges the two fingers of each slice and the clamp's four, and the leg holds 13 (see the output-stage study, section Extraction with klayout-pex). The leg now has 4 slices of wider fingers, and Magic's netlist of it holds 20 PSP instances (8 pull-up, 8 pull-down and 4 clamp fingers), or 9 with the fingers merged (output-stage study, section Extracted leg).
 
 ## Instances of the driver
 
 | Part | Count | Instances, one per finger | Instances, fingers merged |
 |---|---|---|---|
-| full segment unit | 16 | 68 each, 1,088 | 36 each, 576 |
+| full segment unit | 16 | 52 each, 832 | 28 each, 448 |
 | group drivers of 1, 1, 2, 4 and 8 units | 5 | 24, 24, 24, 28 and 50, 150 | 24 each, 120 |
 | re-timer, level shifters and buffer tree | | about 150 (estimate, not drawn) | about 100 (estimate) |
-| driver | | about 1,390 | about 800 |
+| driver | | about 1,130 | about 670 |
 
 The group drivers of 2 and 4 units are not drawn, and their counts come from the stage tables (one finger per 40 um). The merged column counts one device per slice and per gate, as KLayout's device combination would give.
 
 ## Projection
 
-The rate per simulated ns is scaled from the probe by the ratio of instances, which assumes that the cost grows linearly with the instance count. The busy transients are the plan's window, short burst, the two burst faults and the 300 MHz stretch, 31.8 us in all. The plan's estimates for power-down (10 CPU-minutes), the code sweep with mismatch (15) and the halved-segment fault (3) are kept as they stand, because they are operating points or quiet transients that this probe does not measure.
+The rate per simulated ns is scaled from the probe of commit 5dcb8a6, which was not run again for the 4-slice legs, by the ratio of instances, which assumes that the cost grows linearly with the instance count. The busy transients are the plan's window, short burst, the two burst faults and the 300 MHz stretch, 31.8 us in all. The plan's estimates for power-down (10 CPU-minutes), the code sweep with mismatch (15) and the halved-segment fault (3) are kept as they stand, because they are operating points or quiet transients that this probe does not measure.
 
 | Case | Rate (s per ns) | Busy transients (CPU-min) | With the other items (CPU-min) |
 |---|---|---|---|
-| R and C, 1 ns step, one instance per finger (as extracted today) | 0.54 | 286 | 314 |
-| C only, 1 ns step, one instance per finger | 0.29 | 152 | 180 |
-| C only, 1 ns step, fingers merged | 0.17 | 88 | 116 |
+| R and C, 1 ns step, one instance per finger (as extracted today) | 0.44 | 232 | 260 |
+| C only, 1 ns step, one instance per finger | 0.23 | 124 | 152 |
+| C only, 1 ns step, fingers merged | 0.14 | 73 | 101 |
 | C only, 1 ns step, fingers merged, legs of 3 slices (estimate) | 0.12 | 66 | 94 |
 
 Every case is above the 90 CPU-minutes, so the driver as drawn today could not be signed off in CI. The row stands in `signoff/pending` as `lattx:budget:driver_simulation`.
@@ -47,7 +47,7 @@ The plan names three levers, in order: fewer and wider fingers, C-only extractio
 
 - C-only extraction is measured here and halves the rate (0.53 times with a 1 ns step). It is the lever that comes next, because it needs no redrawing.
 - Merging the fingers of a slice would give another 0.58 times. signoff simulates Magic's netlist, which keeps one device per finger, unless the cell's `extracted` setting names a netlist of the project's own. A klayout-pex netlist extracted with device combination switched on would serve, once its LVS matches and it holds half of Magic's capacitance.
-- Fewer, wider fingers: legs of 3 slices (2 x 160 um pull-up and 2 x 88 um pull-down fingers, one 56 um ballast per slice) would bring the merged driver to about 600 instances and the projection to about 94 CPU-minutes. The ballast would then carry 61 mA per segment at ff_cold (twice the 30.7 mA of run `W1/ff_cold` of the output-stage study).
+- Fewer, wider fingers: the legs now have 4 slices instead of 6, which the table above counts. Legs of 3 slices (2 x 160 um pull-up and 2 x 88 um pull-down fingers, one 56 um ballast per slice) would bring the merged driver to about 600 instances and the projection to about 94 CPU-minutes. The ballast would then carry 61 mA per segment at ff_cold (4/3 of the 46.0 mA of run `W3/ff_cold` of the output-stage study).
 - A larger maximum step gives almost nothing beyond 1 ns, because the edges set the timepoints.
 
 With all three, the projection reaches about the allowed 90 CPU-minutes and no margin is left, so the budget is rebalanced again from the first extracted driver.

@@ -1,32 +1,37 @@
 # Output stage sizing
 
-Each leg of the H-bridge segment unit is built from 6 identical slices in parallel. A slice holds a pull-up `sg13_hv_pmos` of two 80 um fingers, a pull-down `sg13_hv_nmos` of two 44 um fingers with a 0.8 um channel, and one `rppd` ballast segment running from their shared drain to the leg output. This is the first-round leg (candidate C4, 48 slices) re-sliced into fingers of at least 40 um, with the same switch widths and ballast resistance per leg, so that the extracted driver holds far fewer PSP instances. At the slow corner about 70 % of the leg resistance is in the ballast. With 0.25 ohm in series with each output for wiring, this sizing (candidate W1 below) meets the peak, monotonic, power-down and ballast current rows together at schematic level. The code sweep on the extracted leg has not been run at this sizing yet (section Extracted leg).
+Each leg of the H-bridge segment unit is built from 4 identical slices in parallel. A slice holds a pull-up `sg13_hv_pmos` of two 120 um fingers, a pull-down `sg13_hv_nmos` of two 66 um fingers with a 0.8 um channel, and one `rppd` ballast segment running from their shared drain to the leg output. This is the first-round leg (candidate C4, 48 slices) re-sliced into wide fingers, first into 6 slices (candidate W1) and then into 4 (candidate W3), each time with the same switch widths and ballast resistance per leg, so that the extracted driver holds fewer PSP instances. At the slow corner about 70 % of the leg resistance is in the ballast. With 0.25 ohm in series with each output for wiring, this sizing meets the peak, monotonic, power-down and ballast current rows together, at schematic level and with the extracted leg (section Extracted leg).
 
-The figures of W1, W2 and the device probes come from the study run of 2026-12-20 at commit 5649f28 (`make -C benches/study -j2 EXTRACTED=no`). A run such as `W1/ss_hot` is the folder `build/study/W1/ss_hot` of that run. The first-round figures (C1 to C5 and the first-round extracted leg) come from the study run of 2026-12-19 at commit 95bf860. The run of 2026-12-20 repeated C1 to C5 and reproduced every figure in the first-round tables to the printed digit.
+The figures of W3, of the extracted 4-slice leg and of the 120 um and 66 um finger probes come from the study run of 2026-12-20 at commit aef9ee5 (`make -C benches/study -j2`). A run such as `W3/ss_hot` is the folder `build/study/W3/ss_hot` of that run. That run repeated C1 to C5, W1 and W2 and the device probes, and reproduced every figure of their sweep tables and of the first device table below to the printed digit. The figures of W1, W2 and the other device probes first came from the study run of 2026-12-20 at commit 5649f28 (`make -C benches/study -j2 EXTRACTED=no`), and the first-round figures (C1 to C5 and the first-round extracted leg) from the study run of 2026-12-19 at commit 95bf860.
 
 ## Chosen leg
 
 | Part | Device | Per slice | Per leg | Driver (32 legs) |
 |---|---|---|---|---|
-| Pull-up | `sg13_hv_pmos`, L 0.40 um | ng 2, 2 x 80 um | 960 um | 30.72 mm |
-| Pull-down | `sg13_hv_nmos`, L 0.8 um | ng 2, 2 x 44 um | 528 um | 16.90 mm |
-| Ballast | `rppd`, b 0, w 28 um, l 10.1 um | 96.2 ohm at tt | 16.0 ohm at tt | 192 segments |
+| Pull-up | `sg13_hv_pmos`, L 0.40 um | ng 2, 2 x 120 um | 960 um | 30.72 mm |
+| Pull-down | `sg13_hv_nmos`, L 0.8 um | ng 2, 2 x 66 um | 528 um | 16.90 mm |
+| Ballast | `rppd`, b 0, w 42 um, l 10.1 um | 64.2 ohm at tt | 16.0 ohm at tt | 128 segments |
 | Clamp | `sg13_hv_pmos`, L 0.45 um | | ng 4, 4 x 45 um, 180 um | 5.76 mm (2.88 mm per side) |
 
-The ballast segment is 107.5 ohm at ss_hot and 86.2 ohm at ff_cold. At ss_hot the pull-up and the pull-down are each about 8 ohm and the ballast is 17.9 ohm per leg. The switch takes 0.31 of the leg voltage at full code on the pull-up side and 0.30 on the pull-down side (`W1/ss_hot`), which is the largest share at any corner.
+The ballast segment is 71.7 ohm at ss_hot and 57.5 ohm at ff_cold. At ss_hot the pull-up and the pull-down are each about 8 ohm and the ballast is 17.9 ohm per leg. The switch takes 0.31 of the leg voltage at full code on the pull-up side and 0.30 on the pull-down side (`W3/ss_hot`), which is the largest share at any corner.
 
-The rows are a full scale of at least 2.5 V at ss_hot, a smallest step of at least 0.5 of the mean step at every corner, a bridge leakage of at most 0.35 uA at ff_hot for 32 legs, and a ballast current of at most 1.2 mA per um of segment width, which is the kit's DC figure for `rppd`. The clamp side must stay at or below 3.5 ohm at the slow corners. Both re-sliced candidates meet every row.
+The rows are a full scale of at least 2.5 V at ss_hot, a smallest step of at least 0.5 of the mean step at every corner, a bridge leakage of at most 0.35 uA at ff_hot for 32 legs, and a ballast current of at most 1.2 mA per um of segment width, which is the kit's DC figure for `rppd`. The clamp side must stay at or below 3.5 ohm at the slow corners. The chosen leg and the 6-slice leg before it meet every row.
 
-| Row | Limit | W1 | W1 margin | W2 | W2 margin |
+| Row | Limit | W3 | W3 margin | W1 | W1 margin |
 |---|---|---|---|---|---|
-| Full scale at ss_hot | at least 2.5 V | 2.648 V (`W1/ss_hot`) | 0.148 V (5.9 %) | 2.655 V (`W2/ss_hot`) | 0.155 V (6.2 %) |
-| Smallest step ratio, five corners | at least 0.5 | 0.855 (`W1/ff_hot`) | 0.355 | 0.845 (`W2/ss_cold`) | 0.345 |
-| Bridge leakage at ff_hot | at most 0.35 uA | 0.265 uA (`W1/ff_hot`) | 0.085 uA (24 %) | 0.324 uA (`W2/ff_hot`) | 0.026 uA (7.4 %) |
-| Ballast current per segment | at most 1.2 mA per um | 30.7 mA, 1.10 mA per um (`W1/ff_cold`) | 2.9 mA (8.7 %) | 23.5 mA, 1.12 mA per um (`W2/ff_cold`) | 1.7 mA (6.8 %) |
-| Clamp side at the slow corners | at most 3.5 ohm | 3.05 ohm (`W1/ss_hot`) | 0.45 ohm | 3.05 ohm (`W2/ss_hot`) | 0.45 ohm |
+| Full scale at ss_hot | at least 2.5 V | 2.648 V (`W3/ss_hot`) | 0.148 V (5.9 %) | 2.648 V (`W1/ss_hot`) | 0.148 V (5.9 %) |
+| Smallest step ratio, five corners | at least 0.5 | 0.856 (`W3/ff_hot`) | 0.356 | 0.855 (`W1/ff_hot`) | 0.355 |
+| Bridge leakage at ff_hot | at most 0.35 uA | 0.253 uA (`W3/ff_hot`) | 0.097 uA (28 %) | 0.265 uA (`W1/ff_hot`) | 0.085 uA (24 %) |
+| Ballast current per segment | at most 1.2 mA per um | 46.0 mA, 1.10 mA per um (`W3/ff_cold`) | 4.4 mA (8.7 %) | 30.7 mA, 1.10 mA per um (`W1/ff_cold`) | 2.9 mA (8.7 %) |
+| Clamp side at the slow corners | at most 3.5 ohm | 3.05 ohm (`W3/ss_hot`) | 0.45 ohm | 3.05 ohm (`W1/ss_hot`) | 0.45 ohm |
 
 | Run | Full scale (V) | Min step ratio | Leakage (uA) | Clamp side (ohm) | Idd max (mA) | Segment max / limit (mA) | Segment at idd max (mA) | Leg (ohm) | Switch share, up / down |
 |---|---|---|---|---|---|---|---|---|---|
+| `W3/tt` | 2.970 | 0.941 | 0.000 | 1.91 | 644 | 34.5 / 50.4 | 20.1 | 20.9 | 0.24 / 0.22 |
+| `W3/ss_hot` | 2.648 | 0.879 | 0.037 | 3.05 | 469 | 24.1 / 50.4 | 14.6 | 25.8 | 0.31 / 0.30 |
+| `W3/ss_cold` | 2.682 | 0.870 | 0.000 | 2.31 | 543 | 29.6 / 50.4 | 15.1 | 22.6 | 0.26 / 0.19 |
+| `W3/ff_hot` | 3.253 | 0.856 | 0.253 | 1.77 | 734 | 41.0 / 50.4 | 22.9 | 19.9 | 0.23 / 0.28 |
+| `W3/ff_cold` | 3.284 | 0.962 | 0.000 | 1.29 | 837 | 46.0 / 50.4 | 26.1 | 17.6 | 0.19 / 0.18 |
 | `W1/tt` | 2.970 | 0.941 | 0.000 | 1.91 | 644 | 23.0 / 33.6 | 13.4 | 20.9 | 0.24 / 0.22 |
 | `W1/ss_hot` | 2.648 | 0.880 | 0.039 | 3.05 | 469 | 16.1 / 33.6 | 9.8 | 25.8 | 0.31 / 0.30 |
 | `W1/ss_cold` | 2.682 | 0.870 | 0.000 | 2.31 | 544 | 19.7 / 33.6 | 10.1 | 22.6 | 0.26 / 0.19 |
@@ -38,13 +43,15 @@ The rows are a full scale of at least 2.5 V at ss_hot, a smallest step of at lea
 | `W2/ff_hot` | 3.260 | 0.925 | 0.324 | 1.77 | 755 | 20.6 / 25.2 | 11.8 | 19.4 | 0.23 / 0.24 |
 | `W2/ff_cold` | 3.287 | 0.937 | 0.000 | 1.29 | 850 | 23.5 / 25.2 | 13.3 | 17.3 | 0.19 / 0.15 |
 
-W2 has 8 slices of two 60 um pull-up fingers and two 40 um pull-down fingers, with a 21 um ballast per slice. It keeps the pull-up width and the ballast resistance of W1 but has 640 um of pull-down per leg, 21 % more. That buys 7 mV of full scale at ss_hot and costs 0.060 uA of leakage, which leaves only 7.4 % of the power-down share unused. Its smallest step ratio is also lower (0.845 at ss_cold against 0.855 for W1 at ff_hot). W2 would also put 36 PSP instances into each drawn leg against 28 for W1 (1,152 and 896 for 32 legs, one per finger, against 6,720 for 32 first-round legs), which matters for the simulation budget of the extracted driver. W1 is the chosen leg.
+W3 keeps the widths and the ballast resistance of W1 in 4 slices. Its sweep figures stay within 0.1 mV of full scale and 0.0004 of step ratio of those of W1 at every corner, because only the strength per micron of the wider fingers differs. The 66 um pull-down fingers leak 4 % less per micron at ff_hot than the 44 um ones (section Switch devices), so the bridge leaks 0.253 uA instead of 0.265 uA. A segment now carries a quarter of the leg current, 46.0 mA at ff_cold, but per micron of its 42 um width that is the 1.10 mA of W1. W3 puts 20 PSP instances into each drawn leg (8 pull-up, 8 pull-down and 4 clamp fingers) against 28 for W1, 640 for 32 legs against 896, and 9 per leg with the two fingers of each slice merged against 13. W3 is the chosen leg.
 
-Against the first-round leg C4, W1 gives the same full scale at ss_hot (2.648 V) and leaks 0.265 uA instead of 0.302 uA, because the wide pull-down fingers leak less per micron. The wide clamp fingers are slightly weaker per micron, so one clamp side rises from 3.02 to 3.05 ohm at ss_hot.
+W2 has 8 slices of two 60 um pull-up fingers and two 40 um pull-down fingers, with a 21 um ballast per slice. It keeps the pull-up width and the ballast resistance of W1 but has 640 um of pull-down per leg, 21 % more. That buys 7 mV of full scale at ss_hot and costs 0.060 uA of leakage, which leaves only 7.4 % of the power-down share unused. Its smallest step ratio is also lower (0.845 at ss_cold against 0.855 for W1 at ff_hot). W2 would also put 36 PSP instances into each drawn leg against 28 for W1 (1,152 and 896 for 32 legs, one per finger, against 6,720 for 32 first-round legs). W1 was chosen over W2 for these reasons before it was re-sliced into W3.
+
+Against the first-round leg C4, W1 and W3 give the same full scale at ss_hot (2.648 V) and leak 0.265 uA and 0.253 uA instead of 0.302 uA, because the wide pull-down fingers leak less per micron. The wide clamp fingers are slightly weaker per micron, so one clamp side rises from 3.02 to 3.05 ohm at ss_hot.
 
 The peak margin is modest. Each further ohm of differential source resistance costs about 83 mV at ss_hot, so about 1.8 ohm beyond the 0.5 ohm already held back for wiring (extracted buses, straps and slice metal) would use it up. The leg resistance is derived from the full-code supply current and includes the nonlinearity of the switches at that operating point.
 
-Twenty mismatch samples of W1 were drawn at tt (`mos_tt_mismatch` and `res_typ_mismatch`, seeds 1 to 20, runs `W1/tt_mc01` to `W1/tt_mc20`). The worst step ratio is 0.937 (`W1/tt_mc07`), against 0.941 without mismatch, and full scale stays at 2.970 V. Each leg device is wide enough that mismatch hardly moves the transfer curve.
+Twenty mismatch samples of W3 were drawn at tt (`mos_tt_mismatch` and `res_typ_mismatch`, seeds 1 to 20, runs `W3/tt_mc01` to `W3/tt_mc20`). The worst step ratio is 0.937 (`W3/tt_mc07`), against 0.941 without mismatch, and full scale stays at 2.970 V. The samples of W1 in the run at commit 5649f28 gave the same figures. Each leg device is wide enough that mismatch hardly moves the transfer curve.
 
 ## Switch devices
 
@@ -58,25 +65,36 @@ The drawn fingers were probed alone at each corner (runs `devices/<corner>`), wi
 | `devices/ff_hot` | 3.07 | 3.17 | 4.40 | 4.23 | 5.11 | 4.94 | 15.66 | 18.04 |
 | `devices/ff_cold` | 1.65 | 1.70 | 3.25 | 3.11 | 3.72 | 3.57 | 0.00014 | 0.00048 |
 
-Wide pull-down fingers are about 3 % stronger and leak 13 % less per micron at ff_hot, and wide PMOS fingers are 3 to 4 % weaker. The bridge leakage must therefore be taken from the drawn finger width. At 15.66 pA per um the 16.9 mm of pull-down in 32 legs leaks 0.265 uA, which is the figure of `W1/ff_hot`, because the pull-ups and the clamp hold no voltage in power-down. The 5 um figure would give 0.305 uA.
+
+Wide pull-down fingers are about 3 % stronger and leak 13 % less per micron at ff_hot than the 5 um ones, and wide PMOS fingers are 3 to 4 % weaker. The bridge leakage must therefore be taken from the drawn finger width. The fingers of the 4-slice leg were probed in the same way in the run at commit aef9ee5.
+
+| Run | Pull-down 2 x 66 um, L 0.8 (kohm um) | Pull-up 2 x 120 um, L 0.40 (kohm um) | Pull-down leakage 2 x 66 um (pA per um) |
+|---|---|---|---|
+| `devices/tt` | 2.48 | 4.89 | 0.0074 |
+| `devices/ss_hot` | 4.06 | 7.91 | 2.20 |
+| `devices/ss_cold` | 2.13 | 6.09 | 0.00008 |
+| `devices/ff_hot` | 3.06 | 4.40 | 14.97 |
+| `devices/ff_cold` | 1.65 | 3.26 | 0.00013 |
+
+Beyond 44 um the finger width hardly moves the on-resistance per micron (within 0.2 % for the pull-down and 0.1 % for the pull-up), but the 66 um pull-down leaks 4.3 % less per micron at ff_hot than the 44 um one. At 14.97 pA per um the 16.9 mm of pull-down in 32 legs leaks 0.253 uA, which is the figure of `W3/ff_hot`, because the pull-ups and the clamp hold no voltage in power-down. The 44 um figure of 15.66 pA per um gives the 0.265 uA of `W1/ff_hot`, and the 5 um figure would give 0.305 uA.
 
 ## Supply and ballast current
 
-While the bridge drives, the selected legs feed current into the unselected ones, and the supply current peaks near mid code. W1 draws up to 837 mA at ff_cold and 469 mA at ss_hot. Every candidate misses the stretch row `idd_on_worst_code` (150 mA), W1 by a factor of 3.1 to 5.6 and all candidates by 2.5 to 5.7. No leg that meets the peak row can meet it, because full scale at ss_hot needs a leg of about 40 ohm or less, and such a leg still draws several hundred mA at mid code. The output buses and straps were planned for 0.6 A. With W1 they must carry about 0.84 A during a burst.
+While the bridge drives, the selected legs feed current into the unselected ones, and the supply current peaks near mid code. W3 draws up to 837 mA at ff_cold and 469 mA at ss_hot, as W1 does. Every candidate misses the stretch row `idd_on_worst_code` (150 mA), W3 by a factor of 3.1 to 5.6 and all candidates by 2.5 to 5.7. No leg that meets the peak row can meet it, because full scale at ss_hot needs a leg of about 40 ohm or less, and such a leg still draws several hundred mA at mid code. The output buses and straps were planned for 0.6 A. With W3 they must carry about 0.84 A during a burst.
 
-The largest ballast current flows in a lone leg, not at the code of largest supply current. That is the always-selected unit at code 0, pulling up against 15 legs, and the `code[0]` unit at code 14, pulling down against 15. With 6 slices each segment carries a sixth of the leg current.
+The largest ballast current flows in a lone leg, not at the code of largest supply current. That is the always-selected unit at code 0, pulling up against 15 legs, and the `code[0]` unit at code 14, pulling down against 15. With 4 slices each segment carries a quarter of the leg current. The extracted columns come from the sweep of the drawn 4-slice leg (section Extracted leg), whose slice wiring lowers the current by 1.7 to 2.8 %.
 
-| Run | W1 segment max (mA) | W1 per um of width (mA) | W2 segment max (mA) | W2 per um of width (mA) |
-|---|---|---|---|---|
-| `tt` | 23.0 | 0.82 | 17.8 | 0.85 |
-| `ss_hot` | 16.1 | 0.57 | 12.4 | 0.59 |
-| `ss_cold` | 19.7 | 0.70 | 15.5 | 0.74 |
-| `ff_hot` | 27.3 | 0.98 | 20.6 | 0.98 |
-| `ff_cold` | 30.7 | 1.10 | 23.5 | 1.12 |
+| Corner | W1 segment max (mA) | W1 per um of 28 um (mA) | W3 segment max (mA) | W3 per um of 42 um (mA) | Extracted W3 segment max (mA) | Extracted W3 per um of 42 um (mA) |
+|---|---|---|---|---|---|---|
+| `tt` | 23.0 | 0.82 | 34.5 | 0.82 | 33.8 | 0.80 |
+| `ss_hot` | 16.1 | 0.57 | 24.1 | 0.57 | 23.7 | 0.56 |
+| `ss_cold` | 19.7 | 0.70 | 29.6 | 0.70 | 28.8 | 0.69 |
+| `ff_hot` | 27.3 | 0.98 | 41.0 | 0.98 | 40.0 | 0.95 |
+| `ff_cold` | 30.7 | 1.10 | 46.0 | 1.10 | 44.7 | 1.07 |
 
-The rating is 1.2 mA per um, which is 33.6 mA for the 28 um segment of W1 and 25.2 mA for the 21 um segment of W2. At the code of largest supply current a W1 segment carries 17.4 mA at ff_cold. A lone leg carries its peak current in one phase only and for at most the 3 us burst, so a DC rating is a conservative test. The ballast width was nevertheless chosen to meet it on the settled current alone.
+The rating is 1.2 mA per um, which is 50.4 mA for the 42 um segment of W3 and was 33.6 mA for the 28 um segment of W1. At the code of largest supply current a W3 segment carries 26.1 mA at ff_cold. A lone leg carries its peak current in one phase only and for at most the 3 us burst, so a DC rating is a conservative test. The ballast width was nevertheless chosen to meet it on the settled current alone.
 
-The cost is area. The 192 ballast bodies cover about 54,300 um², as in the first round, which is more than the 40,000 um² stretch row allows for the whole driver. If you pursue the area row, the ballast width is the lever. A narrower segment would then have to be justified by the phase duty and the burst length, which this study does not simulate.
+The cost is area. The 128 ballast bodies of W3 cover about 54,300 um², as the 192 of W1 and the first-round ones did, which is more than the 40,000 um² stretch row allows for the whole driver. The drawn 4-slice leg is as wide as its ballast plus its edges, 44.0 um by 250.3 um (11,014 um²) against 30.0 um by 213.0 um (6,389 um²) for the 6-slice leg, so 32 legs take 0.352 mm² instead of 0.204 mm². If you pursue the area row, the ballast width is the lever. A narrower segment would then have to be justified by the phase duty and the burst length, which this study does not simulate.
 
 ## First round
 
@@ -144,19 +162,63 @@ The same code sweep was run with every switch replaced by an ideal 10 ohm resist
 
 Over all 16 codes the sweep differs from the formula by at most 1e-11 mV.
 
+
 ## Extracted leg
 
-The W1 leg was drawn by the generator as `output_leg_full` (6 slices, 30.0 um by 213.6 um), extracted with wire resistance by `signoff extract signoff/primitives.toml output_leg_full`, and the code sweep was run again with that netlist in all 32 legs. The figures are from the study run of 2026-12-20 at commit 6fc0acf (`make study`, runs `extracted/<corner>`, deck `extracted.sp`). Each extracted leg carries its own clamp, and the 0.25 ohm per output is kept.
+The W3 leg was drawn by the generator as `output_leg_full` (4 slices, 44.0 um by 250.3 um), extracted with wire resistance by `signoff extract signoff/primitives.toml output_leg_full`, and the code sweep was run again with that netlist in all 32 legs. The figures are from the study run of 2026-12-20 at commit aef9ee5 (`make -C benches/study -j2`, runs `extracted/<corner>` in `build/study`, deck `extracted.sp`). The run confirmed that the extracted leg holds 4 ballast segments, one per slice. Each extracted leg carries its own clamp, and the 0.25 ohm per output is kept.
 
-| Run | Full scale (V) | Min step ratio | Idd max (mA) | Leg (ohm) | Segment max (mA) |
+| Run | Full scale (V) | Min step ratio | Idd max (mA) | Leg (ohm) | Segment max (mA) | Segment max per um of 42 um (mA) |
+|---|---|---|---|---|---|---|
+| `extracted/tt` | 2.963 | 0.949 | 627 | 21.5 | 33.8 | 0.80 |
+| `extracted/ss_hot` | 2.642 | 0.883 | 459 | 26.4 | 23.7 | 0.56 |
+| `extracted/ss_cold` | 2.675 | 0.879 | 531 | 23.2 | 28.8 | 0.69 |
+| `extracted/ff_hot` | 3.245 | 0.859 | 714 | 20.5 | 40.0 | 0.95 |
+| `extracted/ff_cold` | 3.276 | 0.970 | 811 | 18.2 | 44.7 | 1.07 |
+
+Full scale at ss_hot is 2.642 V, 6 mV below the schematic sweep (`W3/ss_hot`) and 5.7 % above the row. The drawn slice wiring adds about 0.6 ohm to each leg at ss_hot (26.4 ohm against 25.8 ohm in `W3/ss_hot`). The smallest step ratio over the five corners is 0.859, at ff_hot. The bridge leakage is not taken from this sweep, for the reason given under the first-round leg below. Instead, 32 times the `leg_full_leakage` row of the extracted leg gives 0.253 uA at ff_hot (7.906 nA per leg in the sign-off run below), the figure of `W3/ff_hot`.
+
+Magic's netlist of the 4-slice leg holds 20 PSP instances, one per drawn finger: 8 pull-up, 8 pull-down and 4 clamp fingers. With the two fingers of each slice and the four of the clamp merged, as KLayout's device combination would merge them, it would hold 9. The 6-slice leg held 28 and 13.
+
+The leg's own rows in `signoff/primitives.toml` hold the extracted leg at every corner. These are the figures of `signoff run signoff/primitives.toml` at commit aef9ee5 on 2026-12-20 (SIGNOFF OPEN, with only the pending LVS rows of the tap rows and guard rings open).
+
+| Row | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
+|---|---|---|---|---|---|---|
+| `leg_full_pullup` (ohm) | 21.58 | 26.59 | 24.26 | 19.78 | 18.23 | at most 28 |
+| `leg_full_pulldown` (ohm) | 21.34 | 26.15 | 22.09 | 21.14 | 18.13 | at most 28 |
+| `leg_full_spread` | 1.024 | 1.037 | 1.023 | 1.025 | 1.015 | at most 1.1 |
+| `leg_full_clamp` (ohm) | 31.72 | 50.05 | 38.14 | 29.56 | 21.85 | at most 56 |
+| `leg_full_leakage` (nA) | 0.0036 | 1.163 | -0.0004 | 7.906 | -0.0003 | at most 10.9 |
+
+Against the 6-slice leg each resistance row fell by 0.06 to 0.10 ohm and the leakage at ff_hot by 0.36 nA. The test of the extracted pull-up against a hand calculation (64.2 ohm of ballast per slice from 260 ohm/sq and the kit's head resistance, plus a lone 2 x 120 um pull-up simulated at tt) gave 21.14 ohm by hand and 21.58 ohm extracted, in a run of that test at commit 8c4b14e on the same day.
+
+### Slice wiring
+
+A slice carries up to 46.0 mA while a burst runs (`W3/ff_cold`, and 44.7 mA in `extracted/ff_cold`), which is 6/4 of the 30.7 mA of `W1/ff_cold`. The head and the foot of each ballast have the one bar contact that the kit's `rppd` cell draws along the ballast width, so the current per micron of contact is that of the 6-slice leg. The Metal1 pad of each head and foot is carried 4 um in over the body, under its Metal2 and Metal3 strap, so that it holds rows of Via1 over the whole ballast width instead of the single row that the cell's own head metal allows. The drain columns on Metal4 and Metal5 are 7.9 um wide (10.5 um for the last slice) and hold 160 Via3 and 160 Via4 at each head. The TopMetal1 plate over the ballasts is drawn as two bands of two ballasts each, because a 42 um plate would need a slit, and the gap between the bands lies over a head, so that every foot keeps its TopVia1 rows.
+
+The table gives the cuts of one slice, counted by `python3 -m lattx.measure.leg_cuts build/gds/output_leg_full.gds --current-ma 46` (commit 0ff8b2c) on the drawn layout, whose leg is that of commit aef9ee5, and on the 6-slice leg of commit e95c1bb. Slice 0 is the leftmost one and drives the lowest ballast. The foot of a higher ballast reaches fewer output columns, so the foot figures are given from the top ballast to the lowest one. The current per cut assumes that the cuts of a group share the slice current evenly, which the spreading resistance of the pads and straps does not guarantee.
+
+| Path | Cut | 4 slices, per slice | Per cut at 46.0 mA | 6 slices, per slice | Per cut at 30.7 mA |
 |---|---|---|---|---|---|
-| `extracted/tt` | 2.962 | 0.950 | 625 | 21.5 | 22.4 |
-| `extracted/ss_hot` | 2.641 | 0.883 | 458 | 26.5 | 15.8 |
-| `extracted/ss_cold` | 2.675 | 0.880 | 529 | 23.3 | 19.1 |
-| `extracted/ff_hot` | 3.245 | 0.858 | 712 | 20.5 | 26.6 |
-| `extracted/ff_cold` | 3.275 | 0.971 | 808 | 18.3 | 29.7 |
+| pull-up drain | Cont on the drain diffusion | 353 | 0.130 mA | 235 | 0.131 mA |
+| pull-up drain | Via1, Via2, Via3 and Via4, each | 292 | 0.158 mA | 195 | 0.157 mA |
+| pull-down drain | Cont on the drain diffusion | 194 | 0.237 mA | 129 | 0.238 mA |
+| pull-down drain | Via1, Via2, Via3 and Via4, each | 161 | 0.286 mA | 107 | 0.287 mA |
+| ballast head | Cont bar | 1 of 41.86 um | 1.10 mA per um | 1 of 27.86 um | 1.10 mA per um |
+| ballast head | Via1 | 783 | 0.059 mA | 68 | 0.451 mA |
+| ballast head | Via2 | 870 | 0.053 mA | 464 | 0.066 mA |
+| ballast head | Via3 and Via4, each | 160 (220 in slice 3) | 0.288 mA | 48 (88 in slice 5) | 0.640 mA |
+| ballast foot | Cont bar | 1 of 41.86 um | 1.10 mA per um | 1 of 27.86 um | 1.10 mA per um |
+| ballast foot | Via1 | 783 | 0.059 mA | 68 | 0.451 mA |
+| ballast foot | Via2 | 870 | 0.053 mA | 464 | 0.066 mA |
+| ballast foot | Via3 into the output columns | 360, 520, 680, 840 | 0.128 mA at most | 200 to 440 | 0.154 mA at most |
+| ballast foot | Via4 under the foot strap | 360, 498, 634, 840 | 0.128 mA at most | 186 to 440 | 0.165 mA at most |
+| ballast foot | TopVia1 under the foot strap | 91, 125, 190, 205 | 0.51 mA at most | 44 to 104 | 0.70 mA at most |
 
-Full scale at ss_hot is 2.641 V, 7 mV below the schematic sweep (`W1/ss_hot`) and 5.6 % above the row. The drawn slice wiring adds about 0.7 ohm to each leg at ss_hot (26.5 ohm against 25.8 ohm in `W1/ss_hot`). The smallest step ratio is 0.858 at ff_hot. The whole study run, the extracted sweeps included, took 1 min 46 s of wall time on two cores.
+The output columns run on up to the TopMetal1 bands with TopVia1 along their whole free length, so the foot's current also reaches TopVia1 beyond its own strap. **Kit ratings (to be written):** the kit's current ratings of the contact bar, of Via1 to Via4 and of TopVia1 for a 3 us pulse at the burst duty go in this place, with the margin of each row of the table against them.
+
+### Six-slice leg (W1)
+
+The 6-slice leg (30.0 um by 213.0 um) was extracted and swept in the same way in the study run of 2026-12-20 at commit 6fc0acf (`make study`, runs `extracted/<corner>`). It gave 2.641 V of full scale at ss_hot, a smallest step ratio of 0.858 at ff_hot, 26.5 ohm per leg at ss_hot and at most 29.7 mA per 28 um segment at ff_cold (1.06 mA per um). Its slice wiring added about 0.7 ohm to each leg at ss_hot. In the sign-off run of the main branch on 2026-12-20 (report of 19:09, whose leg, unit and bench files are those of commit e95c1bb), its worst leg rows were 26.65 ohm pull-up, 26.24 ohm pull-down, a spread of 1.037 and a clamp of 50.15 ohm at ss_hot, and 8.27 nA of leakage at ff_hot, 0.265 uA for 32 legs.
 
 ### First-round leg (C4)
 
@@ -186,19 +248,19 @@ The 28 ohm limits keep `(Rup + Rdn) / 16` at 3.5 ohm or less, which leaves about
 
 ## Extraction with klayout-pex
 
-The leg redrawn with wide fingers (6 slices of 2 x 80 um pull-up and 2 x 44 um pull-down fingers, with a clamp of 4 x 45 um) was extracted at commit f0fe707 on 2026-12-20, once by `make pex` (klayout-pex 0.6.12, 2.5D engine, capacitance only, 27 s) and once by `signoff extract signoff/primitives.toml output_leg_full` (Magic, 17 s). Both netlists hold 28 PSP instances, one per drawn finger: 12 pull-up, 4 clamp and 12 pull-down fingers. klayout-pex runs its LVS with device combination switched off, so the two parallel fingers of a slice stay two devices. The same LVS deck with combination switched on merges each slice's pair and the clamp's four fingers, which would leave 13 instances. The klayout-pex netlist holds 1,396 fF of capacitance against Magic's 2,141 fF. Its RC mode was stopped unfinished after 37 min 47 s on one core, and the resistance network alone (mode R, 3 min 22 s) holds 56,889 resistors for this one leg. Both of these runs were made at commit a382908, whose leg differs only in the TopVia1 arrays.
+The leg redrawn with wide fingers (6 slices of 2 x 80 um pull-up and 2 x 44 um pull-down fingers, with a clamp of 4 x 45 um) was extracted at commit f0fe707 on 2026-12-20, once by `make pex` (klayout-pex 0.6.12, 2.5D engine, capacitance only, 27 s) and once by `signoff extract signoff/primitives.toml output_leg_full` (Magic, 17 s). Both netlists hold 28 PSP instances, one per drawn finger: 12 pull-up, 4 clamp and 12 pull-down fingers. klayout-pex runs its LVS with device combination switched off, so the two parallel fingers of a slice stay two devices. The same LVS deck with combination switched on merges each slice's pair and the clamp's four fingers, which would leave 13 instances. The klayout-pex netlist holds 1,396 fF of capacitance against Magic's 2,141 fF. Its RC mode was stopped unfinished after 37 min 47 s on one core, and the resistance network alone (mode R, 3 min 22 s) holds 56,889 resistors for this one leg. Both of these runs were made at commit a382908, whose leg differs only in the TopVia1 arrays. The 4-slice leg has not been extracted with klayout-pex.
 
 ## Running the study
 
-You run the study with `make study` (or `make -C benches/study -j2`). It makes 66 ngspice runs (5 device probes, 7 candidates at 5 corners, the linear check, 20 mismatch samples and the extracted leg at 5 corners), one process and one thread each, after building the layouts and extracting the full leg. With `EXTRACTED=no` the extracted sweep and the extraction are left out, and the summary says so. It stops with an error when extraction fails or when the extracted leg does not hold exactly one ballast segment per slice of the chosen sizing. On two cores the 61 schematic runs took 31 to 36 s of wall time in the runs of 2026-12-20 (35.5 s at commit 5649f28). In the first round each extracted sweep of the 48-slice leg took about 1 min 50 s. The whole study of 2026-12-20 at commit 6fc0acf, with the extracted W1 sweep, took 1 min 46 s of wall time. Each run has its own folder under `build/study`, with the kit's `.spiceinit` copied in at run time. `build/study/summary.txt` collects every printed figure and ends with the worst mismatch ratio. The make fails when ngspice fails or a figure is missing.
+You run the study with `make study` (or `make -C benches/study -j2`). It makes 71 ngspice runs (5 device probes, 8 candidates at 5 corners, the linear check, 20 mismatch samples and the extracted leg at 5 corners), one process and one thread each, after building the layouts and extracting the full leg. With `EXTRACTED=no` the extracted sweep and the extraction are left out, and the summary says so. It stops with an error when extraction fails or when the extracted leg does not hold exactly one ballast segment per slice of the chosen sizing. On two cores the 61 schematic runs took 31 to 36 s of wall time in the runs of 2026-12-20 (35.5 s at commit 5649f28). In the first round each extracted sweep of the 48-slice leg took about 1 min 50 s. The whole study of 2026-12-20 at commit 6fc0acf, with the extracted W1 sweep, took 1 min 46 s of wall time. The whole study at commit aef9ee5, with W3, its extraction and its extracted sweep, took 51 s of wall time and 81 s of CPU time (user and system, measured with `/usr/bin/time`). Each run has its own folder under `build/study`, with the kit's `.spiceinit` copied in at run time. `build/study/summary.txt` collects every printed figure and ends with the worst mismatch ratio. The make fails when ngspice fails or a figure is missing.
 
-The sizings are in `benches/study/sizing_C1.inc` to `sizing_C5.inc`, `sizing_W1.inc` and `sizing_W2.inc`, and `CHOSEN` in the study Makefile selects the candidate that gets the mismatch samples and the extracted sweep. The gates are driven by ideal sources at 0 or vdd. The code is swept from 0 to 15 as a DC sweep, first in phase a and then in phase b, with the clamps off and the unselected units pulling both outputs low. The coil is the locked coil model, whose inductor is a short at DC, and a 0.25 ohm resistor is placed between each bridge output and the coil in every run. Power-down is one operating point with every bridge gate off and the clamps on, and the leakage is the current drawn from vdd. The clamp resistance comes from a separate group of 16 clamp devices with 0.1 V across them at the corner's vdd. Each leg device is one instance with ng 2, the slice's per-finger width and m set to the slice count, which is exact for identical slices.
+The sizings are in `benches/study/sizing_C1.inc` to `sizing_C5.inc`, `sizing_W1.inc` to `sizing_W3.inc`, and `CHOSEN` in the study Makefile selects the candidate that gets the mismatch samples and the extracted sweep. The gates are driven by ideal sources at 0 or vdd. The code is swept from 0 to 15 as a DC sweep, first in phase a and then in phase b, with the clamps off and the unselected units pulling both outputs low. The coil is the locked coil model, whose inductor is a short at DC, and a 0.25 ohm resistor is placed between each bridge output and the coil in every run. Power-down is one operating point with every bridge gate off and the clamps on, and the leakage is the current drawn from vdd. The clamp resistance comes from a separate group of 16 clamp devices with 0.1 V across them at the corner's vdd. Each leg device is one instance with ng 2, the slice's per-finger width and m set to the slice count, which is exact for identical slices.
 
 ## Not simulated
 
-- Wiring other than the 0.25 ohm per output. Output buses, vdd and vss straps, slice metal and vias are not modelled.
+- Wiring other than the 0.25 ohm per output. Output buses and vdd and vss straps are not modelled, and slice metal and vias only in the extracted sweep.
 - Gate drivers, level shifters and the dead time. Current drawn by the gate drivers is not in the leakage figure.
 - Transients. Only settled DC states were solved, so the clamp hand-over, the flyback, turn-on and turn-off are not covered.
 - Self-heating of the ballast, which the kit model leaves off, and the temperature rise during a burst.
 - The skewed corners sf and fs, and the halved-segment fault.
-- Current density in the drawn slice wiring. A W1 segment carries up to 30.7 mA while a burst runs (`W1/ff_cold`), eight times the first-round segment, and nothing here holds the drain wire and the vias of the redrawn slice against the kit's electromigration limits.
+- Current density in the drawn slice wiring. A W3 segment carries up to 46.0 mA while a burst runs (`W3/ff_cold`), and section Extracted leg counts the contacts and vias that carry it, but nothing here holds them against the kit's electromigration limits yet.

@@ -53,23 +53,25 @@ The ring-back figure starts at the 90 % crossing, so a clean edge gives 0.1. The
 
 ## Results
 
-These are the worst figures of `signoff run signoff/primitives.toml` at commit 15f5154 (2026-12-20, SIGNOFF PASS), over the five corners.
+These are the worst figures of `signoff run signoff/primitives.toml` at commit aef9ee5 (2026-12-20, SIGNOFF OPEN with only the pending LVS rows of the tap rows and guard rings open), over the five corners, with the full units built on the 4-slice leg.
 
 | Row | Group of one | Group of eight | Quarter unit |
 |---|---|---|---|
-| turn-off from `b` | 0.830 ns (ss_hot) | 0.831 ns (ss_hot) | 0.621 ns (ss_hot) |
-| turn-off from `clamp` | 0.361 ns (ss_hot) | 0.370 ns (ss_hot) | 0.287 ns (ss_hot) |
+| turn-off from `b` | 0.833 ns (ss_hot) | 0.834 ns (ss_hot) | 0.620 ns (ss_hot) |
+| turn-off from `clamp` | 0.370 ns (ss_hot) | 0.378 ns (ss_hot) | 0.287 ns (ss_hot) |
 | gap | 0 | 0 | 0 |
-| smallest dead time | 0.157 ns (ff_cold) | 0.156 ns (ff_cold) | 0.113 ns (ff_cold) |
-| largest dead time | 0.802 ns (ss_hot) | 0.746 ns (ss_hot) | 0.485 ns (ss_hot) |
+| smallest dead time | 0.139 ns (ff_cold) | 0.139 ns (ff_cold) | 0.112 ns (ff_cold) |
+| largest dead time | 0.797 ns (ss_hot) | 0.736 ns (ss_hot) | 0.485 ns (ss_hot) |
 | ring-back | 0.1 | 0.1 | 0.1 |
-| crowbar charge | 0.023 pC (ff_hot) | 0.023 pC (ff_hot) | 0.013 pC (ff_hot) |
-| quiet | 2.13 ns (ss_hot) | 2.13 ns (ss_hot) | 1.71 ns (ss_hot) |
-| leakage | 21.6 nA (ff_hot) | 171.9 nA (ff_hot) | 7.30 nA (ff_hot) |
+| crowbar charge | 0.021 pC (ff_hot) | 0.020 pC (ff_hot) | 0.013 pC (ff_hot) |
+| quiet | 2.21 ns (ss_hot) | 2.21 ns (ss_hot) | 1.71 ns (ss_hot) |
+| leakage | 20.9 nA (ff_hot) | 166.1 nA (ff_hot) | 7.30 nA (ff_hot) |
 
-The two groups differ by at most 0.026 ns (ss_hot). The clamp conducts 0.3 to 0.5 ns before the last bridge device lets go, so the gap is 0 at every corner and the clamp and the pull-down of leg p overlap briefly at the closing edge. The same run gives the 3-stage chain 0.77 ns and 4.76 ns and the 5-stage chain 1.00 ns and 5.50 ns for the fast and the slow edge at ss_hot, and 0.76 nA and 2.28 nA of leakage at ff_hot.
+The two groups differ by at most 0.026 ns (ss_hot). The clamp conducts 0.3 to 0.5 ns before the last bridge device lets go, so the gap is 0 at every corner and the clamp and the pull-down of leg p overlap briefly at the closing edge. The same run gives the 3-stage chain 0.75 ns and 4.74 ns and the 5-stage chain 0.98 ns and 5.47 ns for the fast and the slow edge at ss_hot, and 0.76 nA and 2.28 nA of leakage at ff_hot.
 
-At the start of a burst the clamp lets go slowly while the pull-downs of both legs turn on, so the clamp and the pull-downs conduct together, by the same thresholds for 0.41 to 0.78 ns in the group of one (same run, read from its waveform tables). This happens once per burst, before the first half-cycle, and no row holds it yet.
+The 4-slice leg has 120 um pull-up and 66 um pull-down fingers, and the kit's model puts the gate resistance of each finger into the simulation. In an AC probe at tt, run by hand on 2026-12-20 and not kept in the project, a 2 x 120 um pull-up showed 520 ohm at its gate against 352 ohm for the 2 x 80 um pull-up of the 6-slice leg, and about 250 ps of gate time constant against 110 ps. The slower gates moved the rows little. Against the sign-off run of the main branch on 2026-12-20 with the 6-slice leg (report of 19:09, leg, unit and bench files of commit e95c1bb), the smallest dead time fell from 0.157 to 0.139 ns, the quiet time rose from 2.13 to 2.21 ns, the turn-off from `b` moved by at most 0.016 ns at any corner, and the largest dead time fell from 0.802 to 0.797 ns. The quarter unit's timing figures moved by at most 0.008 ns.
+
+In the run of commit 15f5154 with the 6-slice leg, at the start of a burst the clamp let go slowly while the pull-downs of both legs turned on, so the clamp and the pull-downs conducted together, by the same thresholds for 0.41 to 0.78 ns in the group of one (read from its waveform tables). This happens once per burst, before the first half-cycle, and no row holds it yet. The waveforms of the 4-slice units were not read for it.
 
 ## Fault
 
