@@ -15,7 +15,7 @@ CI must end within 60 minutes on two cores, and the extracted driver may take ab
 
 The figures are from `make budget` of 2026-12-20 at commit 5dcb8a6 (`build/budget/summary.txt`). The same `rc_0.2n` run took 84.8 s in an earlier run of that day, so CPU times here move by about 15 % from run to run. The probe netlist holds 594 PSP instances: 68 in each unit of 6-slice legs and 50 in the group driver, one per drawn finger. Dropping the wire resistance moves the plateau by 9 mV (0.3 %), and the largest step does not move it at all. A 5 ns step gave no gain over 1 ns in a trial run by hand the same day (53.5 s against 54.6 s with R and C), because the time goes into the edges.
 
-Both extractors keep one device per finger. In the leg, klayout-pex and Magic each give 28 PSP instances (12 pull-up, 12 pull-down and 4 clamp fingers), and klayout-pex's LVS runs with device combination switched off. With combination switched on, the same deck merges the two fingers of each slice and the clamp's four, and the leg holds 13 (see the output-stage study, section Extraction with klayout-pex). The leg now has 4 slices of wider fingers, and Magic's netlist of it holds 20 PSP instances (8 pull-up, 8 pull-down and 4 clamp fingers), or 9 with the fingers merged (output-stage study, section Extracted leg).
+Both extractors keep one device per finger. In the leg, klayout-pex and Magic each give 28 PSP instances (12 pull-up, 12 pull-down and 4 clamp fingers), and klayout-pex's LVS runs with device combination switched off. With combination switched on, the same deck merges the two fingers of each slice and the clamp's four, and the leg holds 13 (see the output-stage study, section Extraction with klayout-pex). The leg now has 4 slices of wider fingers, and Magic's and klayout-pex's netlists of it hold 20 PSP instances (8 pull-up, 8 pull-down and 4 clamp fingers), or 9 with the fingers merged (output-stage study, section Extracted leg).
 
 ## Instances of the driver
 

@@ -248,7 +248,7 @@ The 28 ohm limits keep `(Rup + Rdn) / 16` at 3.5 ohm or less, which leaves about
 
 ## Extraction with klayout-pex
 
-The leg redrawn with wide fingers (6 slices of 2 x 80 um pull-up and 2 x 44 um pull-down fingers, with a clamp of 4 x 45 um) was extracted at commit f0fe707 on 2026-12-20, once by `make pex` (klayout-pex 0.6.12, 2.5D engine, capacitance only, 27 s) and once by `signoff extract signoff/primitives.toml output_leg_full` (Magic, 17 s). Both netlists hold 28 PSP instances, one per drawn finger: 12 pull-up, 4 clamp and 12 pull-down fingers. klayout-pex runs its LVS with device combination switched off, so the two parallel fingers of a slice stay two devices. The same LVS deck with combination switched on merges each slice's pair and the clamp's four fingers, which would leave 13 instances. The klayout-pex netlist holds 1,396 fF of capacitance against Magic's 2,141 fF. Its RC mode was stopped unfinished after 37 min 47 s on one core, and the resistance network alone (mode R, 3 min 22 s) holds 56,889 resistors for this one leg. Both of these runs were made at commit a382908, whose leg differs only in the TopVia1 arrays. The 4-slice leg has not been extracted with klayout-pex.
+The leg redrawn with wide fingers (6 slices of 2 x 80 um pull-up and 2 x 44 um pull-down fingers, with a clamp of 4 x 45 um) was extracted at commit f0fe707 on 2026-12-20, once by `make pex` (klayout-pex 0.6.12, 2.5D engine, capacitance only, 27 s) and once by `signoff extract signoff/primitives.toml output_leg_full` (Magic, 17 s). Both netlists hold 28 PSP instances, one per drawn finger: 12 pull-up, 4 clamp and 12 pull-down fingers. klayout-pex runs its LVS with device combination switched off, so the two parallel fingers of a slice stay two devices. The same LVS deck with combination switched on merges each slice's pair and the clamp's four fingers, which would leave 13 instances. The klayout-pex netlist holds 1,396 fF of capacitance against Magic's 2,141 fF. Its RC mode was stopped unfinished after 37 min 47 s on one core, and the resistance network alone (mode R, 3 min 22 s) holds 56,889 resistors for this one leg. Both of these runs were made at commit a382908, whose leg differs only in the TopVia1 arrays. The 4-slice leg was extracted by `make pex` at commit a34a624 on 2026-12-20 (capacitance only, 15 s), and its netlist holds 20 PSP instances, one per drawn finger, as Magic's does.
 
 ## Running the study
 
