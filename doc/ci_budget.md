@@ -92,3 +92,14 @@ To compare them with the first drawn re-timer, each of its benches was also time
 | re-timer in all | 3015 | 1331 |
 
 The re-timer's benches now take 22 CPU-minutes, 44 % of the 50 they took before, with the new `retimer_order` bench included. The window bench holds 15.4 us of simulated time per corner instead of 104.2 us, and `retimer`, with five re-timers and fifteen shifters over 2.2 us, is now the dearest of them.
+
+## The 4-slice leg
+
+The full leg now has 4 slices instead of 6 (output-stage study, section Chosen leg), which removes 16 PSP instances from each full unit. The two benches that hold full legs were timed by their CPU time, user and system of `signoff sim signoff/primitives.toml BENCH` over the five corners, measured with `/usr/bin/time` on this machine on 2026-12-20. The 4-slice figures come from the working tree at commit e86ffc6, and the 6-slice ones from a copy of commit e95c1bb built and run right after them. Other work shared the machine meanwhile.
+
+| Bench | Commit e95c1bb, 6 slices (s) | Commit e86ffc6, 4 slices (s) |
+|---|---|---|
+| `group` | 299 | 229 |
+| `output_leg` | 20 | 25 |
+
+The group bench, with nine full units, takes 23 % less CPU time. The output-leg bench solves operating points only and took 5 s more. The whole `signoff run signoff/primitives.toml` at commit aef9ee5 took 7 min 16 s of wall time and 1,771 CPU-seconds.
