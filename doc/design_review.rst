@@ -117,7 +117,7 @@ After the output leg landed, the plan was changed (wide fingers, shared group dr
 Third plan round
 ----------------
 
-The segment unit, the group drivers and the re-timer were built, and two measurements changed the plan: the projected simulation time of the extracted driver and the re-timer's switched capacitance. The plan was read once more, and five faults were found and fixed in it. The rows below are those that the re-timer holds now. U1 to U4 wait for the driver and its layout.
+The segment unit, the group drivers and the re-timer were built, and two measurements changed the plan: the projected simulation time of the extracted driver and the re-timer's switched capacitance. The plan was read once more, and five faults were found and fixed in it. U5 is held by the re-timer's rows, U3 and U4 in part by the merged netlists and the budget probes, and U1 and U2 wait for the driver.
 
 .. list-table::
    :header-rows: 1
@@ -128,6 +128,26 @@ The segment unit, the group drivers and the re-timer were built, and two measure
      - Severity
      - Fix
      - Covered by
+   * - U1
+     - The code sweep could not set the re-timer's state. Every operating point with nodesets ended in the cleared state, so both monotonic rows would fail and the halved-segment fault would be caught for a bench reason.
+     - high
+     - One ``.dc`` sweep of the code per carrier phase, with the labelled ``ena`` and ``enb`` nets held by sources and ``a``, ``b`` and ``clamp`` checked at every point.
+     - Not built yet. It needs the driver schematic and its code-sweep bench. The operating points of the merged group of eight cost 1.0 CPU-s for 34 points (``make budget``, ``doc/ci_budget.md``).
+   * - U2
+     - The peak row was signed off without the bus resistance, which would cost about 130 mV of full scale at ss_hot.
+     - high
+     - The DC rows also run on a netlist with wire resistance (``codes_rc``), and the buses and straps are held to 0.5 ohm beyond the study's own 0.5 ohm.
+     - Not built yet. It needs the driver layout. The cost of an operating point on the wire-resistance netlist is measured by ``make budget`` (about five times that of the merged netlist).
+   * - U3
+     - The CI budget left out the dearest items (the 300 MHz window, the vddl logic in front of the units, extraction and LVS of the driver), and the simulation lines alone came to about 150 CPU-minutes.
+     - high
+     - The whole CI run is held to 200 CPU-minutes. Each item is measured and projected, with the merged netlist, legs of 4 slices and the solver settings that a second simulation allows.
+     - ``make budget`` (the re-timer and 4x shifters in front of the merged group of eight at 16 MHz and 300 MHz, per finger and merged, five solver settings, each against the per-finger run at the defaults) and the projection of every item in ``doc/ci_budget.md``. The schematic's benches and the first extracted driver are not built yet.
+   * - U4
+     - Tied slice drains made the halved-segment fault pass.
+     - high
+     - Each slice keeps its own drain net and ballast, only the fingers of a slice are merged, and a leg has 4 slices.
+     - Test ``test_merged_unit_keeps_a_drain_net_and_ballast_per_slice`` on the merged unit in every CI run, and the study's check of one extracted ballast per slice. The halved-segment fault itself is not planted yet.
    * - U5
      - The gated carrier copy closed while the carrier was high, on the undelayed ``enb``, and reopened ``b`` until the delayed ``enb`` fell.
      - high

@@ -58,12 +58,14 @@ $(BUILD)/%/figures.txt: burst.sp probe.inc burst_16m.inc burst_300m.inc corner_t
 	@cat $(@D)/time.txt $(@D)/turnoff.txt $(@D)/pulses.txt > $@
 
 # each setting against the per-finger netlist at the defaults
-$(BUILD)/%/agree.txt: $(BUILD)/%/figures.txt
-	@burst=$$(dirname $*); \
-	  cd $(ROOT) && $(PYTHON) -m lattx.measure.agree build/budget/$$burst/finger_gear/figures.txt \
-	    build/budget/$*/figures.txt --within turnoff_ns:0.02 --within out_min_pct:1 \
-	    --within out_a_pulses:0 --within out_b_pulses:0 > build/budget/$*/agree.txt; \
-	  echo "agree_code = $$?" >> build/budget/$*/agree.txt
+define agree_rule
+$(BUILD)/$(1)/%/agree.txt: $(BUILD)/$(1)/%/figures.txt $(BUILD)/$(1)/finger_gear/figures.txt
+	@cd $(ROOT) && $(PYTHON) -m lattx.measure.agree build/budget/$(1)/finger_gear/figures.txt \
+	    build/budget/$(1)/$$*/figures.txt --within turnoff_ns:0.02 --within out_min_pct:1 \
+	    --within out_a_pulses:0 --within out_b_pulses:0 > build/budget/$(1)/$$*/agree.txt 2>&1; \
+	  echo "agree_code = $$$$?" >> build/budget/$(1)/$$*/agree.txt
+endef
+$(foreach b,$(BURSTS),$(eval $(call agree_rule,$(b))))
 
 # cells as signoff extracts them for the primitives, the units with wire resistance
 $(BUILD)/cells_rc.spice: $(MERGED)/segment_unit_full.spice $(MERGED)/group_driver_8.spice

@@ -1,60 +1,106 @@
 # CI budget of the extracted driver
 
-CI must end within 60 minutes on two cores, and the extracted driver may take about 90 CPU-minutes of simulation. The cost of a transient grows with the number of PSP instances in the netlist and with the number of timepoints, which the switching edges set. This note measures the cost on the first timed extracted block that switches with its own logic, the group of eight units, and projects the whole driver from it.
+CI must end within 120 minutes on a machine that may have only 2 cores, so the whole CI run is held to 200 CPU-minutes, and the project aims at 120. The driver is re-simulated in CI from its extracted layout. The cost of a transient grows with the number of PSP instances in the netlist and with the number of timepoints, which the switching edges set, and every carrier edge runs through about a dozen stages in turn from the re-timer to the coil. This page measures that cost on the largest part of the driver that is drawn today, the re-timer and the 4x shifters of `a`, `b` and `clamp` driving the group of eight units, and projects every item of the driver's CI run from it.
 
-## Probe
+## Netlist of the driver's transients
 
-`make budget` extracts `group_driver_8` and `segment_unit_full` with signoff (Magic, the netlist that signoff simulates) and runs `benches/budget/group8.sp`: the 8-unit group driver and eight full units into two locked coils in series, a 250 ns burst of three 16 MHz cycles from ideal phase and clamp sources, at tt, on one thread, with KLU and the gear method as in the group bench. Each run is timed by its user CPU time. The probe runs four times, with wire resistance and capacitance as signoff extracts the units today (`rc`) or with capacitance only (`c`, from `benches/budget/c_only.toml`), and with a largest time step of 0.2 ns (as in the group bench) or 1 ns (the plan's default for transients).
+The driver's transients run on a capacitance-only netlist whose parallel devices are merged. `make merged` extracts each cell with Magic through `signoff extract benches/c_only.toml CELL` and merges it with `python3 -m lattx.merge`. MOS fingers with the same model, length, gate, bulk and drain and source (in either order) become one device, with the widths, finger counts, areas and perimeters summed and the areas of a swapped finger added to the other side. `rppd` segments with the same nets and size become one with `m` summed. Each slice keeps its own drain net and ballast, so only the two fingers of a slice merge. The step writes `build/merged/CELL.spice`, keeps the per-finger netlist as `CELL.finger.spice`, writes the extractor into `CELL.extractor` and ends with `signoff run benches/merged.toml --only pex`, which reads the merged netlists through the cells' `extracted` setting. In the run of commit 96b42f6 on 2026-12-20 signoff matched all six merged netlists against their schematics and passed them. The primitives keep their own sign-off netlists (`rc` for the legs and units).
 
-| Run | Parasitics | Largest step | CPU (s) | Per simulated ns (s) | Plateau (V) |
-|---|---|---|---|---|---|
-| `rc_0.2n` | R and C | 0.2 ns | 96.7 | 0.387 | 3.0101 |
-| `rc_1n` | R and C | 1 ns | 57.6 | 0.230 | 3.0101 |
-| `c_0.2n` | C | 0.2 ns | 50.4 | 0.202 | 3.0188 |
-| `c_1n` | C | 1 ns | 30.7 | 0.123 | 3.0188 |
+klayout-pex was tried first. Its command line has no switch for device combination, and its LVS runs with `combine_devices` off, so it was run from Python with that script parameter set on (klayout-pex 0.6.12, 2.5D engine, capacitance only, on `segment_unit_full` and `group_driver_8` of commit e95c1bb). Its LVS of the unit reported "Netlists don't match", and the unit's netlist held no `rppd` ballast at all, which leaves every slice drain floating. That netlist cannot be simulated, so Magic's merged netlist serves the driver. The same klayout-pex release does extract the ballasts of the leg alone (`make pex`).
 
-The figures are from `make budget` of 2026-12-20 at commit 5dcb8a6 (`build/budget/summary.txt`). The same `rc_0.2n` run took 84.8 s in an earlier run of that day, so CPU times here move by about 15 % from run to run. The probe netlist holds 594 PSP instances: 68 in each unit of 6-slice legs and 50 in the group driver, one per drawn finger. Dropping the wire resistance moves the plateau by 9 mV (0.3 %), and the largest step does not move it at all. A 5 ns step gave no gain over 1 ns in a trial run by hand the same day (53.5 s against 54.6 s with R and C), because the time goes into the edges.
+| Cell | PSP instances, one per finger | PSP instances, merged |
+|---|---|---|
+| `segment_unit_full` (4-slice legs) | 52 | 28 |
+| `group_driver_1` | 24 | 24 |
+| `group_driver_8` | 50 | 24 |
+| `enable_retimer` | 85 | 85 |
+| `level_shifter_4x`, `level_shifter_4x_high` | 12 each | 12 each |
 
-Both extractors keep one device per finger. In the leg, klayout-pex and Magic each give 28 PSP instances (12 pull-up, 12 pull-down and 4 clamp fingers), and klayout-pex's LVS runs with device combination switched off. With combination switched on, the same deck merges the two fingers of each slice and the clamp's four, and the leg holds 13 (see the output-stage study, section Extraction with klayout-pex). The leg now has 4 slices of wider fingers, and Magic's and klayout-pex's netlists of it hold 20 PSP instances (8 pull-up, 8 pull-down and 4 clamp fingers), or 9 with the fingers merged (output-stage study, section Extracted leg).
+The counts are those of `make budget` at commit 96b42f6 (`build/budget/summary.txt`). The merged unit also holds its 8 ballasts, one per slice.
 
-## Instances of the driver
+## Second simulation of the merged netlist
 
-| Part | Count | Instances, one per finger | Instances, fingers merged |
-|---|---|---|---|
-| full segment unit | 16 | 52 each, 832 | 28 each, 448 |
-| group drivers of 1, 1, 2, 4 and 8 units | 5 | 24, 24, 24, 28 and 50, 150 | 24 each, 120 |
-| re-timer, level shifters and buffer tree | | about 150 (estimate, not drawn) | about 100 (estimate) |
-| driver | | about 1,130 | about 670 |
+`make second` runs the group bench (`benches/group.sp`, the groups of one and of eight with their units into their share of the coil) once on the per-finger and once on the merged netlists, at tt and ss_cold, and compares the figures of the group of eight with `python3 -m lattx.measure.agree`. It fails when the plateau differs by more than 0.1 % or the turn-off from `b`, the gap or a dead time by more than 20 ps. `make check` runs it in CI.
 
-The group drivers of 2 and 4 units are not drawn, and their counts come from the stage tables (one finger per 40 um). The merged column counts one device per slice and per gate, as KLayout's device combination would give.
+| Figure | tt, per finger | tt, merged | ss_cold, per finger | ss_cold, merged |
+|---|---|---|---|---|
+| plateau (V) | 3.0187 | 3.0187 | 2.7251 | 2.7251 |
+| turn-off from `b` (ns) | 0.5507 | 0.5518 | 0.5707 | 0.5696 |
+| gap (ns) | 0 | 0 | 0 | 0 |
+| smallest dead time (ns) | 0.3554 | 0.3592 | 0.3857 | 0.3894 |
+| largest dead time (ns) | 0.4959 | 0.4937 | 0.5305 | 0.5303 |
+| CPU (s) | 26.9 | 14.4 | 27.9 | 14.5 |
+
+The figures are from `make second` at commit 96b42f6 on 2026-12-20 (`build/budget/second.txt`). The largest difference is 3.8 ps, and the merged netlist takes 53 % of the per-finger CPU time. The same comparison on the 6-slice legs of commit 0cab677 gave at most 5.4 ps and equal plateaus.
+
+## Probes
+
+`make budget` runs `benches/budget/burst.sp` at tt on one thread. The re-timer and the three 4x shifters, extracted with capacitance only, take an ideal carrier and `en` at vddl and drive the group of eight into two locked coils in series, so no phase source is ideal. Two bursts are timed, a 312.5 ns burst of five 16 MHz cycles (420 ns simulated, 1 ns largest step) and 48 cycles at 300 MHz (190 ns simulated, 0.25 ns largest step). Each runs on the per-finger and on the merged netlists with five solver settings: gear at the defaults, gear with `trtol` 30, with `trtol` 100 and with `reltol` 4e-3, and the trapezoidal method at the defaults. KLU is on in every run. The post-processor `lattx.measure.pulses` counts the half-cycles of each polarity of the differential output at half of vdd (a quarter of vdd at 300 MHz) and gives the narrowest as a share of the period, and the deck measures the turn-off as the last crossing of that level after the closing edge. Each run is then compared with the per-finger run at the defaults, the second simulation, and agrees when its turn-off is within 20 ps, its narrowest pulse within 1 % of the period and both pulse counts are equal.
+
+| Burst | Netlist | Setting | CPU (s) | Turn-off (ns) | Half-cycles a / b | Narrowest (% of T) | Agrees |
+|---|---|---|---|---|---|---|---|
+| 16 MHz | per finger | gear | 55.7 | 2.031 | 5 / 5 | 47.13 | reference |
+| 16 MHz | per finger | `trtol` 30 | 31.4 | 2.016 | 5 / 5 | 47.02 | yes |
+| 16 MHz | per finger | `trtol` 100 | 24.1 | 1.908 | 5 / 5 | 46.88 | no, 123 ps |
+| 16 MHz | per finger | `reltol` 4e-3 | 32.7 | 2.010 | 5 / 5 | 47.01 | no, 21.4 ps |
+| 16 MHz | per finger | trapezoidal | 36.6 | 2.048 | 5 / 5 | 47.17 | yes |
+| 16 MHz | merged | gear | 38.8 | 2.036 | 5 / 5 | 47.13 | yes |
+| 16 MHz | merged | `trtol` 30 | 16.6 | 2.020 | 5 / 5 | 47.04 | yes |
+| 16 MHz | merged | `trtol` 100 | 12.1 | 1.908 | 5 / 5 | 46.88 | no, 122 ps |
+| 16 MHz | merged | `reltol` 4e-3 | 16.3 | 2.016 | 5 / 5 | 47.03 | yes |
+| 16 MHz | merged | trapezoidal | 18.2 | 2.053 | 5 / 5 | 47.16 | no, 21.6 ps |
+| 300 MHz | per finger | gear | 191.5 | 2.010 | 46 / 43 | 8.52 | reference |
+| 300 MHz | per finger | `trtol` 30 | 104.4 | 2.026 | 46 / 43 | 8.23 | yes |
+| 300 MHz | per finger | `trtol` 100 | 69.5 | 1.657 | 46 / 43 | 12.65 | no, 353 ps and 4.1 % |
+| 300 MHz | per finger | `reltol` 4e-3 | 101.3 | 2.019 | 46 / 43 | 8.15 | yes |
+| 300 MHz | per finger | trapezoidal | 124.9 | 2.017 | 46 / 43 | 8.61 | yes |
+| 300 MHz | merged | gear | 116.1 | 2.013 | 46 / 43 | 8.49 | yes |
+| 300 MHz | merged | `trtol` 30 | 58.6 | 2.029 | 46 / 43 | 8.36 | yes |
+| 300 MHz | merged | `trtol` 100 | 37.6 | 1.698 | 46 / 43 | 5.95 | no, 312 ps and 2.6 % |
+| 300 MHz | merged | `reltol` 4e-3 | 58.4 | 2.030 | 46 / 43 | 8.34 | yes |
+| 300 MHz | merged | trapezoidal | 72.1 | 2.013 | 46 / 43 | 8.34 | yes |
+
+The figures are from `make budget` at commit 96b42f6 on 2026-12-20 (`build/budget/summary.txt`), run with six runs at a time while a sign-off run shared the machine. The merged netlist at the defaults agrees in both bursts, within 5.5 ps and 3.1 ps of turn-off. `trtol` 100 fails in both. `trtol` 30, `reltol` 4e-3 and the trapezoidal method agree or miss by at most 1.6 ps past the 20 ps of turn-off, and their turn-off differences of 2.7 to 21.6 ps show that the turn-off row's 20 ps is where they part from the defaults. In the first run of the same probes, on the 6-slice legs at commit 0cab677, merged `trtol` 30 missed at 300 MHz by 21.7 ps and merged `reltol` 4e-3 at 16 MHz by 22.4 ps. The count and the narrowest pulse agreed with the defaults in every setting but `trtol` 100, within 0.37 % of the period. So a bench whose rows are counts and pulse widths (the window and the 300 MHz stretch) can take `trtol` 30 once its own second simulation agrees, and the short burst, whose turn-on and turn-off rows are times, stays at the defaults.
+
+At 300 MHz the group of eight gives 46 and 43 half-cycles at a quarter of vdd instead of 48 and 48, and its narrowest is 8.5 % of the period, because the units' gate chains are skewed to open fast and close slowly for power-down and cannot follow a 1.67 ns half-period. The 300 MHz rows are stretch rows (`lattx:stretch:op300`).
+
+The merged netlist took 70 % of the per-finger CPU time at 16 MHz and 61 % at 300 MHz in this run. Run side by side with the 6-slice merged netlist of commit 0cab677, by hand at commit 96b42f6 with the same deck, so that both saw the same load, the 4-slice merged netlist took 28.2 and 27.1 s against 32.6 and 33.6 s (0.83 times), with the same pulse counts. The same merged 16 MHz run took 38.8 s in `make budget` beside other work, so CPU times here move by about 40 % with the machine's load, and the projection below takes the loaded figures.
+
+Three smaller probes time the items that are not busy transients, at tt on the merged netlist:
+
+| Probe | What it runs | CPU (s) |
+|---|---|---|
+| `idle` | the same circuit with `en` low and the carrier running, 1.5 us at a 10 ns largest step | 9.7 |
+| `codes_merged` | the group of eight with `a` held, a `.dc` sweep of its `sel` over 34 points | 1.0 |
+| `codes_rc` | the same sweep on the units as signoff extracts them for the primitives, with wire resistance | 5.0 |
 
 ## Projection
 
-The rate per simulated ns is scaled from the probe of commit 5dcb8a6, which was not run again for the 4-slice legs, by the ratio of instances, which assumes that the cost grows linearly with the instance count. The busy transients are the plan's window, short burst, the two burst faults and the 300 MHz stretch, 31.8 us in all. The plan's estimates for power-down (10 CPU-minutes), the code sweep with mismatch (15) and the halved-segment fault (3) are kept as they stand, because they are operating points or quiet transients that this probe does not measure.
+The driver's merged netlist is counted from the drawn cells: 16 full units (448 instances), five group drivers of 24 (the 2-unit and 4-unit drivers are not drawn and are taken as the others), the re-timer (85), seven shifters (84) and about 30 for the buffer tree, which is not drawn, so about 770 instances against 369 in the probe. Each item is the probe's rate per simulated ns, scaled by 2.08 for the instance ratio, times the item's simulated time and runs. Linear scaling in the instance count is taken because the added instances are units and group drivers that switch with every edge. The rates are 0.092 s per ns at 16 MHz and 0.61 s per ns at 300 MHz at the defaults, and 0.040 and 0.31 with `trtol` 30. The extractor is Magic through `signoff extract`, capacitance only, merged by `lattx.merge`, the gear method, KLU and one thread.
 
-| Case | Rate (s per ns) | Busy transients (CPU-min) | With the other items (CPU-min) |
-|---|---|---|---|
-| R and C, 1 ns step, one instance per finger (as extracted today) | 0.44 | 232 | 260 |
-| C only, 1 ns step, one instance per finger | 0.23 | 124 | 152 |
-| C only, 1 ns step, fingers merged | 0.14 | 73 | 101 |
-| C only, 1 ns step, fingers merged, legs of 3 slices (estimate) | 0.12 | 66 | 94 |
+| Item | Runs | Basis | CPU-min, defaults | CPU-min, as planned |
+|---|---|---|---|---|
+| window, 3.5 us | 5 corners | 16 MHz rate | 56.0 | 24.0 (`trtol` 30) |
+| 300 MHz stretch, 190 ns | 5 corners | 300 MHz rate | 20.1 | 10.2 (`trtol` 30) |
+| short burst, 0.6 us | 5 corners | 16 MHz rate | 9.6 | 9.6 |
+| no-clamp and no-re-timing faults, the short burst again | 2 x 5 corners | 16 MHz rate | 19.2 | 19.2 |
+| power-down, 1.5 us at a 10 ns step | 5 corners | `idle` | 1.7 | 1.7 |
+| code sweep, 32 points | 5 corners and 20 samples | `codes_merged`, scaled by 3.1 for the group's 248 instances | 1.3 | 1.3 |
+| `codes_rc`, 32 points | 5 corners | `codes_rc`, scaled by 3.1; the buses will add resistors | 1.2 | 1.2 |
+| halved-segment fault, the code sweep | 5 corners and 20 samples | as the code sweep | 1.3 | 1.3 |
+| DRC of the driver | 1 | 55 CPU-s for one unit, times 16 | 14.7 | 14.7 |
+| extraction of the driver, in the build and in signoff's match | 2 | 8.0 CPU-s for one unit, 3.0 for the group of eight and 2.5 for the re-timer, times 16, 5 and 1, and 1 for each shifter | 5.1 | 5.1 |
+| LVS of the driver | 1 | 12.9 CPU-s for one unit and the group of eight together, times 16 | 3.4 | 3.4 |
+| layout faults (halved segment, no clamp, no re-timing): build, extraction and LVS of each | 3 | 3 CPU-min of build each, and the two lines above | 34.5 | 34.5 |
+| `make merged` and `make second` | 1 | measured | 3.0 | 3.0 |
+| the rest of CI: install, build, tests, `make pex`, rings and the primitives' sign-off | 1 | clean-clone run of commit e95c1bb | 35.5 | 35.5 |
+| all | | | 207 | 165 |
 
-Every case is above the 90 CPU-minutes, so the driver as drawn today could not be signed off in CI. The row stands in `signoff/pending` as `lattx:budget:driver_simulation`.
+The extraction, LVS and DRC lines are measured on the 4-slice unit (`signoff extract benches/c_only.toml`, and `signoff run --only lvs` and `--only drc` on a configuration of the unit and the group of eight, timed with `/usr/bin/time` at commit 96b42f6 on 2026-12-20 while a sign-off run shared the machine) and scaled by the unit count, which is a linear estimate, not a measurement of the driver. The build of a fault's copy is not measured. `make merged` took 94 CPU-s at commit 0cab677, and `make second` 84 CPU-s at commit 96b42f6.
 
-## Levers
+As planned, with `trtol` 30 on the window and the 300 MHz stretch and the defaults elsewhere, the driver's CI run comes to about 165 CPU-minutes, within the 200 but above the 120 the project aims at. At the defaults throughout it comes to about 207, above the 200, so the window and the stretch need their larger `trtol`. On the per-finger netlist the busy transients alone would take about 151 CPU-minutes and the whole run about 253, so the merged netlist is needed as well. The busy transients are 63 of the 165, the layout faults 35 and the driver's DRC 15, and the window is still the largest simulation item. The next levers are fewer sequential stages where that also shortens turn-off, and a short-burst bench at `trtol` 30 if its second simulation of the turn-on and turn-off times agrees within 20 ps at every corner, which this probe shows to be marginal. The projection is redone from the schematic's benches and again from the first extracted driver. Until then `lattx:budget:driver_simulation` stays in `signoff/pending`.
 
-The plan names three levers, in order: fewer and wider fingers, C-only extraction for the driver with one wire-R run of the peak row at ss_hot kept in the characterisation, and a larger maximum step on the window bench.
-
-- C-only extraction is measured here and halves the rate (0.53 times with a 1 ns step). It is the lever that comes next, because it needs no redrawing.
-- Merging the fingers of a slice would give another 0.58 times. signoff simulates Magic's netlist, which keeps one device per finger, unless the cell's `extracted` setting names a netlist of the project's own. A klayout-pex netlist extracted with device combination switched on would serve, once its LVS matches and it holds half of Magic's capacitance.
-- Fewer, wider fingers: the legs now have 4 slices instead of 6, which the table above counts. Legs of 3 slices (2 x 160 um pull-up and 2 x 88 um pull-down fingers, one 56 um ballast per slice) would bring the merged driver to about 600 instances and the projection to about 94 CPU-minutes. The ballast would then carry 61 mA per segment at ff_cold (4/3 of the 46.0 mA of run `W3/ff_cold` of the output-stage study).
-- A larger maximum step gives almost nothing beyond 1 ns, because the edges set the timepoints.
-
-With all three, the projection reaches about the allowed 90 CPU-minutes and no margin is left, so the budget is rebalanced again from the first extracted driver.
-
-## The vddl logic and the primitives' own benches
-
-The re-timer (85 MOS) and the seven level shifters (12 MOS each) add 169 PSP instances to the driver. Only the four code-bit shifters stand still during a burst.
+## The primitives' own benches
 
 The clean-clone CI run of commit 32d6391 on 2026-12-20 (`HOME=$(mktemp -d) bash .ci/run` on this 8-core machine) took 18 min 21 s of wall time and 55.7 CPU-minutes in all, of which `make check` took 894 s of wall time. `.ci/run` prints the table below at its end with `python3 -m lattx.bench_times build/signoff/primitives/spec`. Each figure is the wall time of one ngspice run, from its deck to its log, summed over the corners and samples of the bench. signoff ran at most 8 runs at once, one thread each, so the figures approach CPU seconds on a machine that nothing else loads.
 
@@ -93,7 +139,7 @@ To compare them with the first drawn re-timer, each of its benches was also time
 
 The re-timer's benches now take 22 CPU-minutes, 44 % of the 50 they took before, with the new `retimer_order` bench included. The window bench holds 15.4 us of simulated time per corner instead of 104.2 us, and `retimer`, with five re-timers and fifteen shifters over 2.2 us, is now the dearest of them.
 
-## The 4-slice leg
+### The 4-slice leg
 
 The full leg now has 4 slices instead of 6 (output-stage study, section Chosen leg), which removes 16 PSP instances from each full unit. The two benches that hold full legs were timed by their CPU time, user and system of `signoff sim signoff/primitives.toml BENCH` over the five corners, measured with `/usr/bin/time` on this machine on 2026-12-20. The 4-slice figures come from the working tree at commit e86ffc6, and the 6-slice ones from a copy of commit e95c1bb built and run right after them. Other work shared the machine meanwhile.
 
