@@ -60,7 +60,7 @@ The figures are from `make second` at commit 96b42f6 on 2026-12-20 (`build/budge
 | 300 MHz | merged | `reltol` 4e-3 | 58.4 | 2.030 | 46 / 43 | 8.34 | yes |
 | 300 MHz | merged | trapezoidal | 72.1 | 2.013 | 46 / 43 | 8.34 | yes |
 
-The figures are from `make budget` at commit 96b42f6 on 2026-12-20 (`build/budget/summary.txt`), run with six runs at a time while a sign-off run shared the machine. The merged netlist at the defaults agrees in both bursts, within 5.5 ps and 3.1 ps of turn-off. `trtol` 100 fails in both. `trtol` 30, `reltol` 4e-3 and the trapezoidal method agree or miss by at most 1.6 ps past the 20 ps of turn-off, and their turn-off differences of 2.7 to 21.6 ps show that the turn-off row's 20 ps is where they part from the defaults. In the first run of the same probes, on the 6-slice legs at commit 0cab677, merged `trtol` 30 missed at 300 MHz by 21.7 ps and merged `reltol` 4e-3 at 16 MHz by 22.4 ps. The count and the narrowest pulse agreed with the defaults in every setting but `trtol` 100, within 0.37 % of the period. So a bench whose rows are counts and pulse widths (the window and the 300 MHz stretch) can take `trtol` 30 once its own second simulation agrees, and the short burst, whose turn-on and turn-off rows are times, stays at the defaults.
+The figures are from `make budget` at commit 96b42f6 on 2026-12-20 (`build/budget/summary.txt`), run with six runs at a time while a sign-off run shared the machine. The comparisons were made again on the same runs at commit 6d6ca45, whose Makefile waits for the reference run before it compares. The merged netlist at the defaults agrees in both bursts, within 5.5 ps and 3.1 ps of turn-off. `trtol` 100 fails in both. `trtol` 30, `reltol` 4e-3 and the trapezoidal method agree or miss by at most 1.6 ps past the 20 ps of turn-off, and their turn-off differences of 2.7 to 21.6 ps show that the turn-off row's 20 ps is where they part from the defaults. In the first run of the same probes, on the 6-slice legs at commit 0cab677, merged `trtol` 30 missed at 300 MHz by 21.7 ps and merged `reltol` 4e-3 at 16 MHz by 22.4 ps. The count and the narrowest pulse agreed with the defaults in every setting but `trtol` 100, within 0.37 % of the period. So a bench whose rows are counts and pulse widths (the window and the 300 MHz stretch) can take `trtol` 30 once its own second simulation agrees, and the short burst, whose turn-on and turn-off rows are times, stays at the defaults.
 
 At 300 MHz the group of eight gives 46 and 43 half-cycles at a quarter of vdd instead of 48 and 48, and its narrowest is 8.5 % of the period, because the units' gate chains are skewed to open fast and close slowly for power-down and cannot follow a 1.67 ns half-period. The 300 MHz rows are stretch rows (`lattx:stretch:op300`).
 
