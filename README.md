@@ -15,9 +15,16 @@ Two commands cover the work:
 | Command | What it does |
 |---|---|
 | `make` | builds every layout and netlists every schematic with the default sizes |
-| `make check` | runs the tests and the guard-ring check (`make rings`), then `signoff run` on every configuration |
+| `make check` | runs the tests, the guard-ring check (`make rings`) and the second simulation of the merged netlists (`make second`), then `signoff run` on every configuration |
 
 The tests read the cells with their default sizes from `build/gds/` and run the generator only for other sizes, bad parameters and sample cells. A test fails when its cell is missing there or older than a generator source, so run `make` before you call pytest alone.
+
+Two targets of the check can be run alone:
+
+| Command | What it does |
+|---|---|
+| `make merged` | extracts the unit, the group drivers, the re-timer and the 4x shifters with capacitance only and merges their parallel devices into `build/merged/` |
+| `make second` | runs the group bench on the per-finger and the merged netlists at tt and ss_cold and fails when they differ (`doc/ci_budget.md`) |
 
 Three more targets serve the design work and are not part of CI's check:
 
@@ -25,7 +32,7 @@ Three more targets serve the design work and are not part of CI's check:
 |---|---|
 | `make study` | the output-stage sizing study of `doc/output_stage_study.md` |
 | `make pex` | extracts `output_leg_full` with klayout-pex into `build/pex/` (capacitance only unless `PEX_MODE=RC`) |
-| `make budget` | times the extracted group of eight units for `doc/ci_budget.md` |
+| `make budget` | times the re-timer and shifters driving the merged and per-finger group of eight at 16 MHz and 300 MHz with five solver settings, for `doc/ci_budget.md` |
 
 CI runs `.ci/run`, which installs what it uses (klayout-pex in its own environment under `build/kpex-venv`), runs `make`, `make pex` and `make check` and prints the open items.
 
