@@ -67,10 +67,10 @@ def generate(name, slices, pullup_width, pullup_length, pulldown_width, pulldown
     centres = [first + index * pitch + pitch // 2 for index in range(slices)]
     bounds = [first + index * pitch for index in range(slices + 1)]
     bounds[-1] = width - METAL_EDGE
-    clamp_slot = (METAL_EDGE, first - SPACE // 2)
 
     # Keep the wide-metal space between drain columns once the last one passes 10 um.
     gap = WIDE_SPACE if bounds[-1] - bounds[-2] > WIDE_METAL else SPACE
+    clamp_slot = (METAL_EDGE, first - gap // 2)
     slots = [(bounds[i] + gap // 2, bounds[i + 1] - (gap // 2 if i < slices - 1 else 0))
              for i in range(slices)]
 
@@ -128,16 +128,18 @@ def generate(name, slices, pullup_width, pullup_length, pulldown_width, pulldown
     clamp_drains = _strips(design, clamp_device, clamp_fingers)
     well_metal = draw.box_of(well_tap.pins["TAP"])
     substrate_metal = draw.box_of(substrate_tap.pins["TAP"])
-    for index, (left, right) in enumerate(_gaps(clamp_drains + up_drains, width)):
+    for index, span in enumerate(_gaps(clamp_drains + up_drains, width)):
         top = clamp_top if index < len(clamp_drains) else gate_row
         metal_top = clamp_top if index <= len(clamp_drains) else gate_row
-        draw.rect(design, "Metal1", left, well_metal[1], right, metal_top)
-        for metal in ("Metal2", "Metal3"):
-            draw.rect(design, metal, left, vdd_band[1], right, top)
-    for left, right in _gaps(down_drains, width, first):
-        draw.rect(design, "Metal1", left, down_bottom, right, substrate_metal[3])
-        for metal in ("Metal2", "Metal3"):
-            draw.rect(design, metal, left, down_bottom, right, vss_band[0])
+        for left, right in _split(*span):
+            draw.rect(design, "Metal1", left, well_metal[1], right, metal_top)
+            for metal in ("Metal2", "Metal3"):
+                draw.rect(design, metal, left, vdd_band[1], right, top)
+    for span in _gaps(down_drains, width, first):
+        for left, right in _split(*span):
+            draw.rect(design, "Metal1", left, down_bottom, right, substrate_metal[3])
+            for metal in ("Metal2", "Metal3"):
+                draw.rect(design, metal, left, down_bottom, right, vss_band[0])
     clamp_box = draw.box_of(clamp_device.pins["ACTIVE"])
 
     # gate straps, all reaching the left side
@@ -166,7 +168,7 @@ def generate(name, slices, pullup_width, pullup_length, pulldown_width, pulldown
             draw.rect(design, metal, slot[0], head[1], slot[1], down_top)
         draw.via(design, "Metal3", "Metal4", slot[0], head[1], slot[1], head[3])
         draw.via(design, "Metal4", "Metal5", slot[0], head[1], slot[1], head[3])
-        outs.append((slot, head[1] - 2 * SPACE))
+        outs.append((slot, head[1] - max(2 * SPACE, gap)))
     for metal in ("Metal4", "Metal5"):
         draw.rect(design, metal, clamp_slot[0], region_bottom, clamp_slot[1], clamp_top)
     draw.via(design, "Metal4", "Metal5", clamp_slot[0], region_bottom, clamp_slot[1],
@@ -278,3 +280,14 @@ def _gaps(drains, width, left_edge=METAL_EDGE):
     edges = [left_edge] + [edge for span in drains for edge in span] + [width - METAL_EDGE]
     return [(left + (SPACE if index else 0), right - (SPACE if index < len(drains) else 0))
             for index, (left, right) in enumerate(zip(edges[0::2], edges[1::2]))]
+
+
+def _split(left, right):
+    """Split a source strap wider than 10 um down the middle.
+
+    A wide strap would need the wide-metal space to the drain stacks beside it.
+    """
+    if right - left <= WIDE_METAL:
+        return [(left, right)]
+    middle = draw.snap((left + right - SPACE) // 2)
+    return [(left, middle), (middle + SPACE, right)]
