@@ -50,7 +50,7 @@ CELLS["output_leg_quarter"] = (output_leg.generate,
 CELLS["output_leg_full"] = (output_leg.generate,
                             {"slices": 4, "pullup_width": 120.0, "pullup_length": 0.4,
                              "pulldown_width": 66.0, "pulldown_length": 0.8,
-                             "ballast_width": 42.0, "ballast_length": 10.1,
+                             "ballast_width": 54.0, "ballast_length": 13.06,
                              "clamp_fingers": 4, "clamp_width": 45.0, "clamp_length": 0.45})
 
 # Working sizes of the chain test cells

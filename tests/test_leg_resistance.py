@@ -1,6 +1,8 @@
 """Extracted leg resistance against a hand calculation."""
 
 import csv
+import json
+import math
 import os
 import re
 import shutil
@@ -17,14 +19,23 @@ WIDTH_OFFSET_UM = 0.006
 
 # full leg as drawn
 SLICES = 4
-BALLAST_WIDTH_UM = 42.0
-BALLAST_LENGTH_UM = 10.1
+BALLAST_WIDTH_UM = 54.0
+BALLAST_LENGTH_UM = 13.06
+
+# largest slice current while a burst runs, study run W3/ff_cold
+SLICE_MA = 46.0
 
 
 def ballast_ohm():
     """Sheet resistance times squares plus both heads."""
     width = BALLAST_WIDTH_UM + WIDTH_OFFSET_UM
     return SHEET_OHM * BALLAST_LENGTH_UM / width + 2 * HEAD_OHM_UM / BALLAST_WIDTH_UM
+
+
+def head_contacts(width_um, tech):
+    """Contacts across a ballast head, as the kit's rppd cell counts them."""
+    pitch = tech["Cnt_a"] + tech["Cnt_b"]
+    return math.floor((width_um - 2 * tech["Cnt_d"] + tech["Cnt_b"] + tech["epsilon2"]) / pitch)
 
 
 def switch_ohm(tmp_path):
@@ -58,8 +69,20 @@ def extracted_ohm():
 
 
 def test_ballast_hand_calculation_matches_kit_formula():
-    # 260 ohm/sq over 10.1 / 42.006 squares plus 2 x 0.83 ohm of heads
-    assert ballast_ohm() == pytest.approx(64.18, abs=0.05)
+    # 260 ohm/sq over 13.06 / 54.006 squares plus 2 x 0.65 ohm of heads
+    assert ballast_ohm() == pytest.approx(64.17, abs=0.05)
+
+
+def test_ballast_contacts_carry_the_slice_current():
+    path = os.path.join(kit_env()["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python",
+                        "sg13g2_pycell_lib", "sg13g2_tech.json")
+    with open(path) as handle:
+        tech = json.load(handle)["techParams"]
+    contacts = head_contacts(BALLAST_WIDTH_UM, tech)
+    # the kit rates each contact at 0.3 mA
+    limit_ma = contacts * float(tech["rppdG2_ikspec"].rstrip("m"))
+    print(f"{contacts} contacts, {limit_ma:.1f} mA against {SLICE_MA} mA")
+    assert limit_ma >= SLICE_MA * 1.02
 
 
 def test_full_leg_pullup_against_hand_calculation(tmp_path, built):

@@ -23,8 +23,8 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 360 -170 0 0 {name=RBALLAST[3:0]
-w=42e-6
-l=10.1e-6
+w=54e-6
+l=13.06e-6
 model=rppd
 body=vss
 spiceprefix=X
