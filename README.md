@@ -65,14 +65,14 @@ In a transistor row the gates are strapped on Metal1 above the device, and the s
 
 The sizes are the outlines printed by `make layout` on 2026-12-20. The four LV rows pass DRC and LVS in `signoff run signoff/primitives.toml --only drc,lvs` of the same day.
 
-A slice of the output leg is a pull-up `sg13_hv_pmos`, a pull-down `sg13_hv_nmos` and one `rppd` ballast segment (b 0) from their shared drain to the output. The clamp `sg13_hv_pmos` ties the output to vdd. The quarter leg has a quarter of the full leg's conductance, not a quarter of its slices, so that every finger stays at 40 um or more.
+A slice of the output leg is a pull-up `sg13_hv_pmos`, a pull-down `sg13_hv_nmos` and one `rppd` ballast segment (b 0) from their shared drain to the output. The clamp `sg13_hv_pmos` ties the output to vdd. The quarter leg has a quarter of the full leg's conductance, not a quarter of its slices, so that every finger stays at 40 um or more. The full leg's ballast is 54 um wide so that the contacts across each of its ends carry the slice current at the kit's 0.3 mA per contact (output-stage study, section Supply and ballast current).
 
 | Cell | Slices | Pull-up per slice | Pull-down per slice | Ballast per slice | Clamp | Size (um) |
 |---|---|---|---|---|---|---|
-| `output_leg_full` | 4 | 2 x 120 um, L 0.40 um | 2 x 66 um, L 0.8 um | 42 um by 10.1 um | 4 x 45 um, L 0.45 um | 44.0 x 250.3 |
+| `output_leg_full` | 4 | 2 x 120 um, L 0.40 um | 2 x 66 um, L 0.8 um | 54 um by 13.06 um | 4 x 45 um, L 0.45 um | 56.0 x 262.2 |
 | `output_leg_quarter` | 2 | 2 x 60 um, L 0.40 um | 2 x 40 um, L 0.8 um | 21 um by 10.1 um | 2 x 40 um, L 0.45 um | 23.0 x 139.7 |
 
-From the bottom up, the leg holds the stack of ballasts under the `out` plate on TopMetal1, the vdd strap with its well tap, the pull-ups with the clamp at their left, the pull-downs and the vss strap with its substrate tap. The vdd and vss straps (Metal2 and Metal3, pins on Metal3) run across the whole cell width, so legs placed side by side join them. The gate straps `gp` and `gn` lie between the pull-ups and the pull-downs, and `gc` lies above the clamp. All three are on Metal1 and reach the left side only. Each slice's drain runs on Metal4 and Metal5 from its pull-down, over its pull-up, down to its own ballast head. The Metal1 of each ballast head and foot is carried 4 um in over the body, under its Metal2 and Metal3 strap, so that it holds rows of Via1 along the whole ballast width. In the full leg the `out` plate would be wider than TopMetal1 may be without a slit, so it is drawn as two bands of two ballasts each, 2 um apart, and the segment unit's output straps follow those bands. The leg's own rows (on-resistance, clamp resistance, resistance spread and leakage) are in `signoff/primitives.toml`.
+From the bottom up, the leg holds the stack of ballasts under the `out` plate on TopMetal1, the vdd strap with its well tap, the pull-ups with the clamp at their left, the pull-downs and the vss strap with its substrate tap. The vdd and vss straps (Metal2 and Metal3, pins on Metal3) run across the whole cell width, so legs placed side by side join them. The gate straps `gp` and `gn` lie between the pull-ups and the pull-downs, and `gc` lies above the clamp. All three are on Metal1 and reach the left side only. Each slice's drain runs on Metal4 and Metal5 from its pull-down, over its pull-up, down to its own ballast head. The Metal1 of each ballast head and foot is carried 4 um in over the body, under its Metal2 and Metal3 strap, so that it holds rows of Via1 along the whole ballast width. In the full leg the `out` plate would be wider than TopMetal1 may be without a slit, so it is drawn as four bands, one over each ballast, 2 um apart, and the segment unit's output straps follow those bands. Drain columns wider than 10 um keep the 0.6 um wide-metal space, and a source strap between two slices that would be wider than 10 um is split down the middle. The leg's own rows (on-resistance, clamp resistance, resistance spread and leakage) are in `signoff/primitives.toml`.
 
 ## Logic stages
 
@@ -136,12 +136,12 @@ The segment unit stacks leg p under a mirrored leg n, so that their vss straps m
 
 | Cell | Leg | Size (um) | MOS in the extracted netlist |
 |---|---|---|---|
-| `segment_unit_full` | `output_leg_full` | 55.06 x 502.00 | 52 |
+| `segment_unit_full` | `output_leg_full` | 67.06 x 525.68 | 52 |
 | `segment_unit_quarter` | `output_leg_quarter` | 33.48 x 280.72 | |
 | `group_driver_1` | | 29.90 x 37.98 | |
 | `group_driver_8` | | 46.90 x 87.98 | 50 |
 
-The sizes are the outlines printed by `make layout` on 2026-12-20, and the device counts come from `signoff extract signoff/primitives.toml segment_unit_full group_driver_8` of the same day, which keeps one device per drawn finger. All four cells pass DRC and LVS in `signoff run signoff/primitives.toml` of that day.
+The sizes are the outlines printed by `make layout` on 2026-12-20 (the full unit's at commit f9a82e1, with 54 um ballasts), and the device counts come from `signoff extract signoff/primitives.toml segment_unit_full group_driver_8` of the same day, which keeps one device per drawn finger. All four cells pass DRC and LVS in `signoff run signoff/primitives.toml` of that day.
 
 ## Transistor-level cells
 
