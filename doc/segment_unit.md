@@ -53,21 +53,21 @@ The ring-back figure starts at the 90 % crossing, so a clean edge gives 0.1. The
 
 ## Results
 
-These are the worst figures of `signoff run signoff/primitives.toml` at commit aef9ee5 (2026-12-20, SIGNOFF OPEN with only the pending LVS rows of the tap rows and guard rings open), over the five corners, with the full units built on the 4-slice leg.
+These are the worst figures of `signoff run signoff/primitives.toml` at commit f9a82e1 (2026-12-20, build folder `build/signoff/primitives`, SIGNOFF OPEN with only the pending LVS rows of the tap rows and guard rings open), over the five corners, with the full units built on the 4-slice leg with 54 um ballasts. The full unit is 67.06 um by 525.68 um. The last two columns give the worst figures of the same rows in the sign-off run at commit aef9ee5, whose full unit had 42 um ballasts and was 55.06 um by 502.00 um.
 
-| Row | Group of one | Group of eight | Quarter unit |
-|---|---|---|---|
-| turn-off from `b` | 0.833 ns (ss_hot) | 0.834 ns (ss_hot) | 0.620 ns (ss_hot) |
-| turn-off from `clamp` | 0.370 ns (ss_hot) | 0.378 ns (ss_hot) | 0.287 ns (ss_hot) |
-| gap | 0 | 0 | 0 |
-| smallest dead time | 0.139 ns (ff_cold) | 0.139 ns (ff_cold) | 0.112 ns (ff_cold) |
-| largest dead time | 0.797 ns (ss_hot) | 0.736 ns (ss_hot) | 0.485 ns (ss_hot) |
-| ring-back | 0.1 | 0.1 | 0.1 |
-| crowbar charge | 0.021 pC (ff_hot) | 0.020 pC (ff_hot) | 0.013 pC (ff_hot) |
-| quiet | 2.21 ns (ss_hot) | 2.21 ns (ss_hot) | 1.71 ns (ss_hot) |
-| leakage | 20.9 nA (ff_hot) | 166.1 nA (ff_hot) | 7.30 nA (ff_hot) |
+| Row | Group of one | Group of eight | Quarter unit | Group of one, 42 um | Group of eight, 42 um |
+|---|---|---|---|---|---|
+| turn-off from `b` | 0.834 ns (ss_hot) | 0.835 ns (ss_hot) | 0.620 ns (ss_hot) | 0.833 ns | 0.834 ns |
+| turn-off from `clamp` | 0.370 ns (ss_hot) | 0.378 ns (ss_hot) | 0.287 ns (ss_hot) | 0.370 ns | 0.378 ns |
+| gap | 0 | 0 | 0 | 0 | 0 |
+| smallest dead time | 0.136 ns (ff_cold) | 0.135 ns (ff_cold) | 0.112 ns (ff_cold) | 0.139 ns | 0.139 ns |
+| largest dead time | 0.783 ns (ss_hot) | 0.724 ns (ss_hot) | 0.485 ns (ss_hot) | 0.797 ns | 0.736 ns |
+| ring-back | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |
+| crowbar charge | 0.019 pC (ff_hot) | 0.020 pC (ff_hot) | 0.013 pC (ff_hot) | 0.021 pC | 0.020 pC |
+| quiet | 2.25 ns (ss_hot) | 2.26 ns (ss_hot) | 1.71 ns (ss_hot) | 2.21 ns | 2.21 ns |
+| leakage | 20.9 nA (ff_hot) | 166.1 nA (ff_hot) | 7.30 nA (ff_hot) | 20.9 nA | 166.1 nA |
 
-The two groups differ by at most 0.026 ns (ss_hot). The clamp conducts 0.3 to 0.5 ns before the last bridge device lets go, so the gap is 0 at every corner and the clamp and the pull-down of leg p overlap briefly at the closing edge. The same run gives the 3-stage chain 0.75 ns and 4.74 ns and the 5-stage chain 0.98 ns and 5.47 ns for the fast and the slow edge at ss_hot, and 0.76 nA and 2.28 nA of leakage at ff_hot.
+The quarter unit keeps its leg, and its figures equal those of the run at commit aef9ee5. The two groups differ by at most 0.026 ns (ss_hot). The clamp conducts 0.3 to 0.5 ns before the last bridge device lets go, so the gap is 0 at every corner and the clamp and the pull-down of leg p overlap briefly at the closing edge. The same run gives the 3-stage chain 0.75 ns and 4.75 ns and the 5-stage chain 0.98 ns and 5.42 ns for the fast and the slow edge at ss_hot, and 0.76 nA and 2.28 nA of leakage at ff_hot.
 
 The 4-slice leg has 120 um pull-up and 66 um pull-down fingers, and the kit's model puts the gate resistance of each finger into the simulation. In an AC probe at tt, run by hand on 2026-12-20 and not kept in the project, a 2 x 120 um pull-up showed 520 ohm at its gate against 352 ohm for the 2 x 80 um pull-up of the 6-slice leg, and about 250 ps of gate time constant against 110 ps. The slower gates moved the rows little. Against the sign-off run of the main branch on 2026-12-20 with the 6-slice leg (report of 19:09, leg, unit and bench files of commit e95c1bb), the smallest dead time fell from 0.157 to 0.139 ns, the quiet time rose from 2.13 to 2.21 ns, the turn-off from `b` moved by at most 0.016 ns at any corner, and the largest dead time fell from 0.802 to 0.797 ns. The quarter unit's timing figures moved by at most 0.008 ns.
 
