@@ -47,7 +47,7 @@ The plan names three levers, in order: fewer and wider fingers, C-only extractio
 
 - C-only extraction is measured here and halves the rate (0.53 times with a 1 ns step). It is the lever that comes next, because it needs no redrawing.
 - Merging the fingers of a slice would give another 0.58 times. signoff simulates Magic's netlist, which keeps one device per finger, unless the cell's `extracted` setting names a netlist of the project's own. A klayout-pex netlist extracted with device combination switched on would serve, once its LVS matches and it holds half of Magic's capacitance.
-- Fewer, wider fingers: the legs now have 4 slices instead of 6, which the table above counts. Legs of 3 slices (2 x 160 um pull-up and 2 x 88 um pull-down fingers, one 56 um ballast per slice) would bring the merged driver to about 600 instances and the projection to about 94 CPU-minutes. The ballast would then carry 61 mA per segment at ff_cold (4/3 of the 46.0 mA of run `W3/ff_cold` of the output-stage study).
+- Fewer, wider fingers: the legs now have 4 slices instead of 6, which the table above counts. Legs of 3 slices (2 x 160 um pull-up and 2 x 88 um pull-down fingers, one 72 um ballast per slice) would bring the merged driver to about 600 instances and the projection to about 94 CPU-minutes. The ballast would then carry 61 mA per segment at ff_cold (4/3 of the 46.0 mA of run `W3/ff_cold` of the output-stage study).
 - A larger maximum step gives almost nothing beyond 1 ns, because the edges set the timepoints.
 
 With all three, the projection reaches about the allowed 90 CPU-minutes and no margin is left, so the budget is rebalanced again from the first extracted driver.
@@ -97,9 +97,11 @@ The re-timer's benches now take 22 CPU-minutes, 44 % of the 50 they took before,
 
 The full leg now has 4 slices instead of 6 (output-stage study, section Chosen leg), which removes 16 PSP instances from each full unit. The two benches that hold full legs were timed by their CPU time, user and system of `signoff sim signoff/primitives.toml BENCH` over the five corners, measured with `/usr/bin/time` on this machine on 2026-12-20. The 4-slice figures come from the working tree at commit e86ffc6, and the 6-slice ones from a copy of commit e95c1bb built and run right after them. Other work shared the machine meanwhile.
 
-| Bench | Commit e95c1bb, 6 slices (s) | Commit e86ffc6, 4 slices (s) |
-|---|---|---|
-| `group` | 299 | 229 |
-| `output_leg` | 20 | 25 |
+| Bench | Commit e95c1bb, 6 slices (s) | Commit e86ffc6, 4 slices (s) | Commit f9a82e1, 4 slices with 54 um ballasts (s) |
+|---|---|---|---|
+| `group` | 299 | 229 | 277 |
+| `output_leg` | 20 | 25 | 32 |
 
 The group bench, with nine full units, takes 23 % less CPU time. The output-leg bench solves operating points only and took 5 s more. The whole `signoff run signoff/primitives.toml` at commit aef9ee5 took 7 min 16 s of wall time and 1,771 CPU-seconds.
+
+The last column was measured in the same way in the working tree at commit f9a82e1, whose full leg has 54 um ballasts instead of 42 um ones and is 56.0 um by 262.2 um. The netlists hold the same devices. The runs at commit e86ffc6 were not repeated alongside, and other work loaded the machine, so the rise of 21 % for `group` cannot be split between the larger leg and the load. The whole `signoff run signoff/primitives.toml` at commit f9a82e1 took 9 min 8 s of wall time and 2,226 CPU-seconds.
