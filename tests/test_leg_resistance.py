@@ -11,6 +11,7 @@ import subprocess
 import pytest
 
 from conftest import ROOT, kit_env
+from lattx import cells
 
 # rppd at tt: sheet resistance and contact resistance per head, from the kit's model card
 SHEET_OHM = 260.0
@@ -78,7 +79,7 @@ def test_ballast_contacts_carry_the_slice_current():
                         "sg13g2_pycell_lib", "sg13g2_tech.json")
     with open(path) as handle:
         tech = json.load(handle)["techParams"]
-    contacts = head_contacts(BALLAST_WIDTH_UM, tech)
+    contacts = head_contacts(cells.CELLS["output_leg_full"][1]["ballast_width"], tech)
     # the kit rates each contact at 0.3 mA
     limit_ma = contacts * float(tech["rppdG2_ikspec"].rstrip("m"))
     print(f"{contacts} contacts, {limit_ma:.1f} mA against {SLICE_MA} mA")
