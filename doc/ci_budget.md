@@ -60,7 +60,7 @@ The figures are from `make second` at commit 96b42f6 on 2026-12-20 (`build/budge
 | 300 MHz | merged | `reltol` 4e-3 | 58.4 | 2.030 | 46 / 43 | 8.34 | yes |
 | 300 MHz | merged | trapezoidal | 72.1 | 2.013 | 46 / 43 | 8.34 | yes |
 
-The figures are from `make budget` at commit 96b42f6 on 2026-12-20 (`build/budget/summary.txt`), run with six runs at a time while a sign-off run shared the machine. The comparisons were made again on the same runs at commit 6d6ca45, whose Makefile waits for the reference run before it compares. The merged netlist at the defaults agrees in both bursts, within 5.5 ps and 3.1 ps of turn-off. `trtol` 100 fails in both. `trtol` 30, `reltol` 4e-3 and the trapezoidal method agree or miss by at most 1.6 ps past the 20 ps of turn-off, and their turn-off differences of 2.7 to 21.6 ps show that the turn-off row's 20 ps is where they part from the defaults. In the first run of the same probes, on the 6-slice legs at commit 0cab677, merged `trtol` 30 missed at 300 MHz by 21.7 ps and merged `reltol` 4e-3 at 16 MHz by 22.4 ps. The count and the narrowest pulse agreed with the defaults in every setting but `trtol` 100, within 0.37 % of the period. So a bench whose rows are counts and pulse widths (the window and the 300 MHz stretch) can take `trtol` 30 once its own second simulation agrees, and the short burst, whose turn-on and turn-off rows are times, stays at the defaults.
+The figures are from `make budget` at commit 96b42f6 on 2026-12-20 (`build/budget/summary.txt`), run with six runs at a time while a sign-off run shared the machine. The comparisons were made again on the same runs at commit 6d6ca45, whose Makefile waits for the reference run before it compares. The legs of these runs have 42 um ballasts. The ballasts were widened to 54 um afterwards (commit f9a82e1), which adds wiring capacitance to each slice but no instance, and `make budget` was not run again on them. The merged netlist at the defaults agrees in both bursts, within 5.5 ps and 3.1 ps of turn-off. `trtol` 100 fails in both. `trtol` 30, `reltol` 4e-3 and the trapezoidal method agree or miss by at most 1.6 ps past the 20 ps of turn-off, and their turn-off differences of 2.7 to 21.6 ps show that the turn-off row's 20 ps is where they part from the defaults. In the first run of the same probes, on the 6-slice legs at commit 0cab677, merged `trtol` 30 missed at 300 MHz by 21.7 ps and merged `reltol` 4e-3 at 16 MHz by 22.4 ps. The count and the narrowest pulse agreed with the defaults in every setting but `trtol` 100, within 0.37 % of the period. So a bench whose rows are counts and pulse widths (the window and the 300 MHz stretch) can take `trtol` 30 once its own second simulation agrees, and the short burst, whose turn-on and turn-off rows are times, stays at the defaults.
 
 At 300 MHz the group of eight gives 46 and 43 half-cycles at a quarter of vdd instead of 48 and 48, and its narrowest is 8.5 % of the period, because the units' gate chains are skewed to open fast and close slowly for power-down and cannot follow a 1.67 ns half-period. The 300 MHz rows are stretch rows (`lattx:stretch:op300`).
 
@@ -143,9 +143,11 @@ The re-timer's benches now take 22 CPU-minutes, 44 % of the 50 they took before,
 
 The full leg now has 4 slices instead of 6 (output-stage study, section Chosen leg), which removes 16 PSP instances from each full unit. The two benches that hold full legs were timed by their CPU time, user and system of `signoff sim signoff/primitives.toml BENCH` over the five corners, measured with `/usr/bin/time` on this machine on 2026-12-20. The 4-slice figures come from the working tree at commit e86ffc6, and the 6-slice ones from a copy of commit e95c1bb built and run right after them. Other work shared the machine meanwhile.
 
-| Bench | Commit e95c1bb, 6 slices (s) | Commit e86ffc6, 4 slices (s) |
-|---|---|---|
-| `group` | 299 | 229 |
-| `output_leg` | 20 | 25 |
+| Bench | Commit e95c1bb, 6 slices (s) | Commit e86ffc6, 4 slices (s) | Commit f9a82e1, 4 slices with 54 um ballasts (s) |
+|---|---|---|---|
+| `group` | 299 | 229 | 277 |
+| `output_leg` | 20 | 25 | 32 |
 
 The group bench, with nine full units, takes 23 % less CPU time. The output-leg bench solves operating points only and took 5 s more. The whole `signoff run signoff/primitives.toml` at commit aef9ee5 took 7 min 16 s of wall time and 1,771 CPU-seconds.
+
+The last column was measured in the same way in the working tree at commit f9a82e1, whose full leg has 54 um ballasts instead of 42 um ones and is 56.0 um by 262.2 um. The netlists hold the same devices. The runs at commit e86ffc6 were not repeated alongside, and other work loaded the machine, so the rise of 21 % for `group` cannot be split between the larger leg and the load. The whole `signoff run signoff/primitives.toml` at commit f9a82e1 took 9 min 8 s of wall time and 2,226 CPU-seconds.
