@@ -217,7 +217,22 @@ The table gives the cuts of one slice, counted by `python3 -m lattx.measure.leg_
 | ballast foot | Via4 under the foot strap | 369, 576, 819, 1,100 | 0.125 mA at most | 360, 498, 634, 840 | 186 to 440 | 0.165 mA at most |
 | ballast foot | TopVia1 under the foot strap | 105, 165, 225, 285 | 0.44 mA at most | 91, 125, 190, 205 | 44 to 104 | 0.70 mA at most |
 
-The output columns run on up to the TopMetal1 bands with TopVia1 along their whole free length, so the foot's current also reaches TopVia1 beyond its own strap. **Kit ratings (to be written):** the kit's current ratings of the contact bar, of Via1 to Via4 and of TopVia1 for a 3 us pulse at the burst duty go in this place, with the margin of each row of the table against them.
+The output columns run on up to the TopMetal1 bands with TopVia1 along their whole free length, so the foot's current also reaches TopVia1 beyond its own strap.
+
+The kit rates contacts, vias and metals for DC current over 11 years at 105 C (IHP SG13G2 open source process specification, section Maximum Current Densities), and the `rppd` body at 1.2 mA per micron of width (section Rppd). It gives no rule for short pulses or for a duty cycle. The slice is therefore held against the DC ratings at the peak current of a burst, which is conservative, because a slice carries that current for at most a 3 us pulse at a duty of 3e-5. A contact is rated at 0.3 mA, each of Via1 to Via4 at 0.4 mA, TopVia1 at 1.4 mA and Metal2 to Metal5 at 2 mA per micron of width. The kit rates no contact bar. Its own `rppd` cell code counts the contacts that would fit across a head at the contact pitch and allows 0.3 mA for each, which for the 54 um ballast is 158 contacts and 47.4 mA. That count sets the ballast width. The 42 um ballast gave 123 contacts and 36.9 mA, below the slice current.
+
+| Cut or wire | Rating | Worst load at 46.0 mA | Margin |
+|---|---|---|---|
+| ballast head and foot, contacts at the pitch | 158 x 0.3 mA, 47.4 mA | 46.0 mA | 2.9 % |
+| ballast body, 54 um | 1.2 mA per um, 64.8 mA | 46.0 mA | 29 % |
+| pull-down drain contacts | 0.3 mA | 0.237 mA | 21 % |
+| pull-down drain Via1 to Via4 | 0.4 mA | 0.286 mA | 28 % |
+| ballast head Via3 and Via4 | 0.4 mA | 0.200 mA | 50 % |
+| ballast foot Via4 | 0.4 mA | 0.125 mA | 69 % |
+| ballast foot TopVia1 | 1.4 mA | 0.44 mA | 69 % |
+| drain column, Metal4 and Metal5, 10.9 um each | 2 mA per um on each, 43.6 mA | 46.0 mA | -5.5 % |
+
+The drain column misses at peak. Between the switches and the ballast head a slice's current runs on its Metal4 and Metal5 column alone, because the column crosses the vdd band, and two 10.9 um layers are rated at 43.6 mA. The last slice's 13.5 um column is rated at 54 mA and meets it. The miss stands only where the DC rating is applied to the 3 us peak, since a slice's current averaged over the burst duty is about 1.4 uA. It is left to the project's current-density check, which is not written yet (`lattx:check:electromigration` in `signoff/pending`), together with the source straps and the supply bands, which this table does not cover. The quarter leg, a test cell that the driver does not use, keeps its 21 um ballasts, which hold 61 contacts at the pitch (18.3 mA), and no bench drives it at a slice current of that size.
 
 ### Six-slice leg (W1)
 
@@ -266,4 +281,4 @@ The sizings are in `benches/study/sizing_C1.inc` to `sizing_C5.inc`, `sizing_W1.
 - Transients. Only settled DC states were solved, so the clamp hand-over, the flyback, turn-on and turn-off are not covered.
 - Self-heating of the ballast, which the kit model leaves off, and the temperature rise during a burst.
 - The skewed corners sf and fs, and the halved-segment fault.
-- Current density in the drawn slice wiring. A W3 segment carries up to 46.0 mA while a burst runs (`W3/ff_cold`), and section Extracted leg counts the contacts and vias that carry it, but apart from the contacts at the ballast ends nothing here holds them against the kit's electromigration limits yet.
+- Current density in the source straps and supply bands. Section Slice wiring holds the cuts, the ballast and the drain columns of one slice against the kit's DC ratings at the burst's peak current, and the drain columns miss by 5.5 %.
