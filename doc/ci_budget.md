@@ -24,14 +24,14 @@ The counts are those of `make budget` at commit 96b42f6 (`build/budget/summary.t
 
 | Figure | tt, per finger | tt, merged | ss_cold, per finger | ss_cold, merged |
 |---|---|---|---|---|
-| plateau (V) | 3.0187 | 3.0187 | 2.7251 | 2.7251 |
-| turn-off from `b` (ns) | 0.5507 | 0.5518 | 0.5707 | 0.5696 |
+| plateau (V) | 3.0188 | 3.0188 | 2.7251 | 2.7251 |
+| turn-off from `b` (ns) | 0.5509 | 0.5518 | 0.5705 | 0.5695 |
 | gap (ns) | 0 | 0 | 0 | 0 |
-| smallest dead time (ns) | 0.3554 | 0.3592 | 0.3857 | 0.3894 |
-| largest dead time (ns) | 0.4959 | 0.4937 | 0.5305 | 0.5303 |
-| CPU (s) | 26.9 | 14.4 | 27.9 | 14.5 |
+| smallest dead time (ns) | 0.3547 | 0.3574 | 0.3842 | 0.3881 |
+| largest dead time (ns) | 0.4922 | 0.4894 | 0.5248 | 0.5255 |
+| CPU (s) | 37.6 | 24.1 | 39.5 | 25.3 |
 
-The figures are from `make second` at commit 96b42f6 on 2026-12-20 (`build/budget/second.txt`). The largest difference is 3.8 ps, and the merged netlist takes 53 % of the per-finger CPU time. The same comparison on the 6-slice legs of commit 0cab677 gave at most 5.4 ps and equal plateaus.
+The figures are from `make second` at commit 94da579 on 2026-12-20 (`build/budget/second.txt`), with the 54 um ballasts. The largest difference is 3.9 ps, and the merged netlist takes 64 % of the per-finger CPU time in this run. The same comparison gave at most 3.8 ps with the 42 um ballasts at commit 96b42f6 (26.9 and 14.4 s at tt), and at most 5.4 ps with the 6-slice legs of commit 0cab677, with equal plateaus each time.
 
 ## Probes
 
