@@ -80,6 +80,8 @@ def parse_device(line, where):
     keyed = words[first_key:]
     if any("=" not in word for word in keyed):
         raise MergeError(f"{where}: a parameter stands before the model: {line}")
+    if len(positional) < 3:
+        raise MergeError(f"{where}: an instance needs a name, nets and a model: {line}")
     model = positional[-1]
     if model not in MOS_MODELS + RESISTOR_MODELS:
         return None

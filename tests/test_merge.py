@@ -102,8 +102,10 @@ def test_continuation_lines_are_joined():
                                   "X0 out gp vdd vdd sg13_hv_pmos w=eighty l=0.4u",
                                   "X0 out gp vdd vdd sg13_hv_pmos l=0.4u",
                                   "X0 out gp w=80u vdd vdd sg13_hv_pmos l=0.4u",
+                                  "X0 w=80u", "X0",
                                   "garbled line"],
-                         ids=["nets", "empty", "number", "width", "order", "unknown"])
+                         ids=["nets", "empty", "number", "width", "order", "bare", "name",
+                              "unknown"])
 def test_garbled_line_fails(line):
     with pytest.raises(merge.MergeError) as error:
         merge.merge(netlist(finger(1), line))
