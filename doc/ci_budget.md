@@ -93,39 +93,39 @@ The driver's merged netlist is counted from the drawn cells: 16 full units (448 
 | LVS of the driver | 1 | 12.9 CPU-s for one unit and the group of eight together, times 16 | 3.4 | 3.4 |
 | layout faults (halved segment, no clamp, no re-timing): build, extraction and LVS of each | 3 | 3 CPU-min of build each, and the two lines above | 34.5 | 34.5 |
 | `make merged` and `make second` | 1 | measured | 3.0 | 3.0 |
-| the rest of CI: install, build, tests, `make pex`, rings and the primitives' sign-off | 1 | clean-clone run of commit e95c1bb | 35.5 | 35.5 |
-| all | | | 207 | 165 |
+| the rest of CI: install, build, tests, `make pex`, rings and the primitives' sign-off | 1 | clean-clone run of commit d9c7b0f, less `make merged` and `make second` | 45.3 | 45.3 |
+| all | | | 217 | 175 |
 
 The extraction, LVS and DRC lines are measured on the 4-slice unit (`signoff extract benches/c_only.toml`, and `signoff run --only lvs` and `--only drc` on a configuration of the unit and the group of eight, timed with `/usr/bin/time` at commit 96b42f6 on 2026-12-20 while a sign-off run shared the machine) and scaled by the unit count, which is a linear estimate, not a measurement of the driver. The build of a fault's copy is not measured. `make merged` took 94 CPU-s at commit 0cab677, and `make second` 84 CPU-s at commit 96b42f6.
 
-As planned, with `trtol` 30 on the window and the 300 MHz stretch and the defaults elsewhere, the driver's CI run comes to about 165 CPU-minutes, within the 200 but above the 120 the project aims at. At the defaults throughout it comes to about 207, above the 200, so the window and the stretch need their larger `trtol`. On the per-finger netlist the busy transients alone would take about 151 CPU-minutes and the whole run about 253, so the merged netlist is needed as well. The busy transients are 63 of the 165, the layout faults 35 and the driver's DRC 15, and the window is still the largest simulation item. The next levers are fewer sequential stages where that also shortens turn-off, and a short-burst bench at `trtol` 30 if its second simulation of the turn-on and turn-off times agrees within 20 ps at every corner, which this probe shows to be marginal. The projection is redone from the schematic's benches and again from the first extracted driver. Until then `lattx:budget:driver_simulation` stays in `signoff/pending`.
+As planned, with `trtol` 30 on the window and the 300 MHz stretch and the defaults elsewhere, the driver's CI run comes to about 175 CPU-minutes, within the 200 but above the 120 the project aims at. At the defaults throughout it comes to about 217, above the 200, so the window and the stretch need their larger `trtol`. On the per-finger netlist the busy transients alone would take about 151 CPU-minutes and the whole run about 263, so the merged netlist is needed as well. The busy transients are 63 of the 175, the rest of today's CI 45, the layout faults 35 and the driver's DRC 15, and the window is still the largest simulation item. The next levers are fewer sequential stages where that also shortens turn-off, and a short-burst bench at `trtol` 30 if its second simulation of the turn-on and turn-off times agrees within 20 ps at every corner, which this probe shows to be marginal. The projection is redone from the schematic's benches and again from the first extracted driver. Until then `lattx:budget:driver_simulation` stays in `signoff/pending`.
 
 ## The primitives' own benches
 
-The clean-clone CI run of commit 32d6391 on 2026-12-20 (`HOME=$(mktemp -d) bash .ci/run` on this 8-core machine) took 18 min 21 s of wall time and 55.7 CPU-minutes in all, of which `make check` took 894 s of wall time. `.ci/run` prints the table below at its end with `python3 -m lattx.bench_times build/signoff/primitives/spec`. Each figure is the wall time of one ngspice run, from its deck to its log, summed over the corners and samples of the bench. signoff ran at most 8 runs at once, one thread each, so the figures approach CPU seconds on a machine that nothing else loads.
+The clean-clone CI run of commit d9c7b0f on 2026-12-20 (`HOME=$(mktemp -d) bash .ci/run` on this 8-core machine) took 16 min 4 s of wall time and 48.3 CPU-minutes in all, user and system time of `.ci/run` under `/usr/bin/time`, of which `make check` took 809 s of wall time. `.ci/run` prints the table below at its end with `python3 -m lattx.bench_times build/signoff/primitives/spec`. Each figure is the wall time of one ngspice run, from its deck to its log, summed over the corners and samples of the bench. signoff ran at most 8 runs at once, one thread each, so the figures approach CPU seconds on a machine that nothing else loads.
 
 | Bench | Runs | Seconds | Per run |
 |---|---|---|---|
-| `retimer` | 5 | 678 | 136 |
-| `group` | 5 | 521 | 104 |
-| `retimer_window` | 5 | 404 | 81 |
-| `powerdown` | 5 | 154 | 31 |
-| `retimer_order` | 25 | 147 | 5.9 |
-| `retimer_clear` | 25 | 92 | 3.7 |
-| `retimer_burst` | 5 | 78 | 15.6 |
-| `chain` | 5 | 43 | 8.7 |
+| `retimer` | 5 | 646 | 129 |
+| `retimer_window` | 5 | 305 | 61 |
+| `group` | 5 | 247 | 49 |
+| `retimer_order` | 25 | 137 | 5.5 |
+| `retimer_clear` | 25 | 82 | 3.3 |
+| `retimer_burst` | 5 | 57 | 11.4 |
+| `powerdown` | 5 | 54 | 10.8 |
 | `retimer_powerdown` | 5 | 34 | 6.7 |
-| `quarter` | 5 | 26 | 5.2 |
-| `matched_pair` | 20 | 25 | 1.2 |
-| `output_leg` | 5 | 18 | 3.5 |
-| `level_shifter` | 5 | 17 | 3.3 |
+| `matched_pair` | 20 | 21 | 1.1 |
+| `chain` | 5 | 19 | 3.8 |
+| `quarter` | 5 | 16 | 3.2 |
 | `current_mirror` | 20 | 14 | 0.7 |
-| `level_shifter_supplies` | 5 | 9 | 1.8 |
-| all | 145 | 2260 | 15.6 |
+| `level_shifter` | 5 | 12 | 2.4 |
+| `level_shifter_supplies` | 5 | 7 | 1.4 |
+| `output_leg` | 5 | 5 | 1.0 |
+| all | 145 | 1655 | 11.4 |
 
-The re-timer's benches take 1433 s of this, 24 minutes.
+The re-timer's benches take 1260 s of this, 21 minutes. In the clean-clone run of commit 32d6391, with the 6-slice legs, the same benches took 2260 s in all, the group bench 521 s and the re-timer's 1433 s.
 
-To compare them with the first drawn re-timer, each of its benches was also timed by its CPU time, user and system of `signoff sim signoff/primitives.toml BENCH` with all its corners and samples, measured with `/usr/bin/time` one bench after another on this machine on 2026-12-20. The earlier figures come from a checkout of commit f53b650, the later ones from the working tree at commit 32d6391, whose cells equal those of the CI run.
+To compare them with the first drawn re-timer, each of its benches was also timed by its CPU time, user and system of `signoff sim signoff/primitives.toml BENCH` with all its corners and samples, measured with `/usr/bin/time` one bench after another on this machine on 2026-12-20. The earlier figures come from a checkout of commit f53b650, the later ones from the working tree at commit 32d6391, whose cells equal those of the clean-clone run of that commit.
 
 | Bench | Commit f53b650 (s) | Commit 32d6391 (s) |
 |---|---|---|
