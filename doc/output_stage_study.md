@@ -232,7 +232,7 @@ The kit rates contacts, vias and metals for DC current over 11 years at 105 C (I
 | ballast foot TopVia1 | 1.4 mA | 0.44 mA | 69 % |
 | drain column, Metal4 and Metal5, 10.9 um each | 2 mA per um on each, 43.6 mA | 46.0 mA | -5.5 % |
 
-The drain column misses at peak. Between the switches and the ballast head a slice's current runs on its Metal4 and Metal5 column alone, because the column crosses the vdd band, and two 10.9 um layers are rated at 43.6 mA. The last slice's 13.5 um column is rated at 54 mA and meets it. The miss stands only where the DC rating is applied to the 3 us peak, since a slice's current averaged over the burst duty is about 1.4 uA. It is left to the project's current-density check, which is not written yet (`lattx:check:electromigration` in `signoff/pending`), together with the source straps and the supply bands, which this table does not cover. The quarter leg, a test cell that the driver does not use, keeps its 21 um ballasts, which hold 61 contacts at the pitch (18.3 mA), and no bench drives it at a slice current of that size.
+The drain column misses at peak. Between the switches and the ballast head a slice's current runs on its Metal4 and Metal5 column alone, because the column crosses the vdd band, and two 10.9 um layers (measured on the drawn leg of commit f9a82e1 in build/gds) are rated at 43.6 mA. The last slice's 13.5 um column is rated at 54 mA and meets it. The miss stands only where the DC rating is applied to the 3 us peak, since a slice's current averaged over the burst duty is about 1.4 uA. It is left to the project's current-density check, which is not written yet (`lattx:check:electromigration` in `signoff/pending`), together with the source straps and the supply bands, which this table does not cover. The quarter leg, a test cell that the driver does not use, keeps its 21 um ballasts, which hold 61 contacts at the pitch (18.3 mA), and no bench drives it at a slice current of that size.
 
 ### Six-slice leg (W1)
 
