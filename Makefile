@@ -16,7 +16,7 @@ include build/circuits.mk
 CELLS := hv_nmos_row_2 hv_nmos_row_16 hv_pmos_row_2 hv_pmos_row_16 \
          lv_nmos_row_2 lv_nmos_row_16 lv_pmos_row_2 lv_pmos_row_16 \
          output_leg_quarter output_leg_full tapered_chain_3 tapered_chain_5 \
-         group_driver_1 group_driver_8 segment_unit_quarter segment_unit_full \
+         group_driver_1 group_driver_2 group_driver_4 group_driver_8 buffer_tree segment_unit_quarter segment_unit_full \
          substrate_tap_row_4 substrate_tap_row_32 well_tap_row_4 well_tap_row_32 \
          substrate_guard_ring_10x10 substrate_guard_ring_60x30 \
          nwell_guard_ring_10x10 nwell_guard_ring_60x30 \
@@ -59,6 +59,9 @@ xschem/tapered_chain_%.sch xschem/tapered_chain_%.sym: $(VIEW_SOURCES) lattx/pri
 xschem/group_driver_%.sch xschem/group_driver_%.sym: $(VIEW_SOURCES)
 	$(PYTHON) lattx/schematic.py group_driver_$*
 
+xschem/buffer_tree.sch xschem/buffer_tree.sym &: $(VIEW_SOURCES)
+	$(PYTHON) lattx/schematic.py buffer_tree
+
 xschem/segment_unit_%.sch xschem/segment_unit_%.sym: $(VIEW_SOURCES) xschem/output_leg_%.sym
 	$(PYTHON) lattx/schematic.py segment_unit_$*
 
@@ -92,8 +95,8 @@ build/pex/output_leg_full.extractor: build/gds/.stamp build/netlist/output_leg_f
 # Extract with capacitance only through signoff (Magic) and merge the parallel devices, for the
 # driver and the budget probes. klayout-pex 0.6.12 cannot serve here: its LVS runs with device
 # combination off, and with combination on it found no rppd in segment_unit_full.
-MERGED_CELLS := segment_unit_full group_driver_1 group_driver_8 enable_retimer \
-                level_shifter_4x level_shifter_4x_high
+MERGED_CELLS := segment_unit_full group_driver_1 group_driver_2 group_driver_4 group_driver_8 \
+                buffer_tree enable_retimer level_shifter_4x level_shifter_4x_high
 
 merged: $(MERGED_CELLS:%=build/merged/%.spice)
 	signoff run benches/merged.toml --only pex

@@ -155,6 +155,14 @@ def group_sheet(name):
     return sheet.text()
 
 
+def tree_sheet(name):
+    title = "Buffer tree of a, b, clamp and the code bits to the five group drivers"
+    sheet = _Sheet(title, "the stage tables in lattx/stages.py")
+    sheet.ports(TREE_PORTS)
+    sheet.gates(cells.TREES[name]())
+    return sheet.text()
+
+
 def circuit_sheet(circuit):
     """Flat sheet of a transistor-level cell, one column of the table after another."""
     sections = len(circuit.sections)
@@ -235,6 +243,8 @@ UNIT_PORTS = [(port, "in" if port in ("pu_p", "pd_p_b", "pu_n", "pd_n_b", "cl") 
               for port in stages.UNIT_PORTS]
 GROUP_PORTS = [(port, "in" if port in ("a", "b", "clamp", "sel") else
                 "inout" if port in ("vdd", "vss") else "out") for port in stages.GROUP_PORTS]
+TREE_PORTS = [(port, "in" if port in stages.TREE_INPUTS else
+               "inout" if port in ("vdd", "vss") else "out") for port in stages.TREE_PORTS]
 
 
 def views(name):
@@ -245,6 +255,8 @@ def views(name):
         return unit_sheet(name), UNIT_PORTS
     if name in cells.GROUPS:
         return group_sheet(name), GROUP_PORTS
+    if name in cells.TREES:
+        return tree_sheet(name), TREE_PORTS
     if name in cells.CIRCUITS:
         return circuit_sheet(cells.CIRCUITS[name]), list(cells.CIRCUITS[name].ports)
     raise KeyError(name)
@@ -254,7 +266,8 @@ def main(argv):
     if argv[1:] == ["--rules"]:
         sys.stdout.write(circuit_rules())
         return 0
-    known = list(cells.CHAINS) + list(cells.UNITS) + list(cells.GROUPS) + list(cells.CIRCUITS)
+    known = (list(cells.CHAINS) + list(cells.UNITS) + list(cells.GROUPS) + list(cells.TREES)
+             + list(cells.CIRCUITS))
     if len(argv) < 2 or any(name not in known for name in argv[1:]):
         print(f"usage: schematic.py CELL... (of {', '.join(known)}) or schematic.py --rules",
               file=sys.stderr)

@@ -91,13 +91,15 @@ GROUP_PER_UNIT = [
     nand2("gate_b", "b", "sel", "nb", [(10.0, STRONG_P), (2.0, STRONG_P)],
           [(6.0, WEAK_N), (6.0, STRONG_N)]),
     inverter("invert_clamp", "clamp", "ncl", (4.0, WEAK_P), (8.0, STRONG_N)),
+    inverter("delay_clamp_1", "ncl", "ncl_b", (8.0, STRONG_P), (1.0, WEAK_N)),
+    inverter("delay_clamp_2", "ncl_b", "ncl_d", (1.0, WEAK_P), (10.0, STRONG_N)),
     inverter("pre_pu_p", "na", "pu_p", (6.0, WEAK_P), (10.0, STRONG_N)),
-    nand2("pre_pd_p", "ncl", "na", "pd_p_b", [(20.0, STRONG_P), (20.0, STRONG_P)],
+    nand2("pre_pd_p", "ncl_d", "na", "pd_p_b", [(20.0, STRONG_P), (20.0, STRONG_P)],
           [(2.5, WEAK_N), (10.0, STRONG_N)]),
     inverter("pre_pu_n", "nb", "pu_n", (6.0, WEAK_P), (10.0, STRONG_N)),
-    nand2("pre_pd_n", "ncl", "nb", "pd_n_b", [(20.0, STRONG_P), (20.0, STRONG_P)],
+    nand2("pre_pd_n", "ncl_d", "nb", "pd_n_b", [(20.0, STRONG_P), (20.0, STRONG_P)],
           [(2.5, WEAK_N), (10.0, STRONG_N)]),
-    inverter("pre_cl", "ncl", "cl", (10.0, STRONG_P), (4.0, WEAK_N)),
+    inverter("pre_cl", "ncl", "cl", (4.0, STRONG_P), (4.0, WEAK_N)),
 ]
 
 
@@ -108,3 +110,55 @@ def group(units):
 
 UNIT_PORTS = ["outp", "outn", "pu_p", "pd_p_b", "pu_n", "pd_n_b", "cl", "vdd", "vss"]
 GROUP_PORTS = ["a", "b", "clamp", "sel", "pu_p", "pd_p_b", "pu_n", "pd_n_b", "cl", "vdd", "vss"]
+
+
+# Buffer tree: a, b, clamp and the code bits from their level shifters to the five group
+# drivers. The groups hold 1, 1, 2, 4 and 8 units; the first is always selected, and code
+# bit i selects group i + 1.
+GROUP_SIZES = (1, 1, 2, 4, 8)
+
+# Idle: a, b low and clamp high. Each signal has a trunk inverter and one branch inverter a
+# group, whose widths are per unit of the group, so that every branch has the same delay.
+TREE_TRUNK = {
+    "a": ((16.0, STRONG_P), (4.0, WEAK_N)),
+    "b": ((16.0, STRONG_P), (4.0, WEAK_N)),
+    "clamp": ((6.0, WEAK_P), (8.0, STRONG_N)),
+}
+TREE_BRANCH_PER_UNIT = {
+    "a": ((2.0, WEAK_P), (4.0, STRONG_N)),
+    "b": ((2.0, WEAK_P), (4.0, STRONG_N)),
+    "clamp": ((8.0, STRONG_P), (2.0, WEAK_N)),
+}
+# The code bits are static, so both devices of each stage are long and narrow: either may
+# hold the supply in power-down.
+TREE_CODE = ((2.0, WEAK_P), (1.0, WEAK_N))
+CODE_BITS = 4
+
+
+def tree_output(signal, group):
+    return f"{signal}{group}"
+
+
+def buffer_tree():
+    """Stages of the buffer tree, signal by signal, each trunk before its branches."""
+    gates = []
+    for signal, trunk in TREE_TRUNK.items():
+        inner = f"{signal}_t"
+        gates.append(inverter(f"trunk_{signal}", signal, inner, *trunk))
+        (p_width, p_length), (n_width, n_length) = TREE_BRANCH_PER_UNIT[signal]
+        for group, units in enumerate(GROUP_SIZES):
+            gates.append(inverter(f"branch_{signal}{group}", inner, tree_output(signal, group),
+                                  (round(p_width * units, 3), p_length),
+                                  (round(n_width * units, 3), n_length)))
+    for bit in range(CODE_BITS):
+        inner = f"code{bit}_b"
+        gates.append(inverter(f"code{bit}_first", f"code{bit}", inner, *TREE_CODE))
+        gates.append(inverter(f"code{bit}_last", inner, tree_output("sel", bit + 1), *TREE_CODE))
+    return gates
+
+
+TREE_INPUTS = ["a", "b", "clamp"] + [f"code{bit}" for bit in range(CODE_BITS)]
+TREE_OUTPUTS = ([tree_output(signal, group) for signal in TREE_TRUNK
+                 for group in range(len(GROUP_SIZES))]
+                + [tree_output("sel", bit + 1) for bit in range(CODE_BITS)])
+TREE_PORTS = TREE_INPUTS + TREE_OUTPUTS + ["vdd", "vss"]

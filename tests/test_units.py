@@ -21,11 +21,13 @@ GROUP_SIZES = {
     "gate_a": ([(10.0, 0.4), (2.0, 0.4)], [(6.0, 0.6), (6.0, 0.45)]),
     "gate_b": ([(10.0, 0.4), (2.0, 0.4)], [(6.0, 0.6), (6.0, 0.45)]),
     "invert_clamp": ([(4.0, 1.0)], [(8.0, 0.45)]),
+    "delay_clamp_1": ([(8.0, 0.4)], [(1.0, 0.6)]),
+    "delay_clamp_2": ([(1.0, 1.0)], [(10.0, 0.45)]),
     "pre_pu_p": ([(6.0, 1.0)], [(10.0, 0.45)]),
     "pre_pd_p": ([(20.0, 0.4), (20.0, 0.4)], [(2.5, 0.6), (10.0, 0.45)]),
     "pre_pu_n": ([(6.0, 1.0)], [(10.0, 0.45)]),
     "pre_pd_n": ([(20.0, 0.4), (20.0, 0.4)], [(2.5, 0.6), (10.0, 0.45)]),
-    "pre_cl": ([(10.0, 0.4)], [(4.0, 0.6)]),
+    "pre_cl": ([(4.0, 0.4)], [(4.0, 0.6)]),
 }
 
 
@@ -48,7 +50,7 @@ def expected_gates(gates):
     return found
 
 
-@pytest.mark.parametrize("units", [1, 8])
+@pytest.mark.parametrize("units", [1, 2, 4, 8])
 def test_group_table_scales_every_width(units):
     gates = stages.group(units)
     print([gate.name for gate in gates])
@@ -60,7 +62,7 @@ def test_group_table_scales_every_width(units):
             assert (found.width, found.length) == pytest.approx((wanted[0] * units, wanted[1]))
             assert found.fingers == math.ceil(found.width / 40 - 1e-9)
     plan = logic.check([gate.stage for gate in gates])
-    assert len(plan) == 8
+    assert len(plan) == 10
 
 
 def test_group_nets():
@@ -68,8 +70,10 @@ def test_group_nets():
     print(nets)
     assert nets["gate_a"] == {"a": "a", "b": "sel", "out": "na"}
     assert nets["gate_b"] == {"a": "b", "b": "sel", "out": "nb"}
-    assert nets["pre_pd_p"] == {"a": "ncl", "b": "na", "out": "pd_p_b"}
-    assert nets["pre_pd_n"] == {"a": "ncl", "b": "nb", "out": "pd_n_b"}
+    assert nets["delay_clamp_1"] == {"in": "ncl", "out": "ncl_b"}
+    assert nets["delay_clamp_2"] == {"in": "ncl_b", "out": "ncl_d"}
+    assert nets["pre_pd_p"] == {"a": "ncl_d", "b": "na", "out": "pd_p_b"}
+    assert nets["pre_pd_n"] == {"a": "ncl_d", "b": "nb", "out": "pd_n_b"}
     assert nets["pre_cl"] == {"in": "ncl", "out": "cl"}
     for gate in stages.group(1):
         if isinstance(gate.stage, logic.Nand2):
@@ -113,10 +117,11 @@ def test_group_links_join_every_net():
         for (other_track, other), other_ends in spans.items():
             if track == other_track and net != other:
                 assert max(ends) < min(other_ends) or max(other_ends) < min(ends)
-    assert tracks == 3
+    assert tracks == 4
 
 
-@pytest.mark.parametrize("name", ["group_driver_1", "group_driver_8", "segment_unit_full",
+@pytest.mark.parametrize("name", ["group_driver_1", "group_driver_2", "group_driver_4",
+                                  "group_driver_8", "buffer_tree", "segment_unit_full",
                                   "segment_unit_quarter", "tapered_chain_3"])
 def test_committed_views_are_generated(name):
     text, ports = schematic.views(name)
@@ -130,7 +135,9 @@ def test_committed_views_are_generated(name):
 
 
 @pytest.mark.parametrize("name, ports", [
-    ("group_driver_1", stages.GROUP_PORTS), ("group_driver_8", stages.GROUP_PORTS),
+    ("group_driver_1", stages.GROUP_PORTS), ("group_driver_2", stages.GROUP_PORTS),
+    ("group_driver_4", stages.GROUP_PORTS), ("group_driver_8", stages.GROUP_PORTS),
+    ("buffer_tree", stages.TREE_PORTS),
     ("segment_unit_full", stages.UNIT_PORTS), ("segment_unit_quarter", stages.UNIT_PORTS)])
 def test_symbol_pins_in_port_order(name, ports):
     _, found = schematic.views(name)
@@ -150,12 +157,12 @@ def sheet_devices(text):
     return found
 
 
-@pytest.mark.parametrize("units", [1, 8])
+@pytest.mark.parametrize("units", [1, 2, 4, 8])
 def test_group_sheet_devices(units):
     text, _ = schematic.views(f"group_driver_{units}")
     found = sheet_devices(text)
     print(found)
-    assert sum(found.values()) == 4 * 4 + 4 * 2
+    assert sum(found.values()) == 4 * 4 + 6 * 2
     wanted = collections.Counter()
     for gate in stages.group(units):
         for model, group in zip(("sg13_hv_pmos", "sg13_hv_nmos"), devices(gate)):
@@ -185,7 +192,8 @@ def drawn_cell(built, name):
     return layout, top, found
 
 
-@pytest.mark.parametrize("name", ["group_driver_1", "group_driver_8"])
+@pytest.mark.parametrize("name", ["group_driver_1", "group_driver_2", "group_driver_4",
+                                  "group_driver_8"])
 def test_group_layout(built, name):
     layout, top, found = drawn_cell(built, name)
     wanted = {port: PIN_LAYERS["Metal2"] for port in stages.GROUP_PORTS}
@@ -237,3 +245,51 @@ def test_unit_layout(built, name):
                                                              shape.text.x + 1, shape.text.y + 1)))
                 print(shape.text.string, piece.bbox())
                 assert piece.bbox().left == box.left and piece.bbox().right == box.right
+
+
+def test_tree_branches_scale_with_their_group():
+    gates = {gate.name: gate for gate in stages.buffer_tree()}
+    for signal in ("a", "b", "clamp"):
+        trunk = gates[f"trunk_{signal}"]
+        assert trunk.inputs == {"in": signal}
+        for group, units in enumerate(stages.GROUP_SIZES):
+            branch = gates[f"branch_{signal}{group}"]
+            print(branch.name, branch.stage)
+            assert branch.inputs == {"in": trunk.output}
+            assert branch.output == f"{signal}{group}"
+            (p_width, p_length), (n_width, n_length) = stages.TREE_BRANCH_PER_UNIT[signal]
+            assert branch.stage.pmos.width == pytest.approx(p_width * units)
+            assert branch.stage.nmos.width == pytest.approx(n_width * units)
+            assert (branch.stage.pmos.length, branch.stage.nmos.length) == (p_length, n_length)
+    for bit in range(stages.CODE_BITS):
+        assert gates[f"code{bit}_last"].output == f"sel{bit + 1}"
+
+
+def test_tree_idle_off_devices_are_long():
+    # a and b idle low and clamp idle high, so each stage's device that is off while idle is
+    # the long one; the code bits may idle either way
+    idle = {"a": False, "b": False, "clamp": True}
+    gates = {gate.name: gate for gate in stages.buffer_tree()}
+    for signal, high in idle.items():
+        for name, level in [(f"trunk_{signal}", not high)] + [
+                (f"branch_{signal}{group}", high) for group in range(len(stages.GROUP_SIZES))]:
+            stage = gates[name].stage
+            off = stage.nmos if level else stage.pmos
+            on = stage.pmos if level else stage.nmos
+            print(name, "output high" if level else "output low", off, on)
+            assert off.length >= (stages.WEAK_N if off is stage.nmos else stages.WEAK_P)
+            assert on.length < off.length
+    for bit in range(stages.CODE_BITS):
+        for step in ("first", "last"):
+            stage = gates[f"code{bit}_{step}"].stage
+            assert (stage.pmos.length, stage.nmos.length) == (stages.WEAK_P, stages.WEAK_N)
+
+
+def test_tree_layout(built):
+    layout, top, found = drawn_cell(built, "buffer_tree")
+    wanted = {port: PIN_LAYERS["Metal2"] for port in stages.TREE_PORTS}
+    wanted.update(vdd=PIN_LAYERS["Metal3"], vss=PIN_LAYERS["Metal3"])
+    assert found == wanted
+    gates = drawn_gates(layout, top)
+    print("drawn gates", dict(gates))
+    assert gates == expected_gates(stages.buffer_tree())

@@ -6,7 +6,7 @@ ROOT := ../..
 BUILD := $(ROOT)/build/budget
 MERGED := $(ROOT)/build/merged
 PYTHON ?= /usr/bin/python3
-CELLS := enable_retimer level_shifter_4x level_shifter_4x_high group_driver_1 group_driver_8 \
+CELLS := enable_retimer level_shifter_4x level_shifter_4x_high group_driver_1 group_driver_2 group_driver_4 group_driver_8 \
          segment_unit_full
 NETLISTS := finger merged
 BURSTS := 16m 300m

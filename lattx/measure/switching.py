@@ -312,51 +312,39 @@ def settled(wave, target, start, end):
 
 
 class Group:
-    """One group's unit, outputs and shoot-through replicas, from its --group field."""
+    """One group's unit, outputs and shoot-through replicas, from its --group or --unselected
+    field."""
 
-    def __init__(self, text):
+    def __init__(self, text, option="--group"):
         fields = text.split(":")
+        where = f"{option} {text}"
         if len(fields) != 7:
-            raise MeasureError(f"--group {text}: give NAME:UNIT:OUTP:OUTN:SHOOT_P:SHOOT_N:SCALE")
+            raise MeasureError(f"{where}: give NAME:UNIT:OUTP:OUTN:SHOOT_P:SHOOT_N:SCALE")
         self.name, self.unit, self.outp, self.outn, self.shoot_p, self.shoot_n, scale = fields
         if not NAME.fullmatch(self.name):
-            raise MeasureError(f"--group {text}: '{self.name}' is not a plain name")
-        self.scale = number(scale, f"--group {text}")
+            raise MeasureError(f"{where}: '{self.name}' is not a plain name")
+        self.scale = number(scale, where)
         if self.scale <= 0:
-            raise MeasureError(f"--group {text}: the scale must be positive")
+            raise MeasureError(f"{where}: the scale must be positive")
 
 
-def group_figures(table, burst, thresholds, group):
+def unit_devices(table, thresholds, unit):
+    """Pull-ups, pull-downs and clamp of a unit, read from its gate nets."""
     vdd = thresholds["vdd"]
-    unit = group.unit
     pull_up = {leg: Device(f"pull-up of leg {leg}", table.node(f"{unit}.gpu_{leg}"),
                            vdd - thresholds["vt_pu"], below=True) for leg in "pn"}
     pull_down = {leg: Device(f"pull-down of leg {leg}", table.node(f"{unit}.gpd_{leg}"),
                              thresholds["vt_pd"], below=False) for leg in "pn"}
     clamp = Device("clamp", table.node(f"{unit}.gcl"), vdd - thresholds["vt_cl"], below=True)
-    outp, outn = table.node(group.outp), table.node(group.outn)
-    shoot = {"p": table.wave(group.shoot_p), "n": table.wave(group.shoot_n)}
-    end = table.times[-1]
+    return pull_up, pull_down, clamp
 
-    # mid-burst edges of each leg, each with the edge after it
-    edges = {"p": burst.a_edges + [burst.clamp_rise], "n": burst.b_edges}
-    inputs = {"p": "a", "n": "b"}
-    dead, turnon, charge = [], [], []
-    for leg in "pn":
-        first = 1 if leg == "p" else 0
-        for index in range(first, first + len(burst.a_edges) - 1):
-            edge, following = edges[leg][index], edges[leg][index + 1]
-            rising = index % 2 == 0
-            outgoing, incoming = ((pull_down[leg], pull_up[leg]) if rising
-                                  else (pull_up[leg], pull_down[leg]))
-            stop, start = changeover(outgoing, incoming, edge, following, inputs[leg])
-            dead.append(start - stop)
-            if leg == "p" and rising:
-                turnon.append(start - edge)
-            window = shoot[leg].integral_abs(edge - SHOOT_BEFORE, edge + SHOOT_AFTER)
-            charge.append(window * group.scale / PC)
-    if not turnon:
-        raise MeasureError("the burst has no rising edge of a after its first")
+
+def closing_figures(table, burst, thresholds, group, pull_up, pull_down, clamp):
+    """Release of the bridge, clamp take-over, gap and quiet time at the closing edge."""
+    vdd = thresholds["vdd"]
+    unit = group.unit
+    outp, outn = table.node(group.outp), table.node(group.outn)
+    end = table.times[-1]
 
     # Take the release as the last bridge conduction after the closing edge, which also
     # catches a device that glitches on while b and clamp cross.
@@ -379,6 +367,54 @@ def group_figures(table, burst, thresholds, group):
     # gap per output, as the longest stretch with no device holding it
     gap = max(longest_gap([pull_up[leg], pull_down[leg], clamp], burst.closing, end)
               for leg in "pn")
+
+    # quiet outputs after the closing edge
+    difference = Wave(f"v({group.outp}) - v({group.outn})", table.times,
+                      [p - n for p, n in zip(outp.values, outn.values)])
+    targets = [(difference, 0.0), (outp, vdd), (outn, vdd)]
+    times = [settled(wave, target, burst.closing, end) for wave, target in targets]
+    if None in times:
+        quiet = end - burst.closing
+    else:
+        quiet = max(times) - burst.closing
+        if quiet <= 0:
+            raise MeasureError(f"the outputs are already quiet at the closing edge at "
+                               f"{ns(burst.closing)}")
+
+    return {
+        "turnoff_b_ns": (release - burst.closing) / NS,
+        "turnoff_clamp_ns": (last_start - burst.clamp_rise) / NS,
+        "gap_ns": gap / NS,
+        "quiet_ns": quiet / NS,
+    }
+
+
+def group_figures(table, burst, thresholds, group):
+    pull_up, pull_down, clamp = unit_devices(table, thresholds, group.unit)
+    outp, outn = table.node(group.outp), table.node(group.outn)
+    shoot = {"p": table.wave(group.shoot_p), "n": table.wave(group.shoot_n)}
+
+    # mid-burst edges of each leg, each with the edge after it
+    edges = {"p": burst.a_edges + [burst.clamp_rise], "n": burst.b_edges}
+    inputs = {"p": "a", "n": "b"}
+    dead, turnon, charge = [], [], []
+    for leg in "pn":
+        first = 1 if leg == "p" else 0
+        for index in range(first, first + len(burst.a_edges) - 1):
+            edge, following = edges[leg][index], edges[leg][index + 1]
+            rising = index % 2 == 0
+            outgoing, incoming = ((pull_down[leg], pull_up[leg]) if rising
+                                  else (pull_up[leg], pull_down[leg]))
+            stop, start = changeover(outgoing, incoming, edge, following, inputs[leg])
+            dead.append(start - stop)
+            if leg == "p" and rising:
+                turnon.append(start - edge)
+            window = shoot[leg].integral_abs(edge - SHOOT_BEFORE, edge + SHOOT_AFTER)
+            charge.append(window * group.scale / PC)
+    if not turnon:
+        raise MeasureError("the burst has no rising edge of a after its first")
+
+    closing = closing_figures(table, burst, thresholds, group, pull_up, pull_down, clamp)
 
     # plateau and ringback of each half-cycle
     difference = Wave(f"v({group.outp}) - v({group.outn})", table.times,
@@ -403,29 +439,80 @@ def group_figures(table, burst, thresholds, group):
             lowest = min(lowest, REACHED * plateau)
         returns.append(max(0.0, (plateau - lowest) / plateau))
 
-    # quiet outputs after the closing edge
-    targets = [(difference, 0.0), (outp, vdd), (outn, vdd)]
-    times = [settled(wave, target, burst.closing, end) for wave, target in targets]
-    if None in times:
-        quiet = end - burst.closing
-    else:
-        quiet = max(times) - burst.closing
-        if quiet <= 0:
-            raise MeasureError(f"the outputs are already quiet at the closing edge at "
-                               f"{ns(burst.closing)}")
-
     return {
-        "turnoff_b_ns": (release - burst.closing) / NS,
-        "turnoff_clamp_ns": (last_start - burst.clamp_rise) / NS,
-        "gap_ns": gap / NS,
+        "turnoff_b_ns": closing["turnoff_b_ns"],
+        "turnoff_clamp_ns": closing["turnoff_clamp_ns"],
+        "gap_ns": closing["gap_ns"],
         "dead_min_ns": min(dead) / NS,
         "dead_max_ns": max(dead) / NS,
         "turnon_ns": max(turnon) / NS,
         "shoot_pc": max(charge),
         "ringback_ratio": max(returns),
         "plateau_v": min(plateaus),
-        "quiet_ns": quiet / NS,
+        "quiet_ns": closing["quiet_ns"],
     }
+
+
+def unselected_figures(table, burst, thresholds, group):
+    """An unselected unit in a burst: both legs pull low from the start of the burst to the
+    closing edge, no pull-up ever conducts, and the clamp takes over at the closing edge."""
+    pull_up, pull_down, clamp = unit_devices(table, thresholds, group.unit)
+    shoot = {"p": table.wave(group.shoot_p), "n": table.wave(group.shoot_n)}
+    start, end = table.times[0], table.times[-1]
+
+    # time in which either pull-up conducts, over the whole data
+    spans = sorted((max(begin, start), min(stop, end)) for leg in "pn"
+                   for begin, stop in pull_up[leg].spans)
+    pullup_on, reach = 0.0, start
+    for begin, stop in spans:
+        pullup_on += max(0.0, stop - max(begin, reach))
+        reach = max(reach, stop)
+
+    # longest time a pull-down lets go between the first phase edge and the closing edge
+    pulldown_off = max(longest_gap([pull_down[leg]], burst.a_edges[0], burst.closing)
+                       for leg in "pn")
+
+    # crowbar charge of each leg at every phase edge, as for a selected unit
+    charge = [shoot[leg].integral_abs(edge - SHOOT_BEFORE, edge + SHOOT_AFTER)
+              * group.scale / PC for leg in "pn" for edge in burst.phase_edges[:-1]]
+
+    closing = closing_figures(table, burst, thresholds, group, pull_up, pull_down, clamp)
+    return {
+        "pullup_on_ns": pullup_on / NS,
+        "pulldown_off_ns": pulldown_off / NS,
+        "turnoff_b_ns": closing["turnoff_b_ns"],
+        "turnoff_clamp_ns": closing["turnoff_clamp_ns"],
+        "gap_ns": closing["gap_ns"],
+        "shoot_pc": max(charge),
+        "quiet_ns": closing["quiet_ns"],
+    }
+
+
+class Overlap:
+    """Clamp-to-pull-down replica currents of one leg pair, from an --overlap field."""
+
+    def __init__(self, text):
+        fields = text.split(":")
+        if len(fields) != 4:
+            raise MeasureError(f"--overlap {text}: give NAME:COLUMN_P:COLUMN_N:SCALE")
+        self.name, self.column_p, self.column_n, scale = fields
+        if not NAME.fullmatch(self.name):
+            raise MeasureError(f"--overlap {text}: '{self.name}' is not a plain name")
+        self.scale = number(scale, f"--overlap {text}")
+        if self.scale <= 0:
+            raise MeasureError(f"--overlap {text}: the scale must be positive")
+
+
+def overlap_figures(table, burst, overlap):
+    """Charge that flows from the clamp into the pull-downs of both legs of a unit, at the
+    start of the burst (up to the first phase edge) and at its close (to the end of data)."""
+    waves = [table.wave(overlap.column_p), table.wave(overlap.column_n)]
+    end = table.times[-1]
+    start = sum(wave.integral_abs(burst.clamp_fall - SHOOT_BEFORE, burst.a_edges[0])
+                for wave in waves)
+    close = sum(wave.integral_abs(burst.closing - SHOOT_BEFORE, end) for wave in waves)
+    return {"start_overlap_pc": start * overlap.scale / PC,
+            "close_overlap_pc": close * overlap.scale / PC}
 
 
 def figures(arguments):
@@ -434,14 +521,23 @@ def figures(arguments):
     period = number(arguments.period, "--period")
     if period <= 0:
         raise MeasureError("--period must be positive")
-    names = arguments.inputs.split(",")
-    if len(names) != 3 or not all(names):
+    inputs = arguments.inputs.split(",")
+    if len(inputs) != 3 or not all(inputs):
         raise MeasureError(f"--inputs {arguments.inputs}: give A,B,CLAMP")
     groups = [Group(text) for text in arguments.group]
-    if len({group.name for group in groups}) != len(groups):
+    unselected = [Group(text, "--unselected") for text in arguments.unselected]
+    overlaps = [Overlap(text) for text in arguments.overlap]
+    names = [group.name for group in groups + unselected]
+    if len(set(names)) != len(names):
         raise MeasureError("two groups share a name")
+    for overlap in overlaps:
+        if overlap.name not in names:
+            raise MeasureError(f"--overlap names {overlap.name}, which is no --group or "
+                               f"--unselected")
+    if len({overlap.name for overlap in overlaps}) != len(overlaps):
+        raise MeasureError("two --overlap fields name the same group")
 
-    burst = Burst(*(table.node(name) for name in names), thresholds["vdd"], period)
+    burst = Burst(*(table.node(name) for name in inputs), thresholds["vdd"], period)
     if table.times[-1] - burst.closing < AFTER_CLOSING:
         raise MeasureError(f"the data ends {ns(table.times[-1] - burst.closing)} after the "
                            f"closing edge, and {ns(AFTER_CLOSING)} are needed")
@@ -450,6 +546,12 @@ def figures(arguments):
     for group in groups:
         for name, value in group_figures(table, burst, thresholds, group).items():
             found[f"{group.name}_{name}"] = value
+    for group in unselected:
+        for name, value in unselected_figures(table, burst, thresholds, group).items():
+            found[f"{group.name}_{name}"] = value
+    for overlap in overlaps:
+        for name, value in overlap_figures(table, burst, overlap).items():
+            found[f"{overlap.name}_{name}"] = value
     if len(groups) > 1:
         found["skew_ns"] = max(
             max(found[f"{group.name}_{name}"] for group in groups)
@@ -483,16 +585,28 @@ def main(argv=None):
                              "pull-up, the pull-down and the clamp at the simulated corner)")
     parser.add_argument("--period", required=True, metavar="SECONDS",
                         help="carrier period in seconds")
-    parser.add_argument("--group", action="append", required=True,
+    parser.add_argument("--group", action="append", default=[],
                         metavar="NAME:UNIT:OUTP:OUTN:SHOOT_P:SHOOT_N:SCALE",
                         help="UNIT is the "
                              "instance path of the unit whose gate nets are read, OUTP and OUTN "
                              "the output nodes, SHOOT_P and SHOOT_N the replica current columns "
                              "and SCALE the replica-to-leg factor; repeat for a second group")
+    parser.add_argument("--unselected", action="append", default=[],
+                        metavar="NAME:UNIT:OUTP:OUTN:SHOOT_P:SHOOT_N:SCALE",
+                        help="a unit whose group is not selected, with the fields of --group; "
+                             "repeat for another")
+    parser.add_argument("--overlap", action="append", default=[],
+                        metavar="NAME:COLUMN_P:COLUMN_N:SCALE",
+                        help="NAME is a --group or --unselected name, COLUMN_P and COLUMN_N the "
+                             "clamp-to-pull-down replica current columns of its two legs and "
+                             "SCALE the replica-to-leg factor")
     parser.add_argument("--inputs", default="a,b,clamp", metavar="A,B,CLAMP",
                         help="input nodes (default a,b,clamp)")
     try:
-        found = figures(parser.parse_args(argv))
+        arguments = parser.parse_args(argv)
+        if not arguments.group and not arguments.unselected:
+            raise MeasureError("give at least one --group or --unselected")
+        found = figures(arguments)
     except MeasureError as error:
         print(f"switching: {error}", file=sys.stderr)
         return 1

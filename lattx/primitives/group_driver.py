@@ -4,8 +4,8 @@ from lattx import kit, stages
 from lattx.primitives import draw, logic
 
 # Stages along x, so that each net spans few others
-ORDER = ["gate_a", "pre_pu_p", "pre_pd_p", "invert_clamp", "pre_cl", "pre_pd_n", "pre_pu_n",
-         "gate_b"]
+ORDER = ["gate_a", "pre_pu_p", "pre_pd_p", "invert_clamp", "delay_clamp_1", "delay_clamp_2",
+         "pre_cl", "pre_pd_n", "pre_pu_n", "gate_b"]
 
 
 def pins_along(gates):
@@ -55,7 +55,13 @@ def generate(name, units, templates, grids):
     """Draw the group driver of a group of units; ports in stages.GROUP_PORTS."""
     units = kit.count("units", units)
     by_name = {gate.name: gate for gate in stages.group(units)}
-    gates = [by_name[gate] for gate in ORDER]
+    return stage_row(name, [by_name[gate] for gate in ORDER], stages.GROUP_PORTS, templates,
+                     grids)
+
+
+def stage_row(name, gates, ports, templates, grids):
+    """Draw gates in one row in the given order, linked by their nets on channel tracks,
+    with each port labelled on its driving output wire or on the first wire of an input."""
     links, joins, tracks = plan(gates)
     block = logic.generate(name, [gate.stage for gate in gates], templates, grids, links=links,
                            tracks=tracks)
@@ -71,9 +77,11 @@ def generate(name, units, templates, grids):
     for net, index, pin in pins_along(gates):
         if pin == "out" or net not in wires:
             wires[net] = block.pin(index, pin)
-    for net in stages.GROUP_PORTS:
+    for net in ports:
         if net in block.rails:
             draw.pin(design, "Metal3", *block.rails[net], net)
-        else:
+        elif net in wires:
             draw.pin(design, "Metal2", *wires[net], net)
+        else:
+            raise kit.ParameterError(f"{name}.ports", net, "is on no stage")
     return design

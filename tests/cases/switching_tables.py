@@ -36,6 +36,16 @@ SWING = 0.5
 SETTLE_START = CLOSING + 1.0
 SETTLE = 3.0
 
+# unselected unit: delays after the closing edge, replica charges in pC, overlap pulses
+UNSELECTED_OFF = 1.1
+UNSELECTED_CLAMP = 1.25
+UNSELECTED_SHOOT = 0.1
+CLOSING_SHOOT = 0.4
+OVERLAP_WIDTH = 1.0
+OVERLAP_START = CLAMP_FALL + 0.5
+OVERLAP_CLOSE = CLOSING + 0.6
+OVERLAPS = {("p", "start"): 0.12, ("n", "start"): 0.08, ("p", "close"): 0.1, ("n", "close"): 0.2}
+
 # gate rails (off, on) and threshold of each device
 GATES = {
     "gpu_p": (VDD, 0.0, VDD - VT_PU),
@@ -149,20 +159,81 @@ def output_waves(plateaus=None, dips=None, polarity=None, settle_start=SETTLE_ST
     return Pwl(outp), Pwl(outn)
 
 
-def shoot_wave(leg, charges):
+def shoot_wave(leg, charges, halves=range(1, 2 * CYCLES), default=0.2):
     """Replica current: one triangle per mid-burst edge, of the leg's charge over SCALE."""
     points = [(0.0, 0.0)]
     sign = 1.0 if leg == "p" else -1.0
-    for half in range(1, 2 * CYCLES):
+    for half in halves:
         edge = FIRST_RISE + half * PERIOD / 2
-        charge = charges.get((leg, edge), 0.2) * 1e-12 / SCALE
+        charge = charges.get((leg, edge), default) * 1e-12 / SCALE
         peak = 2 * charge / 0.5e-9
         points += [(edge + 0.8, 0.0), (edge + 1.05, sign * peak), (edge + 1.3, 0.0)]
     return Pwl(points)
 
 
-def table(groups=({},), outputs=None, end=END, drop=None, garble=None):
-    """A wrdata table: groups holds each group's moves per gate and its shoot charges."""
+def unselected_events():
+    """Threshold crossings of the unselected unit: both pull-downs on through the burst."""
+    pull_down = [(CLAMP_FALL + ON_DELAY, True), (CLOSING + UNSELECTED_OFF, False)]
+    return {
+        "gcl": [(CLAMP_FALL + OFF_DELAY, False), (CLOSING + UNSELECTED_CLAMP, True)],
+        "gpd_p": pull_down,
+        "gpd_n": pull_down,
+        "gpu_p": [],
+        "gpu_n": [],
+    }
+
+
+def dip(level, start, stop):
+    """A gate at vdd dipping toward 0 V, through level at start and back at stop; with start
+    equal to stop it only touches level."""
+    into = (VDD - level) / GATE_SLOPE
+    floor = level / GATE_SLOPE
+    if stop - start >= 2 * floor:
+        return [(start - into, VDD), (start + floor, 0.0), (stop - floor, 0.0), (stop + into, VDD)]
+    middle = (start + stop) / 2
+    return [(start - into, VDD), (middle, level - (middle - start) * GATE_SLOPE),
+            (stop + into, VDD)]
+
+
+def overlap_wave(leg, charges):
+    """Clamp-to-pull-down replica current: a triangle at the start and one at the close."""
+    points = [(0.0, 0.0)]
+    for window, begin in (("start", OVERLAP_START), ("close", OVERLAP_CLOSE)):
+        charge = charges.get((leg, window), OVERLAPS[(leg, window)]) * 1e-12 / SCALE
+        peak = 2 * charge / (OVERLAP_WIDTH * 1e-9)
+        points += [(begin, 0.0), (begin + OVERLAP_WIDTH / 2, peak), (begin + OVERLAP_WIDTH, 0.0)]
+    return Pwl(points)
+
+
+def unselected_columns(unit):
+    """Columns of the unselected unit xg3.xu0: unit holds moves per gate as for a group, dips
+    as (gate, start, stop), sags as (gate, time) that stop 10 mV short of the threshold,
+    and shoot and overlap charges."""
+    events = unselected_events()
+    extra = {gate: [] for gate in GATES}
+    for gate, start, stop in unit.get("dips", []):
+        extra[gate] += dip(GATES[gate][2], start, stop)
+    for gate, time in unit.get("sags", []):
+        extra[gate] += dip(GATES[gate][2] + 0.01, time, time)
+    columns = {}
+    for gate in GATES:
+        wave = gate_wave(gate, events[gate], unit.get(gate, {}))
+        columns[f"v(xg3.xu0.{gate})"] = Pwl(wave.points + extra[gate])
+
+    # a larger crowbar pulse at the closing edge, which lies outside every window
+    shoot = {("p", CLOSING): CLOSING_SHOOT, ("n", CLOSING): CLOSING_SHOOT}
+    shoot.update(unit.get("shoot", {}))
+    for leg in "pn":
+        columns[f"i(vshoot3_{leg})"] = shoot_wave(leg, shoot, range(2 * CYCLES + 1),
+                                                  UNSELECTED_SHOOT)
+    for leg in "pn":
+        columns[f"i(voverlap3_{leg})"] = overlap_wave(leg, unit.get("overlap", {}))
+    return columns
+
+
+def table(groups=({},), outputs=None, end=END, drop=None, garble=None, unselected=None):
+    """A wrdata table: groups holds each group's moves per gate and its shoot charges, and
+    unselected, if given, those of the unselected unit."""
     a_rises, a_falls, b_rises, b_falls = input_edges()
     columns = {
         "v(a)": input_wave(a_rises, a_falls),
@@ -178,6 +249,8 @@ def table(groups=({},), outputs=None, end=END, drop=None, garble=None):
         for leg in "pn":
             # the current waveforms are in A, everything else in ns and V
             columns[f"i(vshoot{number}_{leg})"] = shoot_wave(leg, group.get("shoot", {}))
+    if unselected is not None:
+        columns.update(unselected_columns(unselected))
     if drop:
         del columns[drop]
     return "\n".join(wrdata_lines(columns, end, garble)) + "\n"
@@ -298,24 +371,80 @@ def order(first):
     return table(groups=(moves, second), outputs=outputs)
 
 
+def unselected_order(first):
+    """Unequal values on the two legs and at two edges of the unselected unit, swapped."""
+    low, high = (0, 1) if first else (1, 0)
+    dropout = [0.3, 0.2]
+    shoot = [0.6, 0.3]
+    start = [0.3, 0.1]
+    close = [0.25, 0.05]
+    unit = {
+        "dips": [("gpd_p", 25.0, 25.0 + dropout[low]), ("gpd_n", 45.0, 45.0 + dropout[high])],
+        "shoot": {("p", FIRST_RISE): shoot[low], ("n", CLOSING - PERIOD / 2): shoot[high]},
+        "overlap": {("p", "start"): start[low], ("n", "start"): start[high],
+                    ("p", "close"): close[low], ("n", "close"): close[high]},
+    }
+    return table(groups=(), unselected=unit)
+
+
+def unselected_cases():
+    """Tables of the unselected unit xg3.xu0, with xg1.xu0 beside it only in the first."""
+    def alone(outputs=None, **unit):
+        return table(groups=(), outputs=outputs, unselected=unit)
+
+    clamp = CLOSING + UNSELECTED_CLAMP
+    pull_down = CLOSING + UNSELECTED_OFF
+    return {
+        "unselected": table(unselected={}),
+        "unselected_pullup_on_inside": alone(sags=[("gpu_p", 35.0)]),
+        "unselected_pullup_on_past": alone(dips=[("gpu_p", 35.0, 35.01)]),
+        "unselected_pullup_overlapping": alone(dips=[("gpu_p", 35.0, 35.3),
+                                                     ("gpu_n", 35.1, 35.4)]),
+        "unselected_pullup_apart": alone(dips=[("gpu_p", 35.0, 35.3), ("gpu_n", 45.0, 45.2)]),
+        "unselected_pulldown_off_inside": alone(sags=[("gpd_n", 45.0)]),
+        "unselected_pulldown_off_past": alone(dips=[("gpd_n", 45.0, 45.01)]),
+        "unselected_gap_inside": alone(gcl={clamp: pull_down + 0.19}),
+        "unselected_gap_past": alone(gcl={clamp: pull_down + 0.21}),
+        "unselected_quiet_inside": alone(outputs={"settle_start": CLOSING + 2.04}),
+        "unselected_quiet_past": alone(outputs={"settle_start": CLOSING + 2.06}),
+        "unselected_shoot_inside": alone(shoot={("n", 30.0): 0.99}),
+        "unselected_shoot_past": alone(shoot={("n", 30.0): 1.01}),
+        "unselected_start_overlap_inside": alone(overlap={("p", "start"): 0.25,
+                                                          ("n", "start"): 0.24}),
+        "unselected_start_overlap_past": alone(overlap={("p", "start"): 0.25,
+                                                        ("n", "start"): 0.26}),
+        "unselected_close_overlap_inside": alone(overlap={("p", "close"): 0.24,
+                                                          ("n", "close"): 0.25}),
+        "unselected_close_overlap_past": alone(overlap={("p", "close"): 0.26,
+                                                        ("n", "close"): 0.25}),
+        "unselected_order_a": unselected_order(True),
+        "unselected_order_b": unselected_order(False),
+        "unselected_no_overlap": table(groups=(), unselected={}, drop="i(voverlap3_n)"),
+        "unselected_garbled": table(groups=(), unselected={},
+                                    garble=(40, 9, "3.30000000e+OO")),
+        "unselected_open_close": alone(gpd_p={pull_down: CLOSING - 0.5},
+                                       gpd_n={pull_down: CLOSING - 0.5}),
+    }
+
+
 def cases():
     """File name and text of every table."""
     found = {
         "base": table(),
         # gpd_p falls from 3.3 V at 70.2 ns to 0 V at 71.7 ns
         "hand": table(groups=({"gpd_p": {CLOSING + OFF_DELAY: (70.2, 71.7)}},)),
-        "turnoff_b_inside": table(groups=(closing_moves(3.99, 3.9, 3.95),)),
-        "turnoff_b_past": table(groups=(closing_moves(4.01, 3.9, 3.95),)),
-        "turnoff_clamp_inside": table(groups=(closing_moves(3.95, 3.99, 3.9),)),
-        "turnoff_clamp_past": table(groups=(closing_moves(3.95, 4.01, 3.9),)),
+        "turnoff_b_inside": table(groups=(closing_moves(2.99, 2.9, 2.95),)),
+        "turnoff_b_past": table(groups=(closing_moves(3.01, 2.9, 2.95),)),
+        "turnoff_clamp_inside": table(groups=(closing_moves(2.95, 2.99, 2.9),)),
+        "turnoff_clamp_past": table(groups=(closing_moves(2.95, 3.01, 2.9),)),
         "gap_inside": table(groups=(closing_moves(0.8, 0.99, 0.85),)),
         "gap_past": table(groups=(closing_moves(0.8, 1.01, 0.85),)),
         "dead_min_inside": table(groups=({"gpd_n": {51.3: 50.81}},)),
         "dead_min_past": table(groups=({"gpd_n": {51.3: 50.79}},)),
         "dead_max_inside": table(groups=({"gpu_n": {41.3: 41.79}},)),
         "dead_max_past": table(groups=({"gpu_n": {41.3: 41.81}},)),
-        "quiet_inside": table(outputs={"settle_start": CLOSING + 3.04}),
-        "quiet_past": table(outputs={"settle_start": CLOSING + 3.06}),
+        "quiet_inside": table(outputs={"settle_start": CLOSING + 2.04}),
+        "quiet_past": table(outputs={"settle_start": CLOSING + 2.06}),
         "ringback_inside": table(outputs={"dips": {3: 0.49}}),
         "ringback_past": table(outputs={"dips": {3: 0.51}}),
         "shoot_inside": table(groups=({"shoot": {("n", 30.0): 0.99}},)),
@@ -330,6 +459,7 @@ def cases():
         "short": table(end=CLOSING + 15.0),
         "stuck": table(outputs={"polarity": {3: 1}}),
         "not_quiet": table(outputs={"settle_outp": VDD - 0.1}),
+        **unselected_cases(),
     }
     found = {f"switching_{name}.txt": text for name, text in found.items()}
     found["switching_thresholds.txt"] = thresholds()

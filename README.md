@@ -23,7 +23,7 @@ Two targets of the check can be run alone:
 
 | Command | What it does |
 |---|---|
-| `make merged` | extracts the unit, the group drivers, the re-timer and the 4x shifters with capacitance only and merges their parallel devices into `build/merged/` |
+| `make merged` | extracts the unit, the group drivers, the buffer tree, the re-timer and the 4x shifters with capacitance only and merges their parallel devices into `build/merged/` |
 | `make second` | runs the group bench on the per-finger and the merged netlists at tt and ss_cold and fails when they differ (`doc/ci_budget.md`) |
 
 Three more targets serve the design work and are not part of CI's check:
@@ -53,7 +53,8 @@ CI runs `.ci/run`, which installs what it uses (klayout-pex in its own environme
 | `output_leg_quarter`, `output_leg_full` | output leg of 2 or 4 slices and its clamp device (ports out, vdd, vss, gp, gn, gc) |
 | `tapered_chain_3`, `tapered_chain_5` | tapered inverter chain skewed for power-down, 3 or 5 stages (ports in, out, vdd, vss) |
 | `segment_unit_quarter`, `segment_unit_full` | two output legs and the last stage of each of their five gate chains |
-| `group_driver_1`, `group_driver_8` | gating and pre-drivers of a binary group of 1 or 8 units |
+| `group_driver_1`, `group_driver_2`, `group_driver_4`, `group_driver_8` | gating and pre-drivers of a binary group of 1, 2, 4 or 8 units |
+| `buffer_tree` | trunk and branch inverters of `a`, `b` and `clamp` and the buffers of the four code bits, from the level shifters to the five group drivers (`doc/buffer_tree.md`) |
 | `enable_retimer` | the vddl control of the burst: carrier input, `ena` and `enb` flip-flops, clock gate, phase gates and clear (ports carrier, en, a, b, clamp, vddl, vss) |
 | `level_shifter_unit`, `level_shifter_4x`, `level_shifter_4x_high` | vddl-to-vdd shifters: the unit for the code bits, the 4x for `a` and `b` (low while vddl is absent) and for `clamp` (high while vddl is absent) (ports in, out, vddl, vdd, vss) |
 | `substrate_tap_row_4`, `substrate_tap_row_32`, `well_tap_row_4`, `well_tap_row_32` | a `ptap1` on vss or an `ntap1` on vdd with 4 or 32 contacts under a Metal2 strap (port vss or vdd) |
@@ -117,11 +118,12 @@ The stages of the units and of the group drivers are listed once, in `lattx/stag
 |---|---|
 | `stages.inverter(name, source, output, pmos, nmos)`, `stages.nand2(name, near, far, output, pmos, nmos)` | one table entry, devices as (width um, length um) |
 | `stages.scaled(gates, factor)`, `stages.group(units)` | the same stages with every width multiplied |
-| `stages.UNIT_FULL`, `stages.UNIT_QUARTER`, `stages.GROUP_PER_UNIT` | the tables |
+| `stages.UNIT_FULL`, `stages.UNIT_QUARTER`, `stages.GROUP_PER_UNIT`, `stages.buffer_tree()` | the tables |
+| `group_driver.stage_row(name, gates, ports, ...)` | draws a table in one row, as the group drivers and the buffer tree are drawn |
 | `group_driver.plan(gates)` | the links of every shared net, with the fewest tracks that keep overlapping nets apart |
 | `draw.copy_design(..., nets)` | copies a design with its pins renamed, or left as bare metal where a net maps to None |
 
-The group driver is one row of stages in the order `gate_a`, `pre_pu_p`, `pre_pd_p`, `invert_clamp`, `pre_cl`, `pre_pd_n`, `pre_pu_n`, `gate_b`. Every net between stages runs on a Metal3 track of the channel, and `sel` joins the two gating NANDs on a track of its own. The inputs and outputs are labelled on their Metal2 wires, and vdd and vss on the Metal3 straps across the cell.
+The group driver is one row of stages in the order `gate_a`, `pre_pu_p`, `pre_pd_p`, `invert_clamp`, `delay_clamp_1`, `delay_clamp_2`, `pre_cl`, `pre_pd_n`, `pre_pu_n`, `gate_b`. Every net between stages runs on a Metal3 track of the channel, and `sel` joins the two gating NANDs on a track of its own. The inputs and outputs are labelled on their Metal2 wires, and vdd and vss on the Metal3 straps across the cell.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -145,10 +147,13 @@ The segment unit stacks leg p under a mirrored leg n, so that their vss straps m
 |---|---|---|---|
 | `segment_unit_full` | `output_leg_full` | 67.06 x 525.68 | 52 |
 | `segment_unit_quarter` | `output_leg_quarter` | 33.48 x 280.72 | |
-| `group_driver_1` | | 29.90 x 37.98 | |
-| `group_driver_8` | | 46.90 x 87.98 | 50 |
+| `group_driver_1` | | 35.56 x 38.58 | 28 |
+| `group_driver_2` | | 35.56 x 68.58 | 28 |
+| `group_driver_4` | | 38.18 x 88.58 | 32 |
+| `group_driver_8` | | 51.94 x 88.58 | 55 |
+| `buffer_tree` | | 69.80 x 70.78 | 53 |
 
-The sizes are the outlines printed by `make layout` on 2026-12-20 (the full unit's at commit f9a82e1, with 54 um ballasts), and the device counts come from `signoff extract signoff/primitives.toml segment_unit_full group_driver_8` of the same day, which keeps one device per drawn finger. All four cells pass DRC and LVS in `signoff run signoff/primitives.toml` of that day.
+The sizes are the outlines printed by `make layout` on 2026-12-20 (the full unit's at commit f9a82e1, with 54 um ballasts), and the device counts come from the per-finger netlists of `make merged` of the same day, which keep one device per drawn finger. Every cell passes DRC and LVS in `signoff run signoff/primitives.toml` of that day.
 
 ## Transistor-level cells
 
@@ -220,5 +225,5 @@ The tap rows are drawn with the kit's tap PCells and the guard rings from shapes
 | `xschem/` | schematics and symbols |
 | `benches/` | ngspice decks for sign-off, `benches/study/` for the sizing study and `benches/budget/` for the CI budget probe |
 | `signoff/` | configurations, locked copies of the specification, pending list |
-| `doc/` | sizing study, segment unit and group driver, re-timer and level shifters, power-down current of the driver, matched pair and current mirror, CI budget and the design review table |
+| `doc/` | sizing study, segment unit and group driver, buffer tree, re-timer and level shifters, power-down current of the driver, matched pair and current mirror, CI budget and the design review table |
 | `tests/` | pytest, with `tests/cases/` for inputs written here and `tests/faults/` for the faults that signoff plants |

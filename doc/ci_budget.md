@@ -20,18 +20,18 @@ The counts are those of `make budget` at commit 96b42f6 (`build/budget/summary.t
 
 ## Second simulation of the merged netlist
 
-`make second` runs the group bench (`benches/group.sp`, the groups of one and of eight with their units into their share of the coil) once on the per-finger and once on the merged netlists, at tt and ss_cold, and compares the figures of the group of eight with `python3 -m lattx.measure.agree`. It fails when the plateau differs by more than 0.1 % or the turn-off from `b`, the gap or a dead time by more than 20 ps. `make check` runs it in CI.
+`make second` runs the group bench (`benches/group.sp`, the groups of one, two, four and eight with their units into their share of the coil) once on the per-finger and once on the merged netlists, at tt and ss_cold, and compares the figures of the group of eight with `python3 -m lattx.measure.agree`. It fails when the plateau differs by more than 0.1 % or the turn-off from `b`, the gap or a dead time by more than 20 ps. `make check` runs it in CI.
 
 | Figure | tt, per finger | tt, merged | ss_cold, per finger | ss_cold, merged |
 |---|---|---|---|---|
 | plateau (V) | 3.0188 | 3.0188 | 2.7251 | 2.7251 |
-| turn-off from `b` (ns) | 0.5509 | 0.5518 | 0.5705 | 0.5695 |
+| turn-off from `b` (ns) | 0.5879 | 0.5913 | 0.6142 | 0.6152 |
 | gap (ns) | 0 | 0 | 0 | 0 |
-| smallest dead time (ns) | 0.3547 | 0.3574 | 0.3842 | 0.3881 |
-| largest dead time (ns) | 0.4922 | 0.4894 | 0.5248 | 0.5255 |
-| CPU (s) | 37.6 | 24.1 | 39.5 | 25.3 |
+| smallest dead time (ns) | 0.3538 | 0.3579 | 0.3833 | 0.3865 |
+| largest dead time (ns) | 0.4856 | 0.4831 | 0.5212 | 0.5172 |
+| CPU (s) | 40.2 | 24.5 | 46.3 | 29.6 |
 
-The figures are from `make second` at commit 94da579 on 2026-12-20 (`build/budget/second.txt`), with the 54 um ballasts. The largest difference is 3.9 ps, and the merged netlist takes 64 % of the per-finger CPU time in this run. The same comparison gave at most 3.8 ps with the 42 um ballasts at commit 96b42f6 (26.9 and 14.4 s at tt), and at most 5.4 ps with the 6-slice legs of commit 0cab677, with equal plateaus each time.
+The figures are from `make second` on 2026-12-20 in the working tree of the change that added the groups of two and four, the delay stages of the group drivers and the buffer tree (`build/budget/second.txt`), with the 54 um ballasts. The bench now holds 15 units instead of 9. The largest difference is 4.1 ps, and the merged netlist takes 61 to 64 % of the per-finger CPU time. The tolerance of 20 ps is kept. At commit 94da579, with the groups of one and eight alone and the group drivers without their delay stages, the same comparison gave at most 3.9 ps, at most 3.8 ps with the 42 um ballasts at commit 96b42f6, and at most 5.4 ps with the 6-slice legs of commit 0cab677, with equal plateaus each time.
 
 ## Probes
 
@@ -151,3 +151,17 @@ The full leg now has 4 slices instead of 6 (output-stage study, section Chosen l
 The group bench, with nine full units, takes 23 % less CPU time. The output-leg bench solves operating points only and took 5 s more. The whole `signoff run signoff/primitives.toml` at commit aef9ee5 took 7 min 16 s of wall time and 1,771 CPU-seconds.
 
 The last column was measured in the same way in the working tree at commit f9a82e1, whose full leg has 54 um ballasts instead of 42 um ones and is 56.0 um by 262.2 um. The netlists hold the same devices. The runs at commit e86ffc6 were not repeated alongside, and other work loaded the machine, so the rise of 21 % for `group` cannot be split between the larger leg and the load. The whole `signoff run signoff/primitives.toml` at commit f9a82e1 took 9 min 8 s of wall time and 2,226 CPU-seconds.
+
+### Groups of two and four, buffer tree and unselected unit
+
+The group bench now drives the groups of two and four as well, 15 full units in all, and two benches were added, `tree` (the buffer tree behind the 4x shifters, loaded by the five group drivers) and `unselected` (two groups of one with two units on shared outputs). The power-down bench holds the groups of two and four too. The figures below are the wall times of `python3 -m lattx.bench_times build/signoff/primitives/spec` after `signoff run signoff/primitives.toml` on 2026-12-20 in the working tree of that change, which ran at most 8 runs at once on this 8-core machine while nothing else ran. The whole run took 9 min 18 s of wall time and 2,225 CPU-seconds, user and system time under `/usr/bin/time`, with the three faults that were listed then.
+
+| Bench | Runs | Seconds | Per run | Clean-clone run of commit d9c7b0f (s) |
+|---|---|---|---|---|
+| `group` | 5 | 417 | 83.5 | 247 |
+| `powerdown` | 5 | 103 | 20.7 | 54 |
+| `tree` | 5 | 74 | 14.9 | |
+| `unselected` | 5 | 47 | 9.4 | |
+| all 17 benches | 155 | 1492 | 9.6 | 1655 (15 benches) |
+
+The group bench costs 1.7 times as much with 15 units as with 9. The new rows add about 290 s of bench time to each sign-off run, and the fault `no_start_delay` adds a build of the faulty copy and the unselected bench at five corners. The total of all benches came out lower than in the run of commit d9c7b0f, because the re-timer's benches took 780 s instead of 1260 s here, so the two runs were not loaded alike and only the new benches' own times are compared.
