@@ -102,7 +102,7 @@ After the output leg landed, the plan was changed (wide fingers, shared group dr
      - The power-down budget missed most of the re-timer's current.
      - high
      - The ordering delay moved to the flip-flop outputs, the ``enb`` clock gate became a plain AND opened by ``ena`` or ``enb``, and ``b`` a NOR without an inverted carrier. The re-timer is a power-down design with its own budget.
-     - The re-timer's rows ``retimer_static`` (84 nA at ff_hot) and ``retimer_switching`` (46 nA at ff_hot), both met in ``signoff run signoff/primitives.toml`` of commit 190b5bf, 2026-12-20. The vdd side of the budget is covered by the rows ``g1_leakage``, ``g2_leakage``, ``g4_leakage``, ``g8_leakage``, ``quarter_leakage`` and ``tree_leakage``, the chains' and the level shifters' leakage rows. ``doc/power_down.md`` sums the driver from these parts to 0.496 uA at ff_hot (sign-off run of 2026-12-20 in the working tree of the change that added the groups of two and four and the buffer tree).
+     - The re-timer's rows ``retimer_static`` (84 nA at ff_hot) and ``retimer_switching`` (46 nA at ff_hot), both met in ``signoff run signoff/primitives.toml`` of commit 190b5bf, 2026-12-20. The vdd side of the budget is covered by the rows ``g1_leakage``, ``g2_leakage``, ``g4_leakage``, ``g8_leakage``, ``quarter_leakage`` and ``tree_leakage``, the chains' and the level shifters' leakage rows. ``doc/power_down.md`` sums the driver from these parts to 0.496 uA at ff_hot (sign-off run of 2026-12-20 in the working tree that was committed as 0e5ff5c).
    * - T2
      - The instance target was below what a self-contained segment unit needs.
      - high

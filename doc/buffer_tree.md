@@ -48,7 +48,7 @@ The 3 ns line of the turn-off budget is split into 1 ns for the tree and 2 ns fo
 | ff_hot | 0.206 | 1.460 | 0.028 | 3.97 |
 | ff_cold | 0.157 | 0.944 | 0.011 | 0.042 |
 
-These figures come from `signoff sim signoff/primitives.toml tree` on the extracted cells on 2026-12-20, before the sign-off run of the same cells. The opening edge is the largest delay of the edges that leave idle (`a` and `b` rising, `clamp` falling), which is printed without a row. The `clamp` opening edge is the slowest, because it passes the weak PMOS of the trunk and the weak NMOS of the branch. It only delays the start of a burst, which has 1.5 periods of the carrier to spare. The `a` and `b` opening edges take 0.57 to 1.16 ns against 0.15 to 0.32 ns for their return, so each half-cycle reaches the group drivers up to 0.9 ns shorter than it left the shifters, which is 2.9 % of the 16 MHz half-period.
+These figures come from `signoff run signoff/primitives.toml` on the extracted cells on 2026-12-20, in the working tree that was committed as 0e5ff5c (spec 134 of 134 met). The turn-off, skew and leakage columns are its rows. The opening edge is the largest delay of the edges that leave idle (`a` and `b` rising, `clamp` falling), which the bench prints without a row. It was read from the logs of `signoff sim signoff/primitives.toml tree` on the same cells, whose turn-off, skew and leakage figures equal the sign-off run's. The `clamp` opening edge is the slowest, because it passes the weak PMOS of the trunk and the weak NMOS of the branch. It only delays the start of a burst, which the turn-on row allows two periods. The `a` and `b` opening edges take 0.57 to 1.16 ns against 0.15 to 0.32 ns for their return, so each half-cycle reaches the group drivers up to 0.84 ns shorter than it left the shifters (ss_hot), 2.7 % of the 16 MHz half-period.
 
 At ss_cold the tree takes 0.248 ns and the group of eight 0.66 ns from its input to the last bridge device off, so the path from the shifter output to the bridge takes about 0.9 ns of the budget's 4 ns for the tree, the group driver, the last stage and the bridge.
 

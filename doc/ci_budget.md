@@ -31,7 +31,7 @@ The counts are those of `make budget` at commit 96b42f6 (`build/budget/summary.t
 | largest dead time (ns) | 0.4856 | 0.4831 | 0.5212 | 0.5172 |
 | CPU (s) | 40.2 | 24.5 | 46.3 | 29.6 |
 
-The figures are from `make second` on 2026-12-20 in the working tree of the change that added the groups of two and four, the delay stages of the group drivers and the buffer tree (`build/budget/second.txt`), with the 54 um ballasts. The bench now holds 15 units instead of 9. The largest difference is 4.1 ps, and the merged netlist takes 61 to 64 % of the per-finger CPU time. The tolerance of 20 ps is kept. At commit 94da579, with the groups of one and eight alone and the group drivers without their delay stages, the same comparison gave at most 3.9 ps, at most 3.8 ps with the 42 um ballasts at commit 96b42f6, and at most 5.4 ps with the 6-slice legs of commit 0cab677, with equal plateaus each time.
+The figures are from `make second` on 2026-12-20 in the working tree that was committed as 0e5ff5c, with the groups of two and four, the delay stages of the group drivers and the buffer tree (`build/budget/second.txt`), with the 54 um ballasts. The bench now holds 15 units instead of 9. The largest difference is 4.1 ps, and the merged netlist takes 61 to 64 % of the per-finger CPU time. The tolerance of 20 ps is kept. At commit 94da579, with the groups of one and eight alone and the group drivers without their delay stages, the same comparison gave at most 3.9 ps, at most 3.8 ps with the 42 um ballasts at commit 96b42f6, and at most 5.4 ps with the 6-slice legs of commit 0cab677, with equal plateaus each time.
 
 ## Probes
 
@@ -76,15 +76,15 @@ Three smaller probes time the items that are not busy transients, at tt on the m
 
 ## Projection
 
-The driver's merged netlist is counted from the drawn cells: 16 full units (448 instances), five group drivers of 24 (the 2-unit and 4-unit drivers are not drawn and are taken as the others), the re-timer (85), seven shifters (84) and about 30 for the buffer tree, which is not drawn, so about 770 instances against 369 in the probe. Each item is the probe's rate per simulated ns, scaled by 2.08 for the instance ratio, times the item's simulated time and runs. Linear scaling in the instance count is taken because the added instances are units and group drivers that switch with every edge. The rates are 0.092 s per ns at 16 MHz and 0.61 s per ns at 300 MHz at the defaults, and 0.040 and 0.31 with `trtol` 30. The extractor is Magic through `signoff extract`, capacitance only, merged by `lattx.merge`, the gear method, KLU and one thread.
+The driver's merged netlist is counted from the drawn cells: 16 full units (448 instances), five group drivers of 28 (140), the buffer tree (52), the re-timer (85) and seven shifters (84), 809 instances against 369 in the probe. Each item is the probe's rate per simulated ns, scaled by 2.19 for the instance ratio, times the item's simulated time and runs. Linear scaling in the instance count is taken because the added instances are units, group drivers and tree stages that switch with every edge. The rates are 0.092 s per ns at 16 MHz and 0.61 s per ns at 300 MHz at the defaults, and 0.040 and 0.31 with `trtol` 30, from the probe of commit 96b42f6, whose group of eight had 24 instances before its delay stages. The extractor is Magic through `signoff extract`, capacitance only, merged by `lattx.merge`, the gear method, KLU and one thread.
 
 | Item | Runs | Basis | CPU-min, defaults | CPU-min, as planned |
 |---|---|---|---|---|
-| window, 3.5 us | 5 corners | 16 MHz rate | 56.0 | 24.0 (`trtol` 30) |
-| 300 MHz stretch, 190 ns | 5 corners | 300 MHz rate | 20.1 | 10.2 (`trtol` 30) |
-| short burst, 0.6 us | 5 corners | 16 MHz rate | 9.6 | 9.6 |
-| no-clamp and no-re-timing faults, the short burst again | 2 x 5 corners | 16 MHz rate | 19.2 | 19.2 |
-| power-down, 1.5 us at a 10 ns step | 5 corners | `idle` | 1.7 | 1.7 |
+| window, 3.5 us | 5 corners | 16 MHz rate | 58.8 | 25.2 (`trtol` 30) |
+| 300 MHz stretch, 190 ns | 5 corners | 300 MHz rate | 21.1 | 10.7 (`trtol` 30) |
+| short burst, 0.6 us | 5 corners | 16 MHz rate | 10.1 | 10.1 |
+| no-clamp and no-re-timing faults, the short burst again | 2 x 5 corners | 16 MHz rate | 20.2 | 20.2 |
+| power-down, 1.5 us at a 10 ns step | 5 corners | `idle` | 1.8 | 1.8 |
 | code sweep, 32 points | 5 corners and 20 samples | `codes_merged`, scaled by 3.1 for the group's 248 instances | 1.3 | 1.3 |
 | `codes_rc`, 32 points | 5 corners | `codes_rc`, scaled by 3.1; the buses will add resistors | 1.2 | 1.2 |
 | halved-segment fault, the code sweep | 5 corners and 20 samples | as the code sweep | 1.3 | 1.3 |
@@ -92,13 +92,13 @@ The driver's merged netlist is counted from the drawn cells: 16 full units (448 
 | extraction of the driver, in the build and in signoff's match | 2 | 8.0 CPU-s for one unit, 3.0 for the group of eight and 2.5 for the re-timer, times 16, 5 and 1, and 1 for each shifter | 5.1 | 5.1 |
 | LVS of the driver | 1 | 12.9 CPU-s for one unit and the group of eight together, times 16 | 3.4 | 3.4 |
 | layout faults (halved segment, no clamp, no re-timing): build, extraction and LVS of each | 3 | 3 CPU-min of build each, and the two lines above | 34.5 | 34.5 |
-| `make merged` and `make second` | 1 | measured | 3.0 | 3.0 |
-| the rest of CI: install, build, tests, `make pex`, rings and the primitives' sign-off | 1 | clean-clone run of commit d9c7b0f, less `make merged` and `make second` | 45.3 | 45.3 |
-| all | | | 217 | 175 |
+| `make merged` and `make second` | 1 | measured | 4.8 | 4.8 |
+| the rest of CI: install, build, tests, `make pex`, rings and the primitives' sign-off | 1 | clean-clone run of commit 0e5ff5c, less `make merged` and `make second` | 49.1 | 49.1 |
+| all | | | 227 | 183 |
 
-The extraction, LVS and DRC lines are measured on the 4-slice unit (`signoff extract benches/c_only.toml`, and `signoff run --only lvs` and `--only drc` on a configuration of the unit and the group of eight, timed with `/usr/bin/time` at commit 96b42f6 on 2026-12-20 while a sign-off run shared the machine) and scaled by the unit count, which is a linear estimate, not a measurement of the driver. The build of a fault's copy is not measured. `make merged` took 94 CPU-s at commit 0cab677, and `make second` 84 CPU-s at commit 96b42f6.
+The extraction, LVS and DRC lines are measured on the 4-slice unit (`signoff extract benches/c_only.toml`, and `signoff run --only lvs` and `--only drc` on a configuration of the unit and the group of eight, timed with `/usr/bin/time` at commit 96b42f6 on 2026-12-20 while a sign-off run shared the machine) and scaled by the unit count, which is a linear estimate, not a measurement of the driver. The build of a fault's copy is not measured. `make merged` took 139 CPU-s for nine cells and `make second` 157 CPU-s for the bench of 15 units, both timed with `/usr/bin/time` on 2026-12-20 in the working tree of commit 0e5ff5c while a sign-off run shared the machine (94 and 84 CPU-s at commits 0cab677 and 96b42f6).
 
-As planned, with `trtol` 30 on the window and the 300 MHz stretch and the defaults elsewhere, the driver's CI run comes to about 175 CPU-minutes, within the 200 but above the 120 the project aims at. At the defaults throughout it comes to about 217, above the 200, so the window and the stretch need their larger `trtol`. On the per-finger netlist the busy transients alone would take about 151 CPU-minutes and the whole run about 263, so the merged netlist is needed as well. The busy transients are 63 of the 175, the rest of today's CI 45, the layout faults 35 and the driver's DRC 15, and the window is still the largest simulation item. The next levers are fewer sequential stages where that also shortens turn-off, and a short-burst bench at `trtol` 30 if its second simulation of the turn-on and turn-off times agrees within 20 ps at every corner, which this probe shows to be marginal. The projection is redone from the schematic's benches and again from the first extracted driver. Until then `lattx:budget:driver_simulation` stays in `signoff/pending`.
+As planned, with `trtol` 30 on the window and the 300 MHz stretch and the defaults elsewhere, the driver's CI run comes to about 183 CPU-minutes, within the 200 but above the 120 the project aims at. At the defaults throughout it comes to about 227, above the 200, so the window and the stretch need their larger `trtol`. The estimate was 175 and 217 before the groups of two and four, the delay stages and the buffer tree were drawn and before their benches were added to the primitives' sign-off. On the per-finger netlist the busy transients alone would take about 159 CPU-minutes and the whole run about 274, so the merged netlist is needed as well. The busy transients are 68 of the 183, the rest of today's CI 49, the layout faults 35 and the driver's DRC 15, and the window is still the largest simulation item. The next levers are fewer sequential stages where that also shortens turn-off, and a short-burst bench at `trtol` 30 if its second simulation of the turn-on and turn-off times agrees within 20 ps at every corner, which this probe shows to be marginal. The projection is redone from the schematic's benches and again from the first extracted driver. Until then `lattx:budget:driver_simulation` stays in `signoff/pending`.
 
 ## The primitives' own benches
 
@@ -154,14 +154,14 @@ The last column was measured in the same way in the working tree at commit f9a82
 
 ### Groups of two and four, buffer tree and unselected unit
 
-The group bench now drives the groups of two and four as well, 15 full units in all, and two benches were added, `tree` (the buffer tree behind the 4x shifters, loaded by the five group drivers) and `unselected` (two groups of one with two units on shared outputs). The power-down bench holds the groups of two and four too. The figures below are the wall times of `python3 -m lattx.bench_times build/signoff/primitives/spec` after `signoff run signoff/primitives.toml` on 2026-12-20 in the working tree of that change, which ran at most 8 runs at once on this 8-core machine while nothing else ran. The whole run took 9 min 18 s of wall time and 2,225 CPU-seconds, user and system time under `/usr/bin/time`, with the three faults that were listed then.
+The group bench now drives the groups of two and four as well, 15 full units in all, and two benches were added, `tree` (the buffer tree behind the 4x shifters, loaded by the five group drivers) and `unselected` (two groups of one with two units on shared outputs). The power-down bench holds the groups of two and four too, and the fault `no_start_delay` reruns the unselected bench on a faulty copy. The clean-clone CI run of commit 0e5ff5c on 2026-12-20 (`HOME=$(mktemp -d) bash .ci/run` on this 8-core machine, nothing else running) took 18 min 20 s of wall time and 53.9 CPU-minutes in all, user and system time under `/usr/bin/time`. `make check` took 972 s of it, and signoff's faults 412 s. The bench times below are those that `.ci/run` printed.
 
 | Bench | Runs | Seconds | Per run | Clean-clone run of commit d9c7b0f (s) |
 |---|---|---|---|---|
-| `group` | 5 | 417 | 83.5 | 247 |
-| `powerdown` | 5 | 103 | 20.7 | 54 |
-| `tree` | 5 | 74 | 14.9 | |
-| `unselected` | 5 | 47 | 9.4 | |
-| all 17 benches | 155 | 1492 | 9.6 | 1655 (15 benches) |
+| `group` | 5 | 366 | 73.1 | 247 |
+| `powerdown` | 5 | 93 | 18.5 | 54 |
+| `tree` | 5 | 56 | 11.3 | |
+| `unselected` | 5 | 40 | 8.1 | |
+| all 17 benches | 155 | 1486 | 9.6 | 1655 (15 benches) |
 
-The group bench costs 1.7 times as much with 15 units as with 9. The new rows add about 290 s of bench time to each sign-off run, and the fault `no_start_delay` adds a build of the faulty copy and the unselected bench at five corners. The total of all benches came out lower than in the run of commit d9c7b0f, because the re-timer's benches took 780 s instead of 1260 s here, so the two runs were not loaded alike and only the new benches' own times are compared.
+The group bench costs 1.5 times as much with 15 units as with 9, and the new rows add about 250 s of bench time to each sign-off run. The total of all benches came out lower than in the run of commit d9c7b0f, because the re-timer's benches took 855 s here against 1260 s there on unchanged cells, so the two runs were not loaded alike and only the new benches' own times are compared. Against the clean-clone run of commit e84291c (34.8 CPU-minutes on a quiet machine), the whole run grew by 19.1 CPU-minutes.

@@ -2,7 +2,7 @@
 
 Between pulses `en` is low. The bridge is off and the clamp pair holds both outputs at vdd, so the coil carries no current and only the off devices of the vdd domain hold the full supply. Those are the pull-downs of the 32 legs and one device in each stage of the gate chains, the buffer tree and the level shifters. The re-timer keeps its carrier input stage and its `ena` flip-flop switching at the carrier frequency, and everything else in the vddl domain stands still. The locked specification holds the mean of the vdd and vddl currents in this state to 1 uA (row `powerdown`, with `en` low, the carrier running at 16 MHz and full code).
 
-The driver is not built yet, so its power-down current is added up here from the benches of its parts. The sum is made at ff_hot and ff_cold, the corners at which the parts leak and switch the most. The group, unit and buffer-tree figures on this page come from `spec/values.csv` of `signoff run signoff/primitives.toml` on 2026-12-20 in the working tree of the change that added the groups of two and four and the buffer tree, which simulates the extracted cells with the 4-slice legs and 54 um ballasts. The re-timer, shifter and leg figures are those of the run at commit 190b5bf and were the same in that run.
+The driver is not built yet, so its power-down current is added up here from the benches of its parts. The sum is made at ff_hot and ff_cold, the corners at which the parts leak and switch the most. The group, unit and buffer-tree figures on this page come from `spec/values.csv` of `signoff run signoff/primitives.toml` on 2026-12-20 in the working tree that was committed as 0e5ff5c, which simulates the extracted cells with the 4-slice legs and 54 um ballasts. The re-timer, shifter and leg figures are those of the run at commit 190b5bf and were the same in that run.
 
 ## Parts
 

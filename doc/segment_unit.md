@@ -65,7 +65,7 @@ The ring-back figure starts at the 90 % crossing, so a clean edge gives 0.1. The
 
 ## Results
 
-These are the worst figures of `signoff run signoff/primitives.toml` on 2026-12-20 in the working tree of this change (build folder `build/signoff/primitives`, spec 134 of 134 met), over the five corners. The full unit is unchanged from the run of commit f9a82e1, which the last column repeats for the group of one.
+These are the worst figures of `signoff run signoff/primitives.toml` on 2026-12-20 in the working tree that was committed as 0e5ff5c (build folder `build/signoff/primitives`, spec 134 of 134 met), over the five corners. The clean-clone CI run of that commit met the same rows. The full unit is unchanged from the run of commit f9a82e1, which the last column repeats for the group of one.
 
 | Row | Group of one | Group of two | Group of four | Group of eight | Quarter unit | Unselected unit | Group of one, f9a82e1 |
 |---|---|---|---|---|---|---|---|
