@@ -24,7 +24,7 @@ Each of `a`, `b` and `clamp` has one trunk inverter and five branch inverters, o
 
 The tree is skewed for power-down like the gate chains. While idle, `a` and `b` are low and `clamp` is high, and in every stage the device that is off holds the full supply. That device is long and narrow, and it only drives the edge that starts a burst. The device that is on while idle is short and wide and drives the edge back to idle, which is the one the turn-off budget counts. The code bits are static and may idle either way, so both devices of their two stages are long and narrow.
 
-The layout is one row of 26 stages over a substrate tap row and under a well tap row, drawn by the same code as the group drivers, 69.8 um by 70.8 um.
+The layout is one row of 26 stages over a substrate tap row and under a well tap row, drawn by the same code as the group drivers. Its outline is 69.8 um by 70.8 um, as `make layout` printed it on 2026-12-20.
 
 ## Rows
 

@@ -154,7 +154,7 @@ The last column was measured in the same way in the working tree at commit f9a82
 
 ### Groups of two and four, buffer tree and unselected unit
 
-The group bench now drives the groups of two and four as well, 15 full units in all, and two benches were added, `tree` (the buffer tree behind the 4x shifters, loaded by the five group drivers) and `unselected` (two groups of one with two units on shared outputs). The power-down bench holds the groups of two and four too, and the fault `no_start_delay` reruns the unselected bench on a faulty copy. The clean-clone CI run of commit 0e5ff5c on 2026-12-20 (`HOME=$(mktemp -d) bash .ci/run` on this 8-core machine, nothing else running) took 18 min 20 s of wall time and 53.9 CPU-minutes in all, user and system time under `/usr/bin/time`. `make check` took 972 s of it, and signoff's faults 412 s. The bench times below are those that `.ci/run` printed.
+The group bench now drives the groups of two and four as well, 15 full units in all, and two benches were added, `tree` (the buffer tree behind the 4x shifters, loaded by the five group drivers) and `unselected` (two groups of one with two units on shared outputs). The power-down bench holds the groups of two and four too, and the fault `no_start_delay` reruns the unselected bench on a faulty copy. The clean-clone CI run of commit 0e5ff5c on 2026-12-20 (`HOME=$(mktemp -d) bash .ci/run` on this 8-core machine, with only document edits and a few seconds of `duplicates --change` beside it) took 18 min 20 s of wall time and 53.9 CPU-minutes in all, user and system time under `/usr/bin/time`. `make check` took 972 s of it, and signoff's faults 412 s. The bench times below are those that `.ci/run` printed.
 
 | Bench | Runs | Seconds | Per run | Clean-clone run of commit d9c7b0f (s) |
 |---|---|---|---|---|

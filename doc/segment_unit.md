@@ -33,7 +33,7 @@ The last stages were sized on the extracted units. By their widths, the weak PMO
 
 ## Burst start
 
-At the start of a burst `clamp` falls, and the clamp pair must let go while the pull-downs of both legs turn on. Both paths leave idle through weak devices, and a pull-down starts to conduct when its gate has risen by a threshold, while the clamp stops only when its gate has risen to within a threshold of vdd. With `ncl` feeding the pull-down NANDs directly, the clamp and the pull-downs of the group of one conducted together for 0.41 to 0.78 ns (run of commit 15f5154, 6-slice legs), and a current flowed from vdd through the clamp, the ballast and the pull-down to vss. The coil carries no current at the start of a burst, so the outputs need no device to hold them for a moment, and the pull-downs now wait for the clamp. Two inverters (`ncl_b`, `ncl_d`) sit between `ncl` and the pull-down NANDs. Their weak devices (1 um of NMOS at L 0.6 um and 1 um of PMOS at L 1.0 um per unit) delay the rising `ncl_d`, and their strong devices (8 um of PMOS and 10 um of NMOS per unit) pass the falling edge of the closing edge with little delay. The extra stages made the clamp turn on earlier at the closing edge, because `ncl` lost the load of the NANDs, so the strong PMOS of `cl = NOT ncl` was narrowed from 10 um to 4 um per unit to move the clamp take-over back towards the release of the bridge.
+At the start of a burst `clamp` falls, and the clamp pair must let go while the pull-downs of both legs turn on. Both paths leave idle through weak devices, and a pull-down starts to conduct when its gate has risen by a threshold, while the clamp stops only when its gate has risen to within a threshold of vdd. With `ncl` feeding the pull-down NANDs directly, the clamp and the pull-downs of the group of one conducted together for 0.41 to 0.78 ns (run of commit 15f5154, 6-slice legs), and a current flowed from vdd through the clamp, the ballast and the pull-down to vss. The coil carries no current at the start of a burst, so the outputs need no device to hold them for a moment, and the pull-downs now wait for the clamp. Two inverters (`ncl_b`, `ncl_d`) sit between `ncl` and the pull-down NANDs. Their weak devices (1 um of NMOS at L 0.6 um and 1 um of PMOS at L 1.0 um per unit) delay the rising `ncl_d`, and their strong devices (8 um of PMOS and 10 um of NMOS per unit) pass the falling edge of the closing edge with little delay. The extra stages made the clamp turn on earlier at the closing edge, because `ncl` lost the load of the NANDs (0.278 ns before and 0.222 ns after from `clamp` to the clamp conducting, in `signoff sim signoff/primitives.toml unselected --schematic` at tt on 2026-12-20), so the strong PMOS of `cl = NOT ncl` was narrowed from 10 um to 4 um per unit to move the clamp take-over back towards the release of the bridge.
 
 The figure is the charge that flows from the clamp into the pull-downs of both legs of one unit. It comes from a replica of the path in each leg at a hundredth of one slice: the clamp's share of a slice (0.45 um, L 0.45 um) on the unit's `gcl`, the slice's ballast (`rppd` 0.54 um by 13.06 um) and the slice's pull-down (1.32 um, L 0.8 um) on the leg's `gpd`, from vdd to vss. The smaller of the two channel currents, times 400, is integrated from 2 ns before `clamp` falls to the first edge of `a`.
 
@@ -82,7 +82,7 @@ These are the worst figures of `signoff run signoff/primitives.toml` on 2026-12-
 
 The unselected unit's pull-ups never conducted, and its pull-downs held from the first edge of `a` to the closing edge, at every corner. The four groups differ by at most 0.029 ns (`group_skew`, ss_hot). Against the run of commit f9a82e1, the delay stages and the narrower PMOS of `cl` moved the release of the bridge at the closing edge later by up to 0.07 ns and the clamp take-over by up to 0.16 ns (group of one, ss_hot), and the quiet time rose by up to 0.13 ns. The clamp now conducts 0.22 to 0.46 ns before the last bridge device lets go (group of eight at ss_cold to group of four at ff_hot).
 
-Before the change the group of one gave 1.47 pC per unit at the start of a burst at tt (see Burst start), and now it gives at most 0.0024 pC, the clamp's own leakage current into the pull-downs. The same replicas also measure the charge while the clamp and the pull-downs overlap at the closing edge, from 2 ns before it to the end of the data. That overlap is needed, because the coil current must find a path when the bridge lets go, and no row holds it. It is 0.40 to 2.92 pC per selected unit (ss_cold to ff_cold) and 0.95 to 5.44 pC for the unselected unit, whose two legs both pull down at the closing edge. Before the change it was 2.55 pC per selected unit and 5.32 pC for the unselected unit at tt, against 1.06 and 2.14 pC now.
+Before the change the group of one gave 1.47 pC per unit at the start of a burst at tt (see Burst start), and now it gives at most 0.0024 pC, the clamp's own leakage current into the pull-downs. The same replicas also measure the charge while the clamp and the pull-downs overlap at the closing edge, from 2 ns before it to the end of the data. That overlap is needed, because the coil current must find a path when the bridge lets go, and no row holds it. It is 0.40 to 2.92 pC per selected unit (ss_cold to ff_cold) and 0.95 to 5.44 pC for the unselected unit, whose two legs both pull down at the closing edge. Before the change it was 2.55 pC per selected unit and 5.32 pC for the unselected unit at tt (`signoff sim` of the group and unselected benches on the extracted cells on 2026-12-20, group drivers of commit e84291c), against 1.06 and 2.14 pC now.
 
 The same run gives the 3-stage chain 0.75 ns and 4.75 ns and the 5-stage chain 0.98 ns and 5.42 ns for the fast and the slow edge at ss_hot, and 0.76 nA and 2.28 nA of leakage at ff_hot, as before.
 
