@@ -386,12 +386,12 @@ def closing_figures(table, burst, thresholds, group, pull_up, pull_down, clamp):
         "turnoff_clamp_ns": (last_start - burst.clamp_rise) / NS,
         "gap_ns": gap / NS,
         "quiet_ns": quiet / NS,
+        "difference": difference,
     }
 
 
 def group_figures(table, burst, thresholds, group):
     pull_up, pull_down, clamp = unit_devices(table, thresholds, group.unit)
-    outp, outn = table.node(group.outp), table.node(group.outn)
     shoot = {"p": table.wave(group.shoot_p), "n": table.wave(group.shoot_n)}
 
     # mid-burst edges of each leg, each with the edge after it
@@ -417,8 +417,7 @@ def group_figures(table, burst, thresholds, group):
     closing = closing_figures(table, burst, thresholds, group, pull_up, pull_down, clamp)
 
     # plateau and ringback of each half-cycle
-    difference = Wave(f"v({group.outp}) - v({group.outn})", table.times,
-                      [p - n for p, n in zip(outp.values, outn.values)])
+    difference = closing["difference"]
     plateaus, returns = [], []
     for index, (start, stop, sign) in enumerate(burst.half_cycles()):
         length = stop - start
