@@ -21,11 +21,11 @@ CELLS := hv_nmos_row_2 hv_nmos_row_16 hv_pmos_row_2 hv_pmos_row_16 \
          substrate_guard_ring_10x10 substrate_guard_ring_60x30 \
          nwell_guard_ring_10x10 nwell_guard_ring_60x30 \
          $(CIRCUIT_CELLS)
-SOURCES := $(wildcard lattx/*.py lattx/primitives/*.py)
+SOURCES := $(wildcard lattx/*.py lattx/primitives/*.py lattx/tables/*.py)
 GDS := $(CELLS:%=build/gds/%.gds)
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/tx_driver.spice
 
-.PHONY: all layout netlists pex merged second check test rings signoff study budget clean
+.PHONY: all layout netlists pex merged second check test rings signoff crosscheck window-second study budget clean
 
 all: layout netlists
 
@@ -52,7 +52,7 @@ build/netlist/%.spice: xschem/%.sch
 build/netlist/segment_unit_%.spice: xschem/output_leg_%.sch xschem/output_leg_%.sym
 
 # write the stage schematics and symbols from the generator's sizes
-VIEW_SOURCES := lattx/schematic.py lattx/cells.py lattx/stages.py lattx/primitives/logic.py
+VIEW_SOURCES := lattx/schematic.py lattx/cells.py lattx/tables/stages.py lattx/primitives/logic.py
 xschem/tapered_chain_%.sch xschem/tapered_chain_%.sym: $(VIEW_SOURCES) lattx/primitives/chain.py
 	$(PYTHON) lattx/schematic.py tapered_chain_$*
 
@@ -64,6 +64,16 @@ xschem/buffer_tree.sch xschem/buffer_tree.sym &: $(VIEW_SOURCES)
 
 xschem/segment_unit_%.sch xschem/segment_unit_%.sym: $(VIEW_SOURCES) xschem/output_leg_%.sym
 	$(PYTHON) lattx/schematic.py segment_unit_$*
+
+# the driver's top sheet places the symbols of its parts, and its netlist holds their sheets
+DRIVER_PARTS := enable_retimer level_shifter_4x level_shifter_4x_high level_shifter_unit \
+                buffer_tree group_driver_1 group_driver_2 group_driver_4 group_driver_8 \
+                segment_unit_full output_leg_full
+xschem/tx_driver.sch xschem/tx_driver.sym &: $(VIEW_SOURCES) lattx/driver/tx_driver.py \
+                                            $(DRIVER_PARTS:%=xschem/%.sym)
+	$(PYTHON) lattx/schematic.py tx_driver
+
+build/netlist/tx_driver.spice: $(DRIVER_PARTS:%=xschem/%.sch) $(DRIVER_PARTS:%=xschem/%.sym)
 
 # each transistor-level cell's views follow its device table
 build/circuits.mk: lattx/cells.py lattx/schematic.py
@@ -109,7 +119,7 @@ build/merged/%.spice: build/gds/.stamp build/netlist/%.spice benches/c_only.toml
 	echo "Magic $$(magic --version | head -n 1) through signoff extract, capacitance only, parallel devices merged by lattx.merge" \
 	  > build/merged/$*.extractor
 
-check: test rings second signoff
+check: test rings second signoff crosscheck
 
 test: all merged
 	$(PYTHON) -m pytest -q tests
@@ -135,3 +145,12 @@ second: merged
 
 budget: all merged
 	$(MAKE) -C benches/budget
+
+# hand calculations and second simulations of the driver's figures, against the last
+# sign-off runs
+crosscheck: all
+	$(MAKE) -C benches/tx_driver check
+
+# the window at tt with its own solver settings against gear at the default trtol
+window-second: all
+	$(MAKE) -C benches/tx_driver window-second

@@ -18,11 +18,11 @@ ven8 en8 0 pwl(0 0 143.75n 0 143.95n {vddl} 687.8n {vddl} 688n 0)
 * the carrier stops after 12 periods and en falls at 1 us
 venx enx 0 pwl(0 0 134.375n 0 134.575n {vddl} 1u {vddl} 1.0002u 0)
 
-xdr ck16 enr ar br cr vddl vss enable_retimer
-xdf ck16 enf af bf cf vddl vss enable_retimer
-xd8 ck8 en8 a8 b8 c8 vddl vss enable_retimer
-xdl ckl enx al bl cl vddl vss enable_retimer
-xdh ckh enx ah bh ch vddl vss enable_retimer
+xdr ck16 enr ar br cr ena_dr enb_dr vddl vss enable_retimer
+xdf ck16 enf af bf cf ena_df enb_df vddl vss enable_retimer
+xd8 ck8 en8 a8 b8 c8 ena_d8 enb_d8 vddl vss enable_retimer
+xdl ckl enx al bl cl ena_dl enb_dl vddl vss enable_retimer
+xdh ckh enx ah bh ch ena_dh enb_dh vddl vss enable_retimer
 
 xsra ar sra vddl vdd vss level_shifter_4x
 xsrb br srb vddl vdd vss level_shifter_4x

@@ -5,7 +5,7 @@ vddl vddl 0 {vddl}
 vdd vdd 0 {vdd}
 vck16 ck16 0 pulse(0 {vddl} 0 0.2n 0.2n 31.05n 62.5n)
 ven16 en16 0 pwl(0 0 134.375n 0 134.575n {vddl} 787.5n {vddl} 787.7n 0)
-xd16 ck16 en16 a16 b16 c16 vddl vss enable_retimer
+xd16 ck16 en16 a16 b16 c16 ena_d16 enb_d16 vddl vss enable_retimer
 xs16a a16 s16a vddl vdd vss level_shifter_4x
 xs16b b16 s16b vddl vdd vss level_shifter_4x
 xs16c c16 s16c vddl vdd vss level_shifter_4x_high

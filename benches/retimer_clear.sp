@@ -4,7 +4,7 @@ vddl vddl 0 {vddl}
 vdd vdd 0 {vdd}
 vck ck 0 pulse({vddl} 0 31.25n 0.2n 0.2n 31.05n 62.5n 4)
 ven en 0 pwl(0 0 134.375n 0 134.575n {vddl} 400n {vddl} 400.2n 0)
-xdut ck en a b clamp vddl vss enable_retimer
+xdut ck en a b clamp ena_dut enb_dut vddl vss enable_retimer
 cla a vss 26f
 clb b vss 26f
 xsc clamp sc vddl vdd vss level_shifter_4x_high

@@ -6,7 +6,7 @@ vvss vss 0 0
 vddl vddl 0 {vddl}
 vck carrier 0 pulse(0 {vddl} 0 0.2n 0.2n 31.05n 62.5n)
 ven en 0 pwl(0 0 71.875n 0 72.075n {vddl} 287.5n {vddl} 287.7n 0)
-xdut carrier en a b clamp vddl vss enable_retimer
+xdut carrier en a b clamp ena_dut enb_dut vddl vss enable_retimer
 cla a vss 26f
 clb b vss 26f
 clc clamp vss 26f

@@ -6,7 +6,7 @@ vddl vddl 0 {vddl}
 vdd vdd 0 {vdd}
 vck ck 0 pulse(0 {vddl} 100n 0.2n 0.2n 31.05n 62.5n 24)
 ven en 0 0
-xdut ck en a b clamp vddl vss enable_retimer
+xdut ck en a b clamp ena_dut enb_dut vddl vss enable_retimer
 xsa a sa vddl vdd vss level_shifter_4x
 xsb b sb vddl vdd vss level_shifter_4x
 xsc clamp sc vddl vdd vss level_shifter_4x_high

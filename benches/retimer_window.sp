@@ -42,7 +42,7 @@ ven en 0 pwl(0 0
 + 1.149599e-05 0 1.149619e-05 {vddl} 1.168349e-05 {vddl} 1.168369e-05 0
 + 1.187485e-05 0 1.187505e-05 {vddl} 1.206235e-05 {vddl} 1.206255e-05 0
 + 1.219688e-05 0 1.219708e-05 {vddl} 1.519688e-05 {vddl} 1.519708e-05 0)
-xdut carrier en a b clamp vddl vss enable_retimer
+xdut carrier en a b clamp ena_dut enb_dut vddl vss enable_retimer
 vvss vss 0 0
 
 * Each output drives the input charge of a 4x level shifter, 22 to 26 fF for a full swing

@@ -1,6 +1,6 @@
 """The cells lattx builds, with their sizes."""
 
-from lattx import level_shifter, matched, retimer, stages
+from lattx.tables import level_shifter, matched, retimer, stages
 from lattx.primitives import buffer_tree, chain, cmos_cell, group_driver, output_leg, segment_unit
 from lattx.primitives import taps, transistor_row
 
@@ -66,11 +66,13 @@ for _name, _params in CHAINS.items():
 # Group drivers of the binary groups of 1, 2, 4 and 8 units
 GROUPS = {"group_driver_1": 1, "group_driver_2": 2, "group_driver_4": 4, "group_driver_8": 8}
 for _name, _units in GROUPS.items():
-    CELLS[_name] = (group_driver.generate, {"units": _units})
+    CELLS[_name] = (group_driver.generate, {"gates": stages.group(_units),
+                                            "ports": stages.GROUP_PORTS})
 
 # The buffer tree from the level shifters to the five group drivers
 TREES = {"buffer_tree": stages.buffer_tree}
-CELLS["buffer_tree"] = (buffer_tree.generate, {})
+CELLS["buffer_tree"] = (buffer_tree.generate, {"gates": stages.buffer_tree(),
+                                                "ports": stages.TREE_PORTS})
 
 # Segment units: the leg each holds and its last gate stages
 UNITS = {"segment_unit_full": ("output_leg_full", stages.UNIT_FULL),

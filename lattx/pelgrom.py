@@ -7,7 +7,8 @@ import re
 import sys
 from dataclasses import dataclass
 
-from lattx import kit, matched
+from lattx import kit
+from lattx.tables import matched
 
 PARAMETERS = ("delvto_mm", "factuo_mm", "dw_mm", "dl_mm")
 MODELS = os.path.join("ihp-sg13g2", "libs.tech", "ngspice", "models")

@@ -8,13 +8,17 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 if ROOT not in sys.path:
     sys.path.insert(0, ROOT)
 
-from lattx import cells, stages  # noqa: E402
+from lattx import cells  # noqa: E402
+from lattx.driver import tx_driver  # noqa: E402
+from lattx.tables import stages  # noqa: E402
 from lattx.primitives import chain, logic  # noqa: E402
 
 HEADER = "v {xschem version=3.4.8RC file_version=1.3}\n"
 FOLDER = os.path.join(ROOT, "xschem")
 STAGE_PITCH = 300
 COLUMN_PITCH = 120
+DRIVER_COLUMN_PITCH = 500
+DRIVER_COLUMN_HEIGHT = 1500
 WRITER = "lattx/schematic.py"
 
 
@@ -136,7 +140,7 @@ def chain_sheet(name):
 def unit_sheet(name):
     leg, gates = cells.UNITS[name]
     title = f"Segment unit, {leg}: two legs with their clamps and the last gate stages"
-    sheet = _Sheet(title, "the stage tables in lattx/stages.py")
+    sheet = _Sheet(title, "the stage tables in lattx/tables/stages.py")
     sheet.ports(UNIT_PORTS)
     right = sheet.gates(gates)
     for number, (side, out) in enumerate((("p", "outp"), ("n", "outn"))):
@@ -149,7 +153,7 @@ def unit_sheet(name):
 def group_sheet(name):
     units = cells.GROUPS[name]
     title = f"Group driver of {units} segment unit{'s' if units > 1 else ''}"
-    sheet = _Sheet(title, "the stage tables in lattx/stages.py")
+    sheet = _Sheet(title, "the stage tables in lattx/tables/stages.py")
     sheet.ports(GROUP_PORTS)
     sheet.gates(stages.group(units))
     return sheet.text()
@@ -157,9 +161,28 @@ def group_sheet(name):
 
 def tree_sheet(name):
     title = "Buffer tree of a, b, clamp and the code bits to the five group drivers"
-    sheet = _Sheet(title, "the stage tables in lattx/stages.py")
+    sheet = _Sheet(title, "the stage tables in lattx/tables/stages.py")
     sheet.ports(TREE_PORTS)
     sheet.gates(cells.TREES[name]())
+    return sheet.text()
+
+
+def driver_sheet():
+    """Top sheet of the driver, its instances in columns in the order of the composition."""
+    parts = tx_driver.instances()
+    shifters = sum(part.cell.startswith("level_shifter") for part in parts)
+    title = (f"Transmit driver: re-timer, {shifters} level shifters, buffer tree, "
+             f"{len(tx_driver.GROUP_SIZES)} group drivers and {sum(tx_driver.GROUP_SIZES)} "
+             f"segment units")
+    sheet = _Sheet(title, "the composition in lattx/driver/tx_driver.py")
+    sheet.ports(tx_driver.PORTS)
+    x, y = 400, -300
+    for part in parts:
+        height = max(pin[1] for pin in symbol_pins(part.cell).values()) + 60
+        if y + height > DRIVER_COLUMN_HEIGHT:
+            x, y = x + DRIVER_COLUMN_PITCH, -300
+        sheet.block(part.cell, part.name, x, y, part.nets)
+        y += height
     return sheet.text()
 
 
@@ -259,6 +282,8 @@ def views(name):
         return tree_sheet(name), TREE_PORTS
     if name in cells.CIRCUITS:
         return circuit_sheet(cells.CIRCUITS[name]), list(cells.CIRCUITS[name].ports)
+    if name == tx_driver.NAME:
+        return driver_sheet(), tx_driver.PORTS
     raise KeyError(name)
 
 
@@ -267,7 +292,7 @@ def main(argv):
         sys.stdout.write(circuit_rules())
         return 0
     known = (list(cells.CHAINS) + list(cells.UNITS) + list(cells.GROUPS) + list(cells.TREES)
-             + list(cells.CIRCUITS))
+             + list(cells.CIRCUITS) + [tx_driver.NAME])
     if len(argv) < 2 or any(name not in known for name in argv[1:]):
         print(f"usage: schematic.py CELL... (of {', '.join(known)}) or schematic.py --rules",
               file=sys.stderr)

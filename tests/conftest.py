@@ -47,7 +47,8 @@ def built():
 
         # refuse a layout older than the generator, as make would rebuild it
         sources = glob.glob(os.path.join(ROOT, "lattx", "*.py")) + \
-            glob.glob(os.path.join(ROOT, "lattx", "primitives", "*.py"))
+            glob.glob(os.path.join(ROOT, "lattx", "primitives", "*.py")) + \
+            glob.glob(os.path.join(ROOT, "lattx", "tables", "*.py"))
         newer = [source for source in sources if os.path.getmtime(source) > os.path.getmtime(gds)]
         if newer:
             pytest.fail(f"build/gds/{cell}.gds is older than "

@@ -8,7 +8,8 @@ import tomllib
 import pytest
 
 from conftest import ROOT
-from lattx import circuit, kit, matched, pelgrom
+from lattx import circuit, kit, pelgrom
+from lattx.tables import matched
 from lattx.primitives import cmos_cell
 
 with open(os.path.join(ROOT, "tests", "cases", "matching_figures.toml"), "rb") as _handle:

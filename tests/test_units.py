@@ -10,7 +10,8 @@ import pytest
 
 from conftest import ROOT, port_labels, read_cell
 from test_logic import drawn_gates
-from lattx import cells, schematic, stages
+from lattx import cells, schematic
+from lattx.tables import stages
 from lattx.primitives import group_driver, logic
 
 PIN_LAYERS = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2), "TopMetal1": (126, 2)}

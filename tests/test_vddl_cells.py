@@ -2,7 +2,8 @@
 
 import pytest
 
-from lattx import circuit, kit, level_shifter, retimer
+from lattx import circuit, kit
+from lattx.tables import level_shifter, retimer
 
 
 def devices_by_name(table):
@@ -138,8 +139,8 @@ def test_enb_clock_gate_never_sees_en():
 def test_retimer_labels_are_nets():
     table = retimer.ENABLE_RETIMER
     assert set(retimer.LABELS) <= set(table.nets)
-    assert [net for net, _ in table.ports] == ["carrier", "en", "a", "b", "clamp", "vddl",
-                                                "vss"]
+    assert [net for net, _ in table.ports] == ["carrier", "en", "a", "b", "clamp", "ena",
+                                                "enb", "vddl", "vss"]
 
 
 def test_window_bench_holds_its_generated_enable():

@@ -38,9 +38,15 @@ $(BUILD)/cells_%.spice: $(CELLS:%=$(MERGED)/%.spice)
 	  if [ "$*" = finger ]; then cat $(MERGED)/$$cell.finger.spice; else cat $(MERGED)/$$cell.spice; fi; \
 	done > $@
 
+# the same cells from their schematics, to scale the driver's schematic benches to the
+# merged extraction
+$(BUILD)/cells_schematic.spice: $(CELLS:%=$(ROOT)/build/netlist/%.spice)
+	@mkdir -p $(@D)
+	@cat $^ > $@
+
 # one timed burst on one thread: burst, netlist kind and setting from the folder's name
 $(BUILD)/%/figures.txt: burst.sp probe.inc burst_16m.inc burst_300m.inc corner_tt.inc $(SETTINGS:%=setting_%.inc) \
-                        $(BUILD)/cells_finger.spice $(BUILD)/cells_merged.spice
+                        $(BUILD)/cells_finger.spice $(BUILD)/cells_merged.spice $(BUILD)/cells_schematic.spice
 	@rm -rf $(@D) && mkdir -p $(@D)
 	@burst=$$(dirname $*); run=$$(basename $*); netlist=$${run%%_*}; setting=$${run#*_}; \
 	  cp $(SPICEINIT) $(@D)/.spiceinit && cp corner_tt.inc $(@D)/corner.inc \

@@ -8,7 +8,7 @@ vck ck 0 pulse(0 {vddl} 0 {edge} {edge} {period/2-edge} {period})
 ven en 0 pwl(0 0 {en_on} 0 {en_on+0.2n} {vddl} {en_off} {vddl} {en_off+0.2n} 0)
 
 * re-timer and shifters of a, b and clamp
-xd ck en al bl cll vddl vss enable_retimer
+xd ck en al bl cll ena_d enb_d vddl vss enable_retimer
 xsa al a vddl vdd vss level_shifter_4x
 xsb bl b vddl vdd vss level_shifter_4x
 xsc cll clamp vddl vdd vss level_shifter_4x_high

@@ -1,6 +1,6 @@
 """Group driver: gating and pre-drivers of one binary group."""
 
-from lattx import kit, stages
+from lattx import kit
 from lattx.primitives import draw, logic
 
 # Stages along x, so that each net spans few others
@@ -51,12 +51,14 @@ def plan(gates):
     return links, joins, max(1, len(ends))
 
 
-def generate(name, units, templates, grids):
-    """Draw the group driver of a group of units; ports in stages.GROUP_PORTS."""
-    units = kit.count("units", units)
-    by_name = {gate.name: gate for gate in stages.group(units)}
-    return stage_row(name, [by_name[gate] for gate in ORDER], stages.GROUP_PORTS, templates,
-                     grids)
+def generate(name, gates, ports, templates, grids):
+    """Draw the stages of a group driver's table in ORDER."""
+    by_name = {gate.name: gate for gate in gates}
+    missing = sorted(set(ORDER) ^ set(by_name))
+    if missing:
+        raise kit.ParameterError(f"{name}.gates", ", ".join(missing),
+                                 "differ from the group driver's stages")
+    return stage_row(name, [by_name[gate] for gate in ORDER], ports, templates, grids)
 
 
 def stage_row(name, gates, ports, templates, grids):

@@ -2,14 +2,13 @@
 
 import math
 from dataclasses import dataclass, field
-from typing import ClassVar
 
 from lattx import kit
 from lattx.primitives import draw
+from lattx.tables.stages import MAX_FINGER_WIDTH, Inverter, Mos, Nand2  # noqa: F401
 
 PMOS = "sg13_hv_pmos"
 NMOS = "sg13_hv_nmos"
-MAX_FINGER_WIDTH = 40.0
 
 # Rows outwards from an active edge: strip run, bar, space, gate strap, in nm
 COMB_GAP = 220
@@ -33,32 +32,6 @@ TIE_WIDTH = {"ptap1": 500, "ntap1": 1000}
 TIE_SLOT = max(TIE_WIDTH.values())
 TIE_GAP = 400
 TIE_SPAN = 30000
-
-
-@dataclass(frozen=True)
-class Mos:
-    """One device: total width and length in um, split into equal fingers."""
-    width: float
-    length: float
-    fingers: int = 1
-
-
-@dataclass(frozen=True)
-class Inverter:
-    pmos: Mos
-    nmos: Mos
-    inputs: ClassVar[tuple] = ("in",)
-
-
-@dataclass(frozen=True)
-class Nand2:
-    """Two-input NAND; inner names the input whose NMOS sits next to the output."""
-    pmos_a: Mos
-    pmos_b: Mos
-    nmos_a: Mos
-    nmos_b: Mos
-    inner: str = "a"
-    inputs: ClassVar[tuple] = ("a", "b")
 
 
 def split(device, width, length, max_finger_width=MAX_FINGER_WIDTH):

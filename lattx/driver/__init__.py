@@ -1,0 +1,1 @@
+"""Composition of the transmit driver from the primitives' cells."""

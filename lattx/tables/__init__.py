@@ -1,0 +1,1 @@
+"""Device and stage tables of the transistor-level and stage cells."""

@@ -15,7 +15,7 @@ Two commands cover the work:
 | Command | What it does |
 |---|---|
 | `make` | builds every layout and netlists every schematic with the default sizes |
-| `make check` | runs the tests, the guard-ring check (`make rings`) and the second simulation of the merged netlists (`make second`), then `signoff run` on every configuration |
+| `make check` | runs the tests, the guard-ring check (`make rings`) and the second simulation of the merged netlists (`make second`), then `signoff run` on every configuration, then the hand calculations and second simulations of the driver's figures (`make crosscheck`) |
 
 The tests read the cells with their default sizes from `build/gds/` and run the generator only for other sizes, bad parameters and sample cells. A test fails when its cell is missing there or older than a generator source, so run `make` before you call pytest alone.
 
@@ -33,6 +33,7 @@ Three more targets serve the design work and are not part of CI's check:
 | `make study` | the output-stage sizing study of `doc/output_stage_study.md` |
 | `make pex` | extracts `output_leg_full` with klayout-pex into `build/pex/` (capacitance only unless `PEX_MODE=RC`) |
 | `make budget` | times the re-timer and shifters driving the merged and per-finger group of eight at 16 MHz and 300 MHz with five solver settings, for `doc/ci_budget.md` |
+| `make window-second` | runs the driver's window bench at tt with its own solver settings, with gear and with gear at `trtol` 30, and fails when its own settings disagree with gear (`doc/tx_driver.md`) |
 
 CI runs `.ci/run`, which installs what it uses (klayout-pex in its own environment under `build/kpex-venv`), runs `make`, `make pex` and `make check` and prints the open items.
 
@@ -55,7 +56,7 @@ CI runs `.ci/run`, which installs what it uses (klayout-pex in its own environme
 | `segment_unit_quarter`, `segment_unit_full` | two output legs and the last stage of each of their five gate chains |
 | `group_driver_1`, `group_driver_2`, `group_driver_4`, `group_driver_8` | gating and pre-drivers of a binary group of 1, 2, 4 or 8 units |
 | `buffer_tree` | trunk and branch inverters of `a`, `b` and `clamp` and the buffers of the four code bits, from the level shifters to the five group drivers (`doc/buffer_tree.md`) |
-| `enable_retimer` | the vddl control of the burst: carrier input, `ena` and `enb` flip-flops, clock gate, phase gates and clear (ports carrier, en, a, b, clamp, vddl, vss) |
+| `enable_retimer` | the vddl control of the burst: carrier input, `ena` and `enb` flip-flops, clock gate, phase gates and clear (ports carrier, en, a, b, clamp, ena, enb, vddl, vss) |
 | `level_shifter_unit`, `level_shifter_4x`, `level_shifter_4x_high` | vddl-to-vdd shifters: the unit for the code bits, the 4x for `a` and `b` (low while vddl is absent) and for `clamp` (high while vddl is absent) (ports in, out, vddl, vdd, vss) |
 | `substrate_tap_row_4`, `substrate_tap_row_32`, `well_tap_row_4`, `well_tap_row_32` | a `ptap1` on vss or an `ntap1` on vdd with 4 or 32 contacts under a Metal2 strap (port vss or vdd) |
 | `substrate_guard_ring_10x10`, `substrate_guard_ring_60x30`, `nwell_guard_ring_10x10`, `nwell_guard_ring_60x30` | closed p+ ring on vss, or n+ ring in N-well on vdd, around a hole of 10 x 10 um or 60 x 30 um (port vss or vdd) |
@@ -112,7 +113,7 @@ The sizes are the outlines printed by `make layout` on 2026-12-20. Both cells pa
 
 ## Segment units and group drivers
 
-The stages of the units and of the group drivers are listed once, in `lattx/stages.py`. Each entry is a `Gate`: a name, a `logic.Inverter` or `logic.Nand2` with its device sizes, the nets on its input pins and its output net. For a NAND the input listed first (pin `a`) is the inner one, whose NMOS sits next to the output. The group tables hold the sizes for one unit, and `group(n)` multiplies every width by n. A device gets one finger per 40 um of width. The layouts and the schematics are both drawn from these tables, so an edit there reaches both when you run `make`.
+The stages of the units and of the group drivers are listed once, in `lattx/tables/stages.py`. Each entry is a `Gate`: a name, a `stages.Inverter` or `stages.Nand2` with its device sizes, the nets on its input pins and its output net. For a NAND the input listed first (pin `a`) is the inner one, whose NMOS sits next to the output. The group tables hold the sizes for one unit, and `group(n)` multiplies every width by n. A device gets one finger per 40 um of width. The layouts and the schematics are both drawn from these tables, so an edit there reaches both when you run `make`.
 
 | Name | Use |
 |---|---|
@@ -189,7 +190,7 @@ The tables in `tests/cases/sample_circuits.py` exercise the generator: five writ
 
 ## Enable re-timer and level shifters
 
-The re-timer and the level shifters are transistor-level tables in `lattx/retimer.py` and `lattx/level_shifter.py`. `doc/enable_retimer.md` describes their circuits, their benches and their rows, and gives the figures of their sign-off runs. Their pulse counts and widths are measured by `lattx/measure/pulses.py`, and `tests/faults/no_retiming.patch` plants the fault that gates the carrier with `en` directly.
+The re-timer and the level shifters are transistor-level tables in `lattx/tables/retimer.py` and `lattx/tables/level_shifter.py`. `doc/enable_retimer.md` describes their circuits, their benches and their rows, and gives the figures of their sign-off runs. Their pulse counts and widths are measured by `lattx/measure/pulses.py`, and `tests/faults/no_retiming.patch` plants the fault that gates the carrier with `en` directly.
 
 | Cell | Size (um) | MOS |
 |---|---|---|
@@ -202,7 +203,7 @@ The outlines are those printed by `make layout` on 2026-12-20, and all four cell
 
 ## Matched pair and current mirror
 
-The matched pair and the current mirror of the receive VGA are transistor-level tables in `lattx/matched.py`, one row of NMOS units with a dummy at each end. `doc/matching.md` describes their design, their benches and rows, and compares their mismatch figures with a Pelgrom hand calculation, which `python3 -m lattx.pelgrom` recomputes from the kit's mismatch parameters.
+The matched pair and the current mirror of the receive VGA are transistor-level tables in `lattx/tables/matched.py`, one row of NMOS units with a dummy at each end. `doc/matching.md` describes their design, their benches and rows, and compares their mismatch figures with a Pelgrom hand calculation, which `python3 -m lattx.pelgrom` recomputes from the kit's mismatch parameters.
 
 | Cell | Size (um) | MOS |
 |---|---|---|
@@ -217,13 +218,29 @@ The outlines are those printed by `make layout` on 2026-12-20. The MOS counts, o
 
 The tap rows are drawn with the kit's tap PCells and the guard rings from shapes, by `lattx/primitives/taps.py`. signoff's LVS refuses a cell without a device, so these cells are judged by the project's guard-ring check instead, which `make rings` runs. `doc/guard_rings.md` describes the cells, the check and the open-ring fault.
 
+## Transmit driver
+
+The driver is composed in `lattx/driver/tx_driver.py`: its ports, and every instance with the nets on its pins. `make` writes its schematic and symbol (`xschem/tx_driver.sch`, `xschem/tx_driver.sym`) from that list and netlists it with the other cells. The cells are placed as the plan orders them: the re-timer, three 4x shifters for `a`, `b` and `clamp`, four unit shifters for the code bits, the buffer tree, five group drivers of 1, 1, 2, 4 and 8 units, the first always selected, and 16 full segment units. A unit is named by its group and its place in the group (`xunit_1_0` is the unit that `code0` selects). The re-timer's `ena` and `enb` are ports of the re-timer and nets of the driver's top level, so that the code sweep can hold them.
+
+| Port | Direction | Function |
+|---|---|---|
+| `carrier` | in | square-wave carrier at vddl, 16 MHz nominal |
+| `en` | in | transmit enable at vddl |
+| `code0` to `code3` | in | amplitude code at vddl, `code0` the least significant bit |
+| `outp`, `outn` | out | differential drive to the coil |
+| `vddl`, `vdd`, `vss` | supply | 1.2 V logic, 3.3 V bridge, ground |
+
+Until the driver is laid out, `signoff/tx_driver.toml` holds its schematic to every row of the specification. Its benches are under `benches/tx_driver/`, and their post-processors are `lattx/measure/burst.py` (half-cycles, turn-on, turn-off and supply current of the differential output) and `lattx/measure/codes.py` (the code sweep and its state check). `make crosscheck` compares the figures of the last sign-off runs with hand calculations and second simulations (`lattx/measure/crosscheck.py`). `doc/tx_driver.md` is the driver's datasheet draft, with the benches, their figures and the comparisons.
+
+The cell tables that both the layouts and the schematics are drawn from live in `lattx/tables/` (stages, re-timer, level shifters, matched pair and mirror). No primitive reads a module that reads the primitives: the generators under `lattx/primitives/` take the tables as parameters from `lattx/cells.py`.
+
 ## Repository
 
 | Folder | Contents |
 |---|---|
-| `lattx/` | generator: kit facts, templates, grids, exporter, primitives, the benches' post-processors under `lattx/measure/` and the guard-ring check under `lattx/checks/` |
+| `lattx/` | generator: kit facts, templates, grids, exporter, primitives, the cell tables under `lattx/tables/`, the driver's composition under `lattx/driver/`, the benches' post-processors under `lattx/measure/` and the guard-ring check under `lattx/checks/` |
 | `xschem/` | schematics and symbols |
-| `benches/` | ngspice decks for sign-off, `benches/study/` for the sizing study and `benches/budget/` for the CI budget probe |
+| `benches/` | ngspice decks for sign-off, `benches/tx_driver/` for the driver's benches and their hand and second simulations, `benches/study/` for the sizing study and `benches/budget/` for the CI budget probe |
 | `signoff/` | configurations, locked copies of the specification, pending list |
-| `doc/` | sizing study, segment unit and group driver, buffer tree, re-timer and level shifters, power-down current of the driver, matched pair and current mirror, CI budget and the design review table |
+| `doc/` | sizing study, segment unit and group driver, buffer tree, re-timer and level shifters, power-down current of the driver, the driver's datasheet draft, matched pair and current mirror, CI budget and the design review table |
 | `tests/` | pytest, with `tests/cases/` for inputs written here and `tests/faults/` for the faults that signoff plants |

@@ -12,7 +12,7 @@ The buffer tree carries `a`, `b`, `clamp` and the four code bits from their leve
 
 ## Stages
 
-Each of `a`, `b` and `clamp` has one trunk inverter and five branch inverters, one for each group driver. A branch is sized per unit of its group, as the group drivers are, so that every branch sees the same load per unit of width and the five outputs switch together. The sizes are listed once, in `lattx/stages.py`.
+Each of `a`, `b` and `clamp` has one trunk inverter and five branch inverters, one for each group driver. A branch is sized per unit of its group, as the group drivers are, so that every branch sees the same load per unit of width and the five outputs switch together. The sizes are listed once, in `lattx/tables/stages.py`.
 
 | Stage | PMOS (um, per unit for a branch) | NMOS (um, per unit for a branch) |
 |---|---|---|

@@ -1,6 +1,6 @@
 # Enable re-timer and level shifters
 
-The enable re-timer turns the 1.2 V carrier and the asynchronous enable into the two phases `a` and `b` and the clamp request `clamp`, all in the vddl domain. Three level shifters then carry them to vdd, where the buffer tree distributes them to the group drivers. The code bits are shifted by four more shifters of the unit size. Both blocks are transistor-level tables (`lattx/retimer.py`, `lattx/level_shifter.py`) drawn by `lattx/primitives/cmos_cell.py`, and their schematics under `xschem/` are written from the same tables.
+The enable re-timer turns the 1.2 V carrier and the asynchronous enable into the two phases `a` and `b` and the clamp request `clamp`, all in the vddl domain. Three level shifters then carry them to vdd, where the buffer tree distributes them to the group drivers. The code bits are shifted by four more shifters of the unit size. Both blocks are transistor-level tables (`lattx/tables/retimer.py`, `lattx/tables/level_shifter.py`) drawn by `lattx/primitives/cmos_cell.py`, and their schematics under `xschem/` are written from the same tables.
 
 ## Re-timer
 
@@ -10,6 +10,7 @@ The enable re-timer turns the 1.2 V carrier and the asynchronous enable into the
 | `en` | in | transmit enable, asynchronous to the carrier |
 | `a`, `b` | out | phases, high while the carrier is high (`a`) or low (`b`) within a burst |
 | `clamp` | out | clamp request, `NOT ena AND NOT b` |
+| `ena`, `enb` | out | the two flip-flop outputs, for the driver's code sweep, which holds them with sources; nothing else in the driver reads them |
 | `vddl`, `vss` | supply | |
 
 The re-timer is drawn for power-down. While `en` is low and the carrier runs, only the `ena` flip-flop sees the carrier, and every other gate that uses the carrier reads a copy that is gated off.

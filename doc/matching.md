@@ -1,6 +1,6 @@
 # Matched pair and current mirror
 
-The receive-side VGA of the next release builds its input stage and its bias from two primitives, a matched pair and a current mirror. The transmit driver uses neither. Each cell is one row of identical `sg13_lv_nmos` units with a dummy unit at both ends, and the units of the two devices are ordered so that both devices share one centroid. Both cells come in two sizes. Their device tables are in `lattx/matched.py`, `lattx/primitives/cmos_cell.py` draws them, and their schematics and symbols under `xschem/` are written from the same tables when you run `make`.
+The receive-side VGA of the next release builds its input stage and its bias from two primitives, a matched pair and a current mirror. The transmit driver uses neither. Each cell is one row of identical `sg13_lv_nmos` units with a dummy unit at both ends, and the units of the two devices are ordered so that both devices share one centroid. Both cells come in two sizes. Their device tables are in `lattx/tables/matched.py`, `lattx/primitives/cmos_cell.py` draws them, and their schematics and symbols under `xschem/` are written from the same tables when you run `make`.
 
 ## Device choice
 

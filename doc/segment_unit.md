@@ -27,7 +27,7 @@ The gate nets are `gpu_p`, `gpd_p`, `gpu_n`, `gpd_n` (pull-up and pull-down gate
 
 ## Skew
 
-In power-down every stage holds one device off with the full supply across it. That device only drives the transition away from the idle state, which turns a bridge device on or the clamp off, so it is long (L 0.6 um for `sg13_hv_nmos`, 1.0 um for `sg13_hv_pmos`) and narrow. The device that is on while idle drives the return to idle, which turns the bridge off and the clamp on, so it is short and wide. The bridge therefore opens fast and closes slowly, and the difference is the dead time of each leg. Note that a bridge device starts to conduct early in its slow gate edge (its gate has to move only by a threshold) and stops late in its fast edge, so the stages are skewed more than the thresholds alone would suggest. The dead time at a pull-up-to-pull-down change was tuned with the weak NMOS next to the output of `pd_p_b` and `pd_n_b` (2.5 um per unit), and at the opposite change with the weak PMOS of `pu_p` and `pu_n` (6 um) and the strong NMOS of the pull-down drivers. The sizes are listed once, in `lattx/stages.py`, per unit for the group driver. The group of n units has every width multiplied by n, so that every group reaches its units with the same delay.
+In power-down every stage holds one device off with the full supply across it. That device only drives the transition away from the idle state, which turns a bridge device on or the clamp off, so it is long (L 0.6 um for `sg13_hv_nmos`, 1.0 um for `sg13_hv_pmos`) and narrow. The device that is on while idle drives the return to idle, which turns the bridge off and the clamp on, so it is short and wide. The bridge therefore opens fast and closes slowly, and the difference is the dead time of each leg. Note that a bridge device starts to conduct early in its slow gate edge (its gate has to move only by a threshold) and stops late in its fast edge, so the stages are skewed more than the thresholds alone would suggest. The dead time at a pull-up-to-pull-down change was tuned with the weak NMOS next to the output of `pd_p_b` and `pd_n_b` (2.5 um per unit), and at the opposite change with the weak PMOS of `pu_p` and `pu_n` (6 um) and the strong NMOS of the pull-down drivers. The sizes are listed once, in `lattx/tables/stages.py`, per unit for the group driver. The group of n units has every width multiplied by n, so that every group reaches its units with the same delay.
 
 The last stages were sized on the extracted units. By their widths, the weak PMOS of the pull-down drivers (40 um, L 1.0 um, per leg) is the largest share of their leakage at ff_hot. A narrower one was not tried.
 
