@@ -112,7 +112,7 @@ After the output leg landed, the plan was changed (wide fingers, shared group dr
      - The code sweep as operating points left the re-timer's state to the solver.
      - high
      - The bench sets the state itself, by ``.nodeset`` on labelled re-timer nets or by a short transient, and checks the level-shifted ``a``, ``b`` and ``clamp`` at every point.
-     - Not built yet. It needs the re-timer, the driver and the code-sweep bench.
+     - The driver's ``codes`` bench holds the labelled ``ena`` and ``enb`` with sources (finding U1) and fails a run if the level-shifted ``a``, ``b`` or ``clamp`` is wrong at any of its 32 points (``lattx/measure/codes.py``). Its state check passed at five corners and in 20 mismatch samples on the driver's schematic (``doc/tx_driver.md``).
 
 Third plan round
 ----------------
@@ -132,7 +132,7 @@ The segment unit, the group drivers and the re-timer were built, and two measure
      - The code sweep could not set the re-timer's state. Every operating point with nodesets ended in the cleared state, so both monotonic rows would fail and the halved-segment fault would be caught for a bench reason.
      - high
      - One ``.dc`` sweep of the code per carrier phase, with the labelled ``ena`` and ``enb`` nets held by sources and ``a``, ``b`` and ``clamp`` checked at every point.
-     - Not built yet. It needs the driver schematic and its code-sweep bench. The operating points of the merged group of eight cost 1.0 CPU-s for 34 points (``make budget``, ``doc/ci_budget.md``).
+     - Bench ``codes`` of ``signoff/tx_driver.toml`` on the driver's schematic: the re-timer's ``ena`` and ``enb`` are ports of the re-timer and nets of the driver's top level, held by sources, and the state check of ``lattx/measure/codes.py`` passed at every point of five corners and 20 mismatch samples. The same amplitudes came out of a transient that starts a burst, stops the carrier and steps the code (``make crosscheck``, ``doc/tx_driver.md``). On the layout, the nets are to be labelled in the top cell (issue of the driver layout).
    * - U2
      - The peak row was signed off without the bus resistance, which would cost about 130 mV of full scale at ss_hot.
      - high
@@ -142,7 +142,7 @@ The segment unit, the group drivers and the re-timer were built, and two measure
      - The CI budget left out the dearest items (the 300 MHz window, the vddl logic in front of the units, extraction and LVS of the driver), and the simulation lines alone came to about 150 CPU-minutes.
      - high
      - The whole CI run is held to 200 CPU-minutes. Each item is measured and projected, with the merged netlist, legs of 4 slices and the solver settings that a second simulation allows.
-     - ``make budget`` (the re-timer and 4x shifters in front of the merged group of eight at 16 MHz and 300 MHz, per finger and merged, five solver settings, each against the per-finger run at the defaults) and the projection of every item in ``doc/ci_budget.md``. The schematic's benches and the first extracted driver are not built yet.
+     - ``make budget`` (the re-timer and 4x shifters in front of the merged group of eight at 16 MHz and 300 MHz, per finger and merged, five solver settings, each against the per-finger run at the defaults) and the projection of every item in ``doc/ci_budget.md``. Every bench of the driver is now timed on its schematic at five corners and projected onto the merged extraction (``doc/ci_budget.md``, section Driver schematic). The first extracted driver is not built yet.
    * - U4
      - Tied slice drains made the halved-segment fault pass.
      - high
