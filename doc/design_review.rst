@@ -16,12 +16,12 @@ The design review of the tx_driver plan found nine faults before any design work
      - The bridge is not linear with MOS switches alone.
      - high
      - Each leg gets an ``rppd`` ballast segment per slice of two fingers that carries two thirds or more of the leg resistance.
-     - The output-stage study (``make study``), code sweep at five corners. The chosen leg W3, drawn as 4 slices of wide fingers, gives a smallest step ratio of 0.856 (study run of 2026-12-20 at commit aef9ee5, ``W3/ff_hot``) and 0.859 with the extracted leg (``extracted/ff_hot`` of the same run). The leg's own row ``leg_full_spread`` in ``signoff/primitives.toml`` holds the pull-up resistance at half supply within 10 % of its small-signal value on the extracted leg. The driver's ``monotonic`` and ``monotonic_mc`` rows are not built yet.
+     - The output-stage study (``make study``), code sweep at five corners. The chosen leg W3, drawn as 4 slices of wide fingers, gives a smallest step ratio of 0.856 (study run of 2026-12-20 at commit aef9ee5, ``W3/ff_hot``) and 0.859 with the extracted leg (``extracted/ff_hot`` of the same run). The leg's own row ``leg_full_spread`` in ``signoff/primitives.toml`` holds the pull-up resistance at half supply within 10 % of its small-signal value on the extracted leg. On the driver's schematic the ``monotonic`` row gives 0.856 to 0.962 at five corners and ``monotonic_mc`` 0.939 to 0.943 over 20 samples (``doc/tx_driver.md``); the extracted driver is not built yet.
    * - R2
      - Power-down leakage was budgeted 6 to 10 times too low.
      - high
      - The coil is clamped to vdd by a PMOS clamp pair, and pull-downs use a long channel. The study chose L 0.8 um, which leaks least for a given on-resistance. Every device that holds the supply in power-down is long and narrow.
-     - The study's power-down run (0.253 uA for 32 legs of W3 against the 0.35 uA bridge line, run ``W3/ff_hot`` of 2026-12-20 at commit aef9ee5), the rows ``leg_full_leakage`` and ``leg_quarter_leakage`` (10.9 nA and 2.73 nA per leg, the bridge line over 32 legs), and the rows ``g1_leakage``, ``g8_leakage`` and ``quarter_leakage`` of a group driver with its units (20.9 nA for one unit at ff_hot, sign-off run of commit aef9ee5). The driver's ``powerdown`` row is not built yet.
+     - The study's power-down run (0.253 uA for 32 legs of W3 against the 0.35 uA bridge line, run ``W3/ff_hot`` of 2026-12-20 at commit aef9ee5), the rows ``leg_full_leakage`` and ``leg_quarter_leakage`` (10.9 nA and 2.73 nA per leg, the bridge line over 32 legs), and the rows ``g1_leakage``, ``g8_leakage`` and ``quarter_leakage`` of a group driver with its units (20.9 nA for one unit at ff_hot, sign-off run of commit aef9ee5). On the driver's schematic the ``powerdown`` row gives at most 0.514 uA, at ff_hot (``doc/tx_driver.md``); the extracted driver is not built yet.
    * - R3
      - The halved-segment fault could not fail the monotonic row.
      - high
@@ -31,12 +31,12 @@ The design review of the tx_driver plan found nine faults before any design work
      - The re-timer's ordering rule was reversed.
      - high
      - The flip-flops are clocked from the delayed carrier and the gates use the undelayed one. The second plan round moved the delay to the flip-flop outputs.
-     - The re-timer's rows ``window_a_least`` to ``window_b_min_pulse`` (exactly 3 ``a`` and 3 ``b`` pulses in every window of 3 periods, en at 32 phases, four of them 0.15 ns from a sampling edge), ``window_full_a_least`` to ``window_full_b_min_pulse`` (exactly 48 of each in one 3 us window) and ``order_margin`` (the carrier input of each phase gate settles at least 1.47 ns before its delayed enable moves, at ff_cold), in ``signoff run signoff/primitives.toml`` of commit 190b5bf, 2026-12-20 (``doc/enable_retimer.md``). The driver-level rows are not built yet.
+     - The re-timer's rows ``window_a_least`` to ``window_b_min_pulse`` (exactly 3 ``a`` and 3 ``b`` pulses in every window of 3 periods, en at 32 phases, four of them 0.15 ns from a sampling edge), ``window_full_a_least`` to ``window_full_b_min_pulse`` (exactly 48 of each in one 3 us window) and ``order_margin`` (the carrier input of each phase gate settles at least 1.47 ns before its delayed enable moves, at ff_cold), in ``signoff run signoff/primitives.toml`` of commit 190b5bf, 2026-12-20 (``doc/enable_retimer.md``). On the driver's schematic the window counts 48 cycles at every corner, and the short burst's narrowest half-cycle is 43.9 % of the period (``doc/tx_driver.md``); the extracted driver is not built yet.
    * - R5
      - The coil's flyback at the closing edge counts as a 49th pulse.
      - high
      - The dead time is bounded, and the clamp takes the coil current as the bridge lets go. Each clamp side is at most 3.5 ohm at the slow corners.
-     - The study's clamp run (3.05 ohm per side, run ``W3/ss_hot`` of 2026-12-20 at commit aef9ee5) and the rows ``leg_full_clamp`` and ``leg_quarter_clamp`` (at most 56 ohm per full leg, 3.5 ohm per side of 16 legs). The rows ``*_gap``, ``*_dead_time``, ``*_ringback`` and ``*_quiet`` of the group and quarter benches hold the hand-over and the dead time of the extracted units at five corners (gap 0, largest dead time 0.80 ns, quiet within 2.21 ns, sign-off run of commit aef9ee5), and the fault ``no_clamp`` must fail ``g1_quiet``. The driver's burst rows are not built yet.
+     - The study's clamp run (3.05 ohm per side, run ``W3/ss_hot`` of 2026-12-20 at commit aef9ee5) and the rows ``leg_full_clamp`` and ``leg_quarter_clamp`` (at most 56 ohm per full leg, 3.5 ohm per side of 16 legs). The rows ``*_gap``, ``*_dead_time``, ``*_ringback`` and ``*_quiet`` of the group and quarter benches hold the hand-over and the dead time of the extracted units at five corners (gap 0, largest dead time 0.80 ns, quiet within 2.21 ns, sign-off run of commit aef9ee5), and the fault ``no_clamp`` must fail ``g1_quiet``. On the driver's schematic the turn-off row gives at most 3.95 ns and the gap is 0 at every corner, and the window counts no flyback as a pulse (``doc/tx_driver.md``); the extracted driver is not built yet.
    * - R6
      - A stopped carrier or a power-up state drives DC into the coil.
      - medium

@@ -10,7 +10,7 @@ import pytest
 
 from conftest import ROOT, port_labels, read_cell
 from test_logic import drawn_gates
-from lattx import cells, schematic
+from lattx import cells, kit, schematic
 from lattx.tables import stages
 from lattx.primitives import group_driver, logic
 
@@ -294,3 +294,9 @@ def test_tree_layout(built):
     gates = drawn_gates(layout, top)
     print("drawn gates", dict(gates))
     assert gates == expected_gates(stages.buffer_tree())
+
+
+def test_group_driver_refuses_a_table_without_every_stage():
+    gates = [gate for gate in stages.group(1) if gate.name != "pre_cl"]
+    with pytest.raises(kit.ParameterError, match="pre_cl"):
+        group_driver.generate("group_driver_1", gates, stages.GROUP_PORTS, None, None)

@@ -3,7 +3,7 @@
 import sys
 
 from lattx.measure.pulses import column_list, show
-from lattx.measure.switching import MeasureError, Parser, number
+from lattx.measure.switching import MeasureError, Parser, read_columns
 
 CODES = 16
 SWEEP_TOLERANCE = 1e-6
@@ -18,31 +18,14 @@ class Sweep:
     def __init__(self, path, side):
         self.path = path
         self.side = side
-        try:
-            with open(path) as handle:
-                lines = handle.read().splitlines()
-        except OSError as error:
-            raise MeasureError(f"cannot read the {side} sweep {path}: {error.strerror}")
-
-        # read the header and rows
-        rows = [(index, line.split()) for index, line in enumerate(lines, 1) if line.strip()]
-        if not rows:
-            raise MeasureError(f"{path} is empty")
-        names = [name.lower() for name in rows[0][1]]
-        columns = [[] for _ in names]
-        for line_number, fields in rows[1:]:
-            where = f"{path}:{line_number}"
-            if len(fields) != len(names):
-                raise MeasureError(f"{where}: {len(fields)} numbers under {len(names)} names")
-            for column, field in zip(columns, fields):
-                column.append(number(field, where))
+        line_numbers, names, columns = read_columns(path, f"the {side} sweep")
 
         # check for one row per code, in order
         sweep = columns[0]
         if len(sweep) != CODES:
             raise MeasureError(f"{path} holds {len(sweep)} rows, and the sweep needs {CODES}, "
                                f"one for each code from 0 to {CODES - 1}")
-        for code, ((line_number, _), value) in enumerate(zip(rows[1:], sweep)):
+        for code, (line_number, value) in enumerate(zip(line_numbers[1:], sweep)):
             if abs(value - code) > SWEEP_TOLERANCE:
                 raise MeasureError(f"{path}:{line_number}: the sweep is at {value:g} where "
                                    f"code {code} belongs")

@@ -103,34 +103,40 @@ class Wave:
         return total
 
 
+def read_columns(path, title):
+    """Line numbers, lower-case names and columns of numbers of a wrdata table."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {title} {path}: {error.strerror}")
+
+    # header of vector names
+    rows = [(index, line.split()) for index, line in enumerate(lines, 1) if line.strip()]
+    if not rows:
+        raise MeasureError(f"{path} is empty")
+    names = [name.lower() for name in rows[0][1]]
+
+    # rows of numbers
+    columns = [[] for _ in names]
+    for line_number, fields in rows[1:]:
+        where = f"{path}:{line_number}"
+        if len(fields) != len(names):
+            raise MeasureError(f"{where}: {len(fields)} numbers under {len(names)} names")
+        for column, field in zip(columns, fields):
+            column.append(number(field, where))
+    return [line_number for line_number, _ in rows], names, columns
+
+
 class Table:
     """A waveform table written by wrdata with wr_vecnames and wr_singlescale."""
 
     def __init__(self, path):
         self.path = path
-        try:
-            with open(path) as handle:
-                lines = handle.read().splitlines()
-        except OSError as error:
-            raise MeasureError(f"cannot read the data file {path}: {error.strerror}")
-
-        # header of vector names
-        rows = [(index, line.split()) for index, line in enumerate(lines, 1) if line.strip()]
-        if not rows:
-            raise MeasureError(f"{path} is empty")
-        header_line, names = rows[0]
-        names = [name.lower() for name in names]
+        line_numbers, names, columns = read_columns(path, "the data file")
         if names[0] != "time":
-            raise MeasureError(f"{path}:{header_line}: the first column is '{names[0]}', not time")
-
-        # rows of numbers
-        columns = [[] for _ in names]
-        for line_number, fields in rows[1:]:
-            where = f"{path}:{line_number}"
-            if len(fields) != len(names):
-                raise MeasureError(f"{where}: {len(fields)} numbers under {len(names)} names")
-            for column, field in zip(columns, fields):
-                column.append(number(field, where))
+            raise MeasureError(f"{path}:{line_numbers[0]}: the first column is '{names[0]}', "
+                               f"not time")
         times = columns[0]
         if len(times) < 2:
             raise MeasureError(f"{path} holds fewer than two rows of data")

@@ -98,7 +98,51 @@ The driver's merged netlist is counted from the drawn cells: 16 full units (448 
 
 The extraction, LVS and DRC lines are measured on the 4-slice unit (`signoff extract benches/c_only.toml`, and `signoff run --only lvs` and `--only drc` on a configuration of the unit and the group of eight, timed with `/usr/bin/time` at commit 96b42f6 on 2026-12-20 while a sign-off run shared the machine) and scaled by the unit count, which is a linear estimate, not a measurement of the driver. The build of a fault's copy is not measured. `make merged` took 139 CPU-s for nine cells and `make second` 157 CPU-s for the bench of 15 units, both timed with `/usr/bin/time` on 2026-12-20 in the working tree of commit 0e5ff5c while a sign-off run shared the machine (94 and 84 CPU-s at commits 0cab677 and 96b42f6).
 
-As planned, with `trtol` 30 on the window and the 300 MHz stretch and the defaults elsewhere, the driver's CI run comes to about 183 CPU-minutes, within the 200 but above the 120 the project aims at. At the defaults throughout it comes to about 227, above the 200, so the window and the stretch need their larger `trtol`. The estimate was 175 and 217 before the groups of two and four, the delay stages and the buffer tree were drawn and before their benches were added to the primitives' sign-off. On the per-finger netlist the busy transients alone would take about 159 CPU-minutes and the whole run about 274, so the merged netlist is needed as well. The busy transients are 68 of the 183, the rest of today's CI 49, the layout faults 35 and the driver's DRC 15, and the window is still the largest simulation item. The next levers are fewer sequential stages where that also shortens turn-off, and a short-burst bench at `trtol` 30 if its second simulation of the turn-on and turn-off times agrees within 20 ps at every corner, which this probe shows to be marginal. The projection is redone from the schematic's benches and again from the first extracted driver. Until then `lattx:budget:driver_simulation` stays in `signoff/pending`.
+As planned, with `trtol` 30 on the window and the 300 MHz stretch and the defaults elsewhere, the driver's CI run comes to about 183 CPU-minutes, within the 200 but above the 120 the project aims at. At the defaults throughout it comes to about 227, above the 200, so the window and the stretch need their larger `trtol`. The estimate was 175 and 217 before the groups of two and four, the delay stages and the buffer tree were drawn and before their benches were added to the primitives' sign-off. On the per-finger netlist the busy transients alone would take about 159 CPU-minutes and the whole run about 274, so the merged netlist is needed as well. The busy transients are 68 of the 183, the rest of today's CI 49, the layout faults 35 and the driver's DRC 15, and the window is still the largest simulation item. The next levers are fewer sequential stages where that also shortens turn-off, and a short-burst bench at `trtol` 30 if its second simulation of the turn-on and turn-off times agrees within 20 ps at every corner, which this probe shows to be marginal. The projection is redone from the schematic's benches in the next section, and again from the first extracted driver.
+
+## Driver schematic
+
+Every row of the specification now runs on the driver's schematic (`doc/tx_driver.md`), which holds the same 809 MOS and 128 `rppd` instances as the merged extraction, without the wiring. The table gives the wall time of each ngspice run of `signoff run signoff/tx_driver.toml` in `make check` of commit ea7f967 on 2026-12-21, from its deck to its log. signoff ran at most 8 runs at once on this 8-core machine and nothing else ran beside them, so each figure is close to the run's CPU time under CI's own load.
+
+| Bench | Runs | tt (s) | ss_hot (s) | ss_cold (s) | ff_hot (s) | ff_cold (s) | CPU-min |
+|---|---|---|---|---|---|---|---|
+| `window`, 3.5 us, trapezoidal | 5 | 334 | 325 | 338 | 307 | 364 | 27.8 |
+| `fast`, 190 ns at 300 MHz, trapezoidal | 5 | 181 | 117 | 189 | 155 | 229 | 14.5 |
+| `codes`, two sweeps of 16 points | 5 and 20 samples | 18 | 15 | 28 | 14 | 30 | 8.6 |
+| `burst`, 0.35 us, gear | 5 | 71 | 65 | 73 | 67 | 74 | 5.8 |
+| `powerdown`, 1.5 us, 10 ns step | 5 | 33 | 31 | 29 | 29 | 30 | 2.5 |
+| all | 45 | | | | | | 59.3 |
+
+The 20 mismatch samples of the code sweep took 14.7 to 32.5 s each, 412 s in all. `make crosscheck` adds its own runs at tt: 158 CPU-s for the transient that steps the code and about 1 s for the legs. `make window-second`, which is not part of CI, took 506, 312 and 240 CPU-s for the window at tt with gear, the trapezoidal method and gear at `trtol` 30, run three at a time.
+
+### Against the projection
+
+The projection above scaled the probe's rates to the driver and assumed `trtol` 30 for the window and the 300 MHz window. On the schematic `trtol` 30 gave a wrong count at tt (`doc/tx_driver.md`, section Benches), and gear at the default stopped at the fast corners with a 5 ns largest step, so both run with the trapezoidal method at the default `trtol`. The window measured 27.8 CPU-minutes against 25.2 projected, the 300 MHz window 14.5 against 10.7, and the short burst, now 0.35 us long instead of 0.6 us, 5.8 against 10.1. The code sweep took 8.6 CPU-minutes against 1.3 projected: a point costs about 0.6 CPU-s on the driver, where the probe's group of eight took 0.03, because the whole driver is solved at each point and the first point needs gmin stepping from scratch.
+
+To carry the schematic's times to the extracted driver, the budget probe (`benches/budget/burst.sp`, the re-timer and the 4x shifters in front of the group of eight, 420 ns at 16 MHz, gear at the defaults) ran once on the schematic netlists of its cells and once on their merged extraction, side by side on one thread each, in `make budget` targets of commit ea7f967 on 2026-12-21 (`build/budget/16m/schematic_gear` and `merged_gear`). Both took 19.0 CPU-s, with the same pulse counts, so the merged extraction costs about what the schematic costs, and the schematic's times stand for the extracted driver's until its own are measured. The probe's figure came out from one pair of runs, and the top cell's buses and straps will add wiring that neither netlist holds.
+
+| Item | Runs | Basis | CPU-min |
+|---|---|---|---|
+| window, 3.5 us, trapezoidal | 5 corners | measured on the schematic | 27.8 |
+| 300 MHz stretch, 190 ns, trapezoidal | 5 corners | measured on the schematic | 14.5 |
+| short burst, 0.35 us, gear | 5 corners | measured on the schematic | 5.8 |
+| no-clamp and no-re-timing faults, the short burst again | 2 x 5 corners | the short burst | 11.7 |
+| the window's second simulation, the short burst with the trapezoidal method against gear | tt and ss_hot | the short burst | 2.3 |
+| merged against per-finger driver, the short burst | tt | the short burst, 1.6 times for the fingers | 1.9 |
+| power-down | 5 corners | measured on the schematic | 2.5 |
+| code sweep | 5 corners and 20 samples | measured on the schematic | 8.6 |
+| halved-segment fault, the code sweep | 5 corners and 20 samples | the code sweep | 8.6 |
+| `codes_rc` | 5 corners | the code sweep's five corner runs (105 CPU-s), five times dearer on the wire-resistance netlist (`make budget`) | 8.8 |
+| `make crosscheck` | tt | measured | 2.7 |
+| DRC, extraction and LVS of the driver | | as projected above | 23.2 |
+| wire-resistance extraction for `codes_rc` | | as planned | 15 to 25 |
+| layout faults: build, extraction and LVS | 3 | as projected above | 34.5 |
+| the rest of CI: install, build, tests, `make merged`, `make second`, `make pex`, rings and the primitives' sign-off | 1 | the clean-clone CI run of commit 27b5921 (119.2 CPU-minutes), less its driver benches (68.0) and `make crosscheck` (3.1) | 48.1 |
+| all | | | 216 to 226 |
+
+The clean-clone CI run of commit 27b5921 on 2026-12-21 (`HOME=$(mktemp -d) bash .ci/run` on this 8-core machine, nothing else running but a few seconds of `duplicates --change`) exited 0 in 30 min 26 s of wall time and took 119.2 CPU-minutes, user and system time under `/usr/bin/time`. Its steps took: install 35 s, build 63 s, klayout-pex extraction 12 s and `make check` 1715 s. The driver's benches took 68.0 minutes of run time in it, 15 % more than in the run of the table above, with the window at 397 s a run against 333 s. The whole run now sits at the 120 CPU-minutes the project aims at, with the driver still on its schematic.
+
+Carried to the extracted driver with every item that the plan adds, the run comes to about 216 to 226 CPU-minutes, above the 200. The plan's projection of 183 rested on `trtol` 30 for the window and the 300 MHz window, which the schematic shows to be wrong, and on a code sweep twenty times cheaper than measured. The levers that remain are the ones the plan lists next: legs of 2 slices (0.82 of every driver transient in the fourth review's probe, about 12 CPU-minutes of the measured ones above), cuts drawn for their current (about 18 CPU-minutes of DRC, extraction and layout faults), the hierarchical extraction, and then the vdd-domain distribution. `lattx:budget:driver_simulation` stays in `signoff/pending`.
 
 ## The primitives' own benches
 

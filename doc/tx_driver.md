@@ -91,7 +91,7 @@ Each bench instantiates the driver as `xtx` with the locked coil model as `xcoil
 
 A half-cycle is a span in which `outp - outn` lies beyond half of the settled plateau of its polarity, and the settled plateau is the median of the plateaus of the spans beyond a quarter of vdd. A plateau is the mean of `outp - outn` over the middle half of its span. Turn-on runs from `en` rising to the first time the output reaches 95 % of the settled plateau. Turn-off runs from the closing edge until `outp - outn` stays within 50 mV of 0 and both outputs within 50 mV of vdd. A window whose positive and negative counts differ gives 0 cycles. The code sweep fails its run when `a` is not above 0.9 of vdd or `b` or `clamp` not below 0.1 of it with the carrier high, or the reverse with the carrier low, at any point, so that no figure is read from a sweep in the wrong state.
 
-The window runs with the trapezoidal method. Gear with a 5 ns largest step stopped at the 31st rising edge at ff_hot and ff_cold with a timestep of 6e-21 s, and gear with `trtol` 30 let the `enb` flip-flop take `ena` half a period early at the start of the burst, so that a negative half-cycle came first and the window counted 48 positive and 49 negative half-cycles at tt. `make window-second` runs the window at tt with each setting, on one thread, on 2026-12-21 at commit ea7f967:
+The window runs with the trapezoidal method. Gear with a 5 ns largest step stopped at the 31st rising edge at ff_hot and ff_cold with a timestep of 6e-21 s (a sign-off run of the working tree before commit ea7f967, repeated alone at ff_hot), and gear with `trtol` 30 let the `enb` flip-flop take `ena` half a period early at the start of the burst, so that a negative half-cycle came first and the window counted 48 positive and 49 negative half-cycles at tt. `make window-second` runs the window at tt with each setting, on one thread, on 2026-12-21 at commit ea7f967:
 
 | Setting | Cycles | Half-cycles positive / negative | Narrowest (% of T) | CPU (s) |
 |---|---|---|---|---|
