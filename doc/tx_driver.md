@@ -46,6 +46,8 @@ The figures are those of `signoff run signoff/tx_driver.toml` in `make check` of
 | `min_pulse` (% of T) | at least 40 | 46.10 | 43.93 | 45.92 | 45.77 | 47.33 | met on the schematic |
 | `turnon` (periods) | at most 2 | 0.918 | 0.955 | 0.927 | 0.920 | 0.898 | met on the schematic |
 | `turnoff` (ns) | at most 10 | 2.88 | 3.95 | 3.32 | 2.80 | 2.26 | met on the schematic |
+| latency from `en` falling to a quiet coil, window (ns) | none | 56.0 | 57.1 | 56.5 | 55.9 | 55.4 | `en` falls 0.15 periods after a rising edge |
+| the same, short burst (ns) | none | 90.4 | 91.5 | 90.8 | 90.3 | 89.8 | `en` falls 0.6 periods after a rising edge |
 | `powerdown` (uA) | at most 1 | 0.018 | 0.078 | 0.011 | 0.514 | 0.027 | met on the schematic |
 | `monotonic` | at least 0.5 | 0.941 | 0.880 | 0.870 | 0.856 | 0.962 | met on the schematic |
 | `monotonic_mc` | at least 0.5 | 0.939 to 0.943 over 20 samples | | | | | met on the schematic |
@@ -117,6 +119,8 @@ The bench's own setting agrees with the reference, and `trtol` 30 does not, so i
 | narrowest half-cycle | half a period less the largest dead time of a leg | 46.10 % | 48.98 % | 4 % of T |
 | window cycles, every corner | the 48 periods of 3 us at 16 MHz, and the `a` and `b` pulses of the same run | 48 | 48 | 0 |
 | power-down at ff_hot | the sum of the parts' rows at ff_hot (`doc/power_down.md`) | 0.514 uA | 0.496 uA | 35 % |
+
+The cycle count was also read from one table. The half-cycles of the window at tt (run of commit ea7f967) were listed with the start and end of each at half of the 3.019 V plateau and read one by one: 96 spans alternate in sign, the 48 positive ones start 62.5 ns apart from 66.7 ns to 3004.2 ns, and the last, negative one ends at 3064.3 ns, 1.8 ns after the closing edge. It is the narrowest, 28.8 ns or 46.1 % of the period, as the post-processor reported.
 
 The parts' figures are those of the primitives' sign-off run, on the extracted cells, while the driver's are on its schematic, which is why the turn-off and power-down allowances are wide. Each allowance still fails a figure that is half or twice the reference, a swapped pair of leg resistances in the divider, and a turn-off or turn-on timed from the wrong carrier edge. The power-down current is 3.5 % above the sum of its parts, and the driver's vddl current at ff_hot is 0.137 uA against the re-timer's 0.130 uA of the parts.
 
