@@ -24,6 +24,9 @@ TURNOFF = "turn-off against the clamp path and time constant (ns)"
 TURNON = "turn-on against the sampling edges (periods)"
 PULSE = "narrowest half-cycle against half a period less the dead time (%)"
 POWERDOWN = "power-down at ff_hot against the parts' rows (uA)"
+SWEEP_CURRENT = "largest supply current of the code sweep against the divider (mA)"
+WINDOW_LATENCY = "window latency against the closing edge and the turn-off (ns)"
+BURST_LATENCY = "burst latency against the closing edge and the turn-off (ns)"
 
 
 def step_name(code):
@@ -177,6 +180,15 @@ HAND = {
     PULSE: 48.9848,
     # (2 * 20.95 + 41.76 + 83.38 + 166.60 + 3.97 + 4 * 5.18 + 84.13 + 46.12 + 7.75) / 1000
     POWERDOWN: 0.49633,
+    # Code 7 draws the most: outp 1.6346722 V behind 1.3036659 ohm as above, so the coil
+    # carries 1.6346722 / (1.3036659 + 1.2916669 + 28) = 0.0534288 A and outp sits at
+    # 1.6346722 - 0.0534288 * 1.3036659 = 1.5650189 V; eight pull-ups of 21.05424 ohm carry
+    # 8 * (3.3 - 1.5650189) / 21.05424 = 0.65924247 A.
+    SWEEP_CURRENT: 659.242465,
+    # 0.85 * 62.5 + 2.8688
+    WINDOW_LATENCY: 55.9938,
+    # 1.4 * 62.5 + 2.882
+    BURST_LATENCY: 90.382,
 }
 for code in range(16):
     HAND[step_name(code)] = crosscheck_cases.step(code)
@@ -221,6 +233,9 @@ MOVES = {
     TURNON: ("driver", ("burst.turnon_periods", "tt"), 1),
     PULSE: ("driver", ("burst.min_pulse_pct", "tt"), 1),
     POWERDOWN: ("driver", ("powerdown.idd_ua", "ff_hot"), 1),
+    SWEEP_CURRENT: ("driver", ("codes.idd_max_ma", "tt"), 1),
+    WINDOW_LATENCY: ("driver", ("window.latency_ns", "tt"), 1),
+    BURST_LATENCY: ("driver", ("burst.latency_ns", "tt"), 1),
 }
 for code in range(16):
     MOVES[step_name(code)] = ("driver", (f"codes.amplitude{code}_v", "tt"), 1)
@@ -233,7 +248,8 @@ for corner in crosscheck_cases.CORNERS:
 # Tolerances: (share of the reference or amount, relative)
 TOLERANCES = {PLATEAU_15: (0.02, True), PLATEAU_7: (0.02, True), PEAK: (0.01, True),
               CURRENT: (0.05, True), TURNOFF: (0.35, True), TURNON: (0.064, False),
-              PULSE: (4.0, False), POWERDOWN: (0.35, True)}
+              PULSE: (4.0, False), POWERDOWN: (0.35, True), SWEEP_CURRENT: (0.05, True),
+              WINDOW_LATENCY: (0.5, False), BURST_LATENCY: (0.5, False)}
 for code in range(16):
     TOLERANCES[step_name(code)] = (0.002, False)
 for name in HAND:
@@ -286,16 +302,18 @@ def test_nominal_agrees():
 
 MOVED = [
     # 32 ohm down: the divider of code 15 falls to 92.4 / (28 + 1.315890 + 2) = 2.9505 V,
-    # 0.0683 V under the plateau and 0.0590 V allowed, and that of code 7 rises to 1.7643 V
-    ("pull-down leg", {"legs": "rdn_moved"}, [PLATEAU_15, PLATEAU_7]),
+    # 0.0683 V under the plateau and 0.0590 V allowed, that of code 7 rises to 1.7643 V, and
+    # its current falls to 535.6 mA against the sweep's 644.2 mA
+    ("pull-down leg", {"legs": "rdn_moved"}, [PLATEAU_15, PLATEAU_7, SWEEP_CURRENT]),
     # 0.9104 V against 0.9134 V +- 2 mV
     ("code step", {"steps": "step_moved"}, [step_name(4)]),
     # 3.0550 V against 3.0188 V +- 0.0302 V
     ("burst peak", {"driver": "peak_moved"}, [PEAK]),
     # 114.0 mA against 107.81 mA +- 5.39 mA
     ("supply current", {"driver": "idd_moved"}, [CURRENT]),
-    # 2.200 ns against 3.578 ns +- 1.252 ns
-    ("turn-off", {"driver": "turnoff_moved"}, [TURNOFF]),
+    # 2.200 ns against 3.578 ns +- 1.252 ns, and the burst's latency of 90.382 ns against
+    # 87.5 + 2.2 = 89.7 ns +- 0.5 ns
+    ("turn-off", {"driver": "turnoff_moved"}, [TURNOFF, BURST_LATENCY]),
     # tree 1.5 ns, so 2.882 ns against 4.758 ns +- 1.665 ns
     ("tree delay", {"parts": "tree_moved"}, [TURNOFF]),
     # 0.990 periods against 0.914 +- 0.064
@@ -355,7 +373,7 @@ FAULTS = [
     ("step never printed", {"steps": "steps_short"},
      "the code-step run printed no steps_amplitude_15"),
     ("name twice in one log", {"driver": "peak_twice"},
-     "tests/cases/crosscheck/peak_twice/driver/burst/tt/post.log:7: peak_v is printed twice "
+     "tests/cases/crosscheck/peak_twice/driver/burst/tt/post.log:8: peak_v is printed twice "
      "with different numbers"),
     ("deck against post-processor", {"driver": "deck_against_post"},
      "tests/cases/crosscheck/deck_against_post/driver/burst/tt: peak_v differs between the "

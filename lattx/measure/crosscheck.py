@@ -18,6 +18,10 @@ QUIET_BAND = 0.05
 ENABLE_PHASE = 0.15
 WINDOW = 3e-6
 
+# The short burst's enable falls 0.6 periods after a rising carrier edge
+BURST_FALL_PHASE = 0.6
+LATENCY_ALLOWED = 0.5
+
 # The plan allows about 8 ns for the path from a carrier edge to the bridge
 TURNON_PATH = 8e-9
 
@@ -154,6 +158,17 @@ def divider(code, vdd, pullup, pulldown):
     return source * COIL_OHM / (COIL_OHM + series)
 
 
+def divider_current(code, vdd, pullup, pulldown):
+    """Current drawn from vdd by the selected pull-ups of a code, in the same divider."""
+    high = (code + 1) / pullup
+    low = (UNITS - 1 - code) / pulldown
+    source = vdd * high / (high + low)
+    inner = 1 / (high + low)
+    coil = source / (inner + pulldown / UNITS + COIL_OHM)
+    outp = source - coil * inner
+    return (vdd - outp) * high
+
+
 def clamp_decay(current, clamp_ohm):
     """Time for the clamp's bump across the coil to fall into the quiet band, and the time
     constant it falls with; clamp_ohm is one side of the clamp."""
@@ -220,6 +235,20 @@ def checks(figures, corner="tt", powerdown_corner="ff_hot"):
             found.append(Check(f"window cycles at {where} against the {phase} pulses",
                                cycles, figures.driver_at(f"window.phase_{phase}_pulses", where),
                                0, False))
+
+    # largest supply current of the sweep against the divider's largest
+    found.append(Check("largest supply current of the code sweep against the divider (mA)",
+                       figures.driver_at("codes.idd_max_ma", corner),
+                       1e3 * max(divider_current(code, vdd, pullup, pulldown)
+                                 for code in range(UNITS)), 0.05, True))
+
+    # latency: en falls 0.15 periods after a rising edge in the window and 0.6 in the burst,
+    # so the closing edge follows it by 0.85 and 1.4 periods
+    for bench, lead in (("window", 1 - ENABLE_PHASE), ("burst", 2 - BURST_FALL_PHASE)):
+        found.append(Check(f"{bench} latency against the closing edge and the turn-off (ns)",
+                           figures.driver_at(f"{bench}.latency_ns", corner),
+                           lead * PERIOD / 1e-9 + figures.driver_at(f"{bench}.turnoff_ns", corner),
+                           LATENCY_ALLOWED, False))
 
     # power-down against the sum of the parts' rows
     found.append(Check(f"power-down at {powerdown_corner} against the parts' rows (uA)",

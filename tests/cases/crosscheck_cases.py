@@ -21,9 +21,10 @@ LEGS = {"vdd": 3.3, "full_rup_ohm": 21.05424, "full_rdn_ohm": 20.66667,
         "full_rclamp_ohm": 30.54508}
 
 BURST = {"peak_v": 3.0188, "idd_on_ma": 108.89, "turnoff_ns": 2.882, "turnon_periods": 0.9181,
-         "min_pulse_pct": 46.0964, "unit_dead_max_ns": 0.6345}
+         "min_pulse_pct": 46.0964, "unit_dead_max_ns": 0.6345, "latency_ns": 90.382}
 
-WINDOW = {"cycles": 48, "phase_a_pulses": 48, "phase_b_pulses": 48}
+WINDOW = {"cycles": 48, "phase_a_pulses": 48, "phase_b_pulses": 48, "turnoff_ns": 2.8688,
+          "latency_ns": 55.9938}
 
 # power-down rows of the parts at ff_hot, in nA; with their counts they sum to 0.49633 uA
 LEAKS = {"powerdown": {"g1_leak_na": 20.95, "g2_leak_na": 41.76, "g4_leak_na": 83.38,
@@ -45,8 +46,9 @@ def run(deck=None, post=None):
 
 
 def driver():
-    runs = {("codes", "tt"): run(post={f"amplitude{code}_v": value
-                                       for code, value in enumerate(AMPLITUDES)}),
+    codes = {f"amplitude{code}_v": value for code, value in enumerate(AMPLITUDES)}
+    codes["idd_max_ma"] = 644.2252
+    runs = {("codes", "tt"): run(post=codes),
             ("burst", "tt"): run(post=BURST),
             ("powerdown", "ff_hot"): run({"idd_ua": 0.5136657})}
     for corner in CORNERS:

@@ -105,7 +105,7 @@ The bench's own setting agrees with the reference, and `trtol` 30 does not, so i
 
 ## Hand calculations and second simulations
 
-`make crosscheck` (in `make check`) compares the figures of the last sign-off runs of both configurations with hand calculations and with second simulations of its own at tt (`benches/tx_driver/Makefile`, `lattx/measure/crosscheck.py`). It fails when any comparison misses its allowance. The run of `make check` of commit ea7f967 on 2026-12-21 agreed in all 39.
+`make crosscheck` (in `make check`) compares the figures of the last sign-off runs of both configurations with hand calculations and with second simulations of its own at tt (`benches/tx_driver/Makefile`, `lattx/measure/crosscheck.py`). It fails when any comparison misses its allowance. In `make check` of commit ea7f967 on 2026-12-21 all 39 comparisons it then held agreed, and the three added since (the sweep's supply current and the two latencies) agreed on the same sign-off runs in `make crosscheck` of the same day.
 
 | Figure | Reference | Figure at tt | Reference at tt | Allowed |
 |---|---|---|---|---|
@@ -114,9 +114,11 @@ The bench's own setting agrees with the reference, and `trtol` 30 does not, so i
 | every code's amplitude from the `.dc` sweep | a transient that starts a burst at code 0, stops the carrier high, steps the code every 60 ns, lets the carrier fall once and steps it again (`benches/tx_driver/code_steps.sp`) | 16 codes | at most 0.05 mV apart | 2 mV |
 | peak of the burst | the `.dc` plateau of code 15 | 3.0188 V | 3.0188 V | 1 % |
 | supply current of the burst | the plateau over the coil's 28 ohm | 108.9 mA | 107.8 mA | 5 % |
+| largest supply current of the code sweep | the current of the selected pull-ups in the same divider, largest at code 7 | 644.2 mA | 659.2 mA | 5 % |
 | turn-off | the parts' clamp path at tt (re-timer 0.318 ns, 4x shifter 0.927 ns, tree 0.212 ns, group of eight 0.350 ns), then the clamp bump `2 i Rc` decaying into 50 mV with `L / (R + 2 Rc)` (0.534 ns, 1.126 ns) | 2.882 ns | 2.933 ns | 35 % |
 | turn-on | 0.85 periods from `en` to the first rising edge after the sampling edge, plus up to the plan's 8 ns of path | 0.918 periods | 0.85 to 0.978 periods | |
 | narrowest half-cycle | half a period less the largest dead time of a leg | 46.10 % | 48.98 % | 4 % of T |
+| latency of the window and of the short burst | 0.85 and 1.4 periods from `en` falling to the closing edge, plus the bench's own turn-off | 56.01 and 90.38 ns | 56.01 and 90.38 ns | 0.5 ns |
 | window cycles, every corner | the 48 periods of 3 us at 16 MHz, and the `a` and `b` pulses of the same run | 48 | 48 | 0 |
 | power-down at ff_hot | the sum of the parts' rows at ff_hot (`doc/power_down.md`) | 0.514 uA | 0.496 uA | 35 % |
 
