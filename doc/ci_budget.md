@@ -140,7 +140,7 @@ To carry the schematic's times to the extracted driver, the budget probe (`bench
 | the rest of CI: install, build, tests, `make merged`, `make second`, `make pex`, rings and the primitives' sign-off | 1 | the clean-clone CI run of commit 27b5921 (119.2 CPU-minutes), less its driver benches (68.0) and `make crosscheck` (3.1) | 48.1 |
 | all | | | 216 to 226 |
 
-The clean-clone CI run of commit 27b5921 on 2026-12-21 (`HOME=$(mktemp -d) bash .ci/run` on this 8-core machine, with about 2.5 minutes of the project's tests and a few seconds of `duplicates --change` run beside it) exited 0 in 30 min 26 s of wall time and took 119.2 CPU-minutes, user and system time under `/usr/bin/time`. Its steps took: install 35 s, build 63 s, klayout-pex extraction 12 s and `make check` 1715 s. The driver's benches took 68.0 minutes of run time in it, 15 % more than in the run of the table above, with the window at 397 s a run against 333 s. The whole run now sits at the 120 CPU-minutes the project aims at, with the driver still on its schematic.
+The clean-clone CI run of commit 27b5921 on 2026-12-21 (`HOME=$(mktemp -d) bash .ci/run` on this 8-core machine, with about 2.5 minutes of the project's tests and a few seconds of `duplicates --change` run beside it) exited 0 in 30 min 26 s of wall time and took 119.2 CPU-minutes, user and system time under `/usr/bin/time`. Its steps took: install 35 s, build 63 s, klayout-pex extraction 12 s and `make check` 1715 s. The driver's benches took 68.0 minutes of run time in it, 15 % more than in the run of the table above, with the window at 397 s a run against 333 s. The whole run now sits at the 120 CPU-minutes the project aims at, with the driver still on its schematic. The clean-clone run of commit af81f36, which adds three comparisons to `make crosscheck`, ran under `taskset -c 0,1` on the same machine with nothing else beside it, as a 2-core machine would run it. It exited 0 in 58 min 48 s of wall time and took 103.5 CPU-minutes, and its `make check` took 3417 s. That is within the 60 minutes that CI should end in, with 1 min 12 s to spare, so a 2-core machine has no room left for the extracted driver's items without the levers below.
 
 Carried to the extracted driver with every item that the plan adds, the run comes to about 216 to 226 CPU-minutes, above the 200. The plan's projection of 183 rested on `trtol` 30 for the window and the 300 MHz window, which the schematic shows to be wrong, and on a code sweep twenty times cheaper than measured. The levers that remain are the ones the plan lists next: legs of 2 slices (0.82 of every driver transient in the fourth review's probe, about 12 CPU-minutes of the measured ones above), cuts drawn for their current (about 18 CPU-minutes of DRC, extraction and layout faults), the hierarchical extraction, and then the vdd-domain distribution. `lattx:budget:driver_simulation` stays in `signoff/pending`.
 
