@@ -2,6 +2,7 @@
 """Generator of the code-sweep test tables."""
 
 import os
+import sys
 
 # voltages in V, currents in A
 CODES = 16
@@ -189,8 +190,6 @@ def cases():
 
 
 if __name__ == "__main__":
-    folder = os.path.dirname(os.path.abspath(__file__))
-    for name, table in cases().items():
-        with open(os.path.join(folder, name), "w") as handle:
-            handle.write(table)
-        print("wrote", name)
+    sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+    from switching_tables import write_cases
+    write_cases(cases())

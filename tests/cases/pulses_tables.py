@@ -15,7 +15,7 @@ RAMP = 0.2
 
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from switching_tables import Pwl, wrdata_lines  # noqa: E402
+from switching_tables import Pwl, wrdata_lines, write_cases  # noqa: E402
 
 
 def level(value):
@@ -238,8 +238,4 @@ def cases():
 
 
 if __name__ == "__main__":
-    folder = os.path.dirname(os.path.abspath(__file__))
-    for name, text in cases().items():
-        with open(os.path.join(folder, name), "w") as handle:
-            handle.write(text)
-        print("wrote", name)
+    write_cases(cases())

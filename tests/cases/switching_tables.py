@@ -469,9 +469,14 @@ def cases():
     return found
 
 
-if __name__ == "__main__":
+def write_cases(found):
+    """Write generated cases beside this script."""
     folder = os.path.dirname(os.path.abspath(__file__))
-    for name, text in cases().items():
+    for name, text in found.items():
         with open(os.path.join(folder, name), "w") as handle:
             handle.write(text)
         print("wrote", name)
+
+
+if __name__ == "__main__":
+    write_cases(cases())
