@@ -83,6 +83,10 @@ Three more cases were found by reading the plan and the specification. Each held
      - With vdd up and vddl absent, the level shifters of ``a``, ``b`` and ``clamp`` have no defined output, so the bridge can drive DC into the coil or fight itself.
      - The ``a``, ``b`` and ``clamp`` shifters settle to phases low and clamp high when vddl is absent, with no static current. A bench raises vdd before vddl and removes vddl first.
      - Met. Bench ``level_shifter_supplies``: from 200 ns after vdd is up the ``a`` and ``b`` shifter stays below 3.9 % of vdd (ss_hot), the ``clamp`` shifter above 99.8 %, and the three shifters draw at most 6.6 nA from vdd (ff_hot), in ``signoff sim`` of that bench on 2026-12-20.
+   * - Open
+     - A sampled ``en`` pulse of a few nanoseconds leaves the hold node partly charged, and the extracted re-timer's clear cuts the burst into one runt half-cycle.
+     - None written yet.
+     - Fails, not repaired: ``tx_driver:spec:min_pulse`` in ``signoff/pending``.
 
 Second plan round
 -----------------

@@ -21,7 +21,7 @@ The gated copy `gckb` is the NAND of the carrier and `either`, and `either` is `
 
 At the closing edge `enb` falls just after the rising carrier edge. `enb_d` closes the `b` and clamp gates first, and only then does `either` fall and `gckb` rise for good. The copy is gated by the same `enb_d` that those gates read, so it closes after them by construction. The inverter that makes `either` has a 1 um NMOS, and the clock gate's `either` PMOS is minimum, which delay the closing of the copy to at least 2.5 ns after `enb_d` has fallen. A copy gated by the undelayed `enb` would close while the carrier is still high and reopen `b` until `enb_d` had fallen.
 
-The clear is asserted while `en` is low and the hold node has discharged. The hold node is charged by a thick-oxide PMOS while `en` is high and discharged through a 0.3 um by 40 um thick-oxide NMOS into a 2.6 um by 2.6 um thick-oxide MOS capacitor while `en` is low. `clr = NOR(hold, en)`, so that the clear releases one gate delay after `en` rises, ahead of any sampling edge, and asserts at power-up before `hold` has charged. Nothing in the path draws static current.
+The clear is asserted while `en` is low and the hold node has discharged. The hold node is charged by a thick-oxide PMOS while `en` is high and discharged through a 0.3 um by 40 um thick-oxide NMOS into a 2.6 um by 2.6 um thick-oxide MOS capacitor while `en` is low. `clr = NOR(hold, en)`, so that the clear releases one gate delay after `en` rises, ahead of any sampling edge, and asserts at power-up before `hold` has charged. Nothing in the path draws static current. After an `en` pulse too short to charge the hold node, the extracted cell's clear asserts within a period of `en` falling, before the closing edge, and cuts the burst; this case fails and is not repaired yet.
 
 ### Layout
 
@@ -97,7 +97,7 @@ Figures from `signoff run signoff/primitives.toml` of commit 190b5bf on 2026-12-
 | `carrier_cap_idle` | at most 20 fF | 14.4 fF | ff_hot |
 | `carrier_cap_burst` | at most 20 fF | 16.5 fF | ff_cold |
 | `stop_low`, `stop_high` | at most 1000 ns | 946 ns, 946 ns | ss_cold |
-| `clear_delay` | at least 200 ns | 268 ns | ff_hot |
+| `clear_delay` (after a full charge of the hold node) | at least 200 ns | 268 ns | ff_hot |
 | `clear_delay_mc` | at least 200 ns | 426 ns | tt, 20 samples |
 | `retimer_static` | at most 150 nA | 84 nA | ff_hot |
 | `retimer_switching` | at most 200 nA | 46 nA | ff_hot |

@@ -34,7 +34,7 @@ The schematic netlist holds 809 MOS and 128 `rppd` instances, a device of severa
 
 ## Operation
 
-The burst starts on the first falling carrier edge that samples `en` high and ends at the closing edge, the first rising carrier edge after the first falling edge that follows the fall of `en`. Both phases therefore run the same number of half-cycles, and the turn-off row is timed from the closing edge. From `en` falling to a quiet coil the driver takes 0.5 to 1.5 periods plus the turn-off time, about 34 to 98 ns at 16 MHz. The window bench, whose `en` falls 0.15 periods after a rising edge, gave 55.4 to 57.1 ns, and the short burst, whose `en` falls 0.6 periods after one, 89.8 to 91.5 ns.
+The burst starts on the first falling carrier edge that samples `en` high and ends at the closing edge, the first rising carrier edge after the first falling edge that follows the fall of `en`. Both phases therefore run the same number of half-cycles, and the turn-off row is timed from the closing edge. This holds only once `en` has stayed high long enough to charge the clear's hold node: a sampled `en` pulse of a few nanoseconds gives one runt half-cycle on the extracted re-timer, and that case fails. From `en` falling to a quiet coil the driver takes 0.5 to 1.5 periods plus the turn-off time, about 34 to 98 ns at 16 MHz. The window bench, whose `en` falls 0.15 periods after a rising edge, gave 55.4 to 57.1 ns, and the short burst, whose `en` falls 0.6 periods after one, 89.8 to 91.5 ns.
 
 ## Specification on the schematic
 
