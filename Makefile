@@ -25,7 +25,7 @@ SOURCES := $(wildcard lattx/*.py lattx/primitives/*.py lattx/tables/*.py)
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/tx_driver.spice
 
-.PHONY: all layout netlists pex merged second check test rings signoff crosscheck window-second study budget clean
+.PHONY: all layout netlists pex merged second check test rings rules signoff crosscheck window-second study budget clean
 
 all: layout netlists
 
@@ -119,7 +119,7 @@ build/merged/%.spice: build/gds/.stamp build/netlist/%.spice benches/c_only.toml
 	echo "Magic $$(magic --version | head -n 1) through signoff extract, capacitance only, parallel devices merged by lattx.merge" \
 	  > build/merged/$*.extractor
 
-check: test rings second signoff crosscheck
+check: test rings rules second signoff crosscheck
 
 test: all merged
 	$(PYTHON) -m pytest -q tests
@@ -127,6 +127,10 @@ test: all merged
 # the project's guard-ring check on every ring cell
 rings: layout
 	$(PYTHON) -m lattx.checks.guard_ring lattx/checks/rings.toml
+
+# the project's check of the wide-line and latch-up rules the kit's deck misses, on every cell
+rules: layout
+	$(PYTHON) -m lattx.checks.kit_rules build/gds
 
 # every configuration, run whole; the verdict is signoff's
 signoff: all

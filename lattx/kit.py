@@ -54,6 +54,9 @@ METAL_RULES = {
     "TopMetal1": {"width": 1640, "space": 1640},
 }
 
+# Metal2 to Metal5 space beside a line over 0.39 um wide on a run of more than 1 um (Mn.e)
+LINE_SPACE_NM = 240
+
 # Wide-metal spacing: above 10 um of width the space grows to 0.6 um
 WIDE_METAL_NM = 10000
 WIDE_SPACE_NM = 600

@@ -9,6 +9,7 @@ SPACE = 240
 PAD = 290
 TIE_WIDTH = 1000
 TIE_GAP = 800
+TIE_COLUMN = 500
 SLICE_GAP = 600
 WELL_MARGIN = 620
 BAND = 5000
@@ -135,12 +136,20 @@ def generate(name, slices, pullup_width, pullup_length, pulldown_width, pulldown
             draw.rect(design, "Metal1", left, well_metal[1], right, metal_top)
             for metal in ("Metal2", "Metal3"):
                 draw.rect(design, metal, left, vdd_band[1], right, top)
-    for span in _gaps(down_drains, width, first):
-        for left, right in _split(*span):
-            draw.rect(design, "Metal1", left, down_bottom, right, substrate_metal[3])
-            for metal in ("Metal2", "Metal3"):
-                draw.rect(design, metal, left, down_bottom, right, vss_band[0])
+    down_straps = [piece for span in _gaps(down_drains, width, first) for piece in _split(*span)]
+    for left, right in down_straps:
+        draw.rect(design, "Metal1", left, down_bottom, right, substrate_metal[3])
+        for metal in ("Metal2", "Metal3"):
+            draw.rect(design, metal, left, down_bottom, right, vss_band[0])
     clamp_box = draw.box_of(clamp_device.pins["ACTIVE"])
+
+    # substrate tie columns beside the pull-downs, under their source straps
+    # The vss band alone leaves the far end of a long finger beyond the 20 um of LU.b.
+    down_boxes = [draw.box_of(down.pins["ACTIVE"]) for down in downs]
+    for index, (left, right) in enumerate(_tie_slots(down_boxes, down_straps)):
+        centre = (left + right) // 2
+        place("ptap1", f"down_tie{index}", {"w": TIE_COLUMN, "l": down_active[1]},
+              draw.snap(centre - TIE_COLUMN // 2), down_bottom)
 
     # gate straps, all reaching the left side
     for devices, fingers, top_side, net in ((ups, 2, True, "gp"), (downs, 2, False, "gn"),
@@ -280,6 +289,21 @@ def _gaps(drains, width, left_edge=METAL_EDGE):
     edges = [left_edge] + [edge for span in drains for edge in span] + [width - METAL_EDGE]
     return [(left + (SPACE if index else 0), right - (SPACE if index < len(drains) else 0))
             for index, (left, right) in enumerate(zip(edges[0::2], edges[1::2]))]
+
+
+def _tie_slots(actives, straps):
+    """Span of strap between each pair of neighbouring actives, or right of a single one.
+
+    Where a split strap leaves two pieces in the gap, the wider part is taken.
+    """
+    gaps = [(a[2], b[0]) for a, b in zip(actives, actives[1:])]
+    if not gaps:
+        gaps = [(actives[0][2], max(strap[1] for strap in straps))]
+    slots = []
+    for low, high in gaps:
+        spans = [(max(low, strap[0]), min(high, strap[1])) for strap in straps]
+        slots.append(max(spans, key=lambda span: span[1] - span[0]))
+    return slots
 
 
 def _split(left, right):

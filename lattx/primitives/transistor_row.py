@@ -4,6 +4,7 @@ from lattx import kit
 from lattx.primitives import draw
 
 RAIL = 400
+RAIL_SPACE = kit.LINE_SPACE_NM
 TAP_HEIGHT = {"n": 780, "p": 1000}
 TAP_GAP = 800
 WELL_MARGIN = 620
@@ -41,11 +42,14 @@ def generate(name, device, fingers, finger_width, length, templates, grids):
     draw.pin(design, "Metal1", gate_left, gate[1], gate_right, gate[3], "G")
 
     # source and drain rails on Metal2
+    # Rails over 0.39 um wide need 0.24 um between them (M2.e), so every row keeps that space.
     height = active[3] - active[1]
     middle = (active[1] + active[3]) // 2
-    rail = min(RAIL, draw.snap((height - 210) // 2))
-    source_rail = (draw.snap(middle - 105 - rail), draw.snap(middle - 105))
-    drain_rail = (draw.snap(middle + 105, False), draw.snap(middle + 105, False) + rail)
+    half_space = RAIL_SPACE // 2
+    rail = min(RAIL, draw.snap((height - RAIL_SPACE) // 2))
+    source_rail = (draw.snap(middle - half_space - rail), draw.snap(middle - half_space))
+    drain_rail = (draw.snap(middle + half_space, False),
+                  draw.snap(middle + half_space, False) + rail)
     strips = [f"SD{i}" for i in range(fingers + 1)]
     draw.strip_vias(design, mos, strips[0::2], *source_rail)
     draw.strip_vias(design, mos, strips[1::2], *drain_rail)

@@ -15,15 +15,16 @@ Two commands cover the work:
 | Command | What it does |
 |---|---|
 | `make` | builds every layout and netlists every schematic with the default sizes |
-| `make check` | runs the tests, the guard-ring check (`make rings`) and the second simulation of the merged netlists (`make second`), then `signoff run` on every configuration, then the hand calculations and second simulations of the driver's figures (`make crosscheck`) |
+| `make check` | runs the tests, the guard-ring check (`make rings`), the kit-rule check (`make rules`) and the second simulation of the merged netlists (`make second`), then `signoff run` on every configuration, then the hand calculations and second simulations of the driver's figures (`make crosscheck`) |
 
 The tests read the cells with their default sizes from `build/gds/` and run the generator only for other sizes, bad parameters and sample cells. A test fails when its cell is missing there or older than a generator source, so run `make` before you call pytest alone.
 
-Two targets of the check can be run alone:
+Three targets of the check can be run alone:
 
 | Command | What it does |
 |---|---|
 | `make merged` | extracts the unit, the group drivers, the buffer tree, the re-timer and the 4x shifters with capacitance only and merges their parallel devices into `build/merged/` |
+| `make rules` | checks the wide-line spaces and the latch-up rule LU.b that the kit's KLayout deck lets through, on every cell (`doc/kit_rules.md`) |
 | `make second` | runs the group bench on the per-finger and the merged netlists at tt and ss_cold and fails when they differ (`doc/ci_budget.md`) |
 
 Three more targets serve the design work and are not part of CI's check:
@@ -63,7 +64,7 @@ CI runs `.ci/run`, which installs what it uses (klayout-pex in its own environme
 | `matched_pair_2x2`, `matched_pair_4x8` | two `sg13_lv_nmos` devices of 2 units of 2 fingers or 4 units of 8 fingers (2 um, L 0.5 um), common-centroid between dummies, for the receive VGA (ports da, db, ga, gb, s, vss). Thin oxide, because its `delvto_mm` of 3.9 mV um against 7 mV um for `sg13_hv_nmos` gives the same offset with far less area and input capacitance, and the VGA's small signals do not need 3.3 V |
 | `current_mirror_1to1`, `current_mirror_1to4` | `sg13_lv_nmos` mirror, diode of 2 units and output of 2 or 8 units (2 fingers of 2 um, L 1 um), common-centroid between dummies, for the receive VGA's bias (ports in, out, vss). Thin oxide for the same reason as the pair |
 
-In a transistor row the gates are strapped on Metal1 above the device, and the sources and drains run on two Metal2 rails across it. The HV rows lie under ThickGateOx and the LV rows do not. A 0.13 um gate is narrower than a contact with its poly enclosure, so each LV gate is widened into a 0.30 um poly head around its contact, which sits 0.3 um above the active.
+In a transistor row the gates are strapped on Metal1 above the device, and the sources and drains run on two Metal2 rails across it, 0.24 um apart (M2.e). The HV rows lie under ThickGateOx and the LV rows do not. A 0.13 um gate is narrower than a contact with its poly enclosure, so each LV gate is widened into a 0.30 um poly head around its contact, which sits 0.3 um above the active.
 
 | Cell | Size (um) |
 |---|---|
@@ -72,7 +73,7 @@ In a transistor row the gates are strapped on Metal1 above the device, and the s
 | `lv_nmos_row_2`, `lv_nmos_row_16` | 1.38 x 3.14, 8.52 x 3.14 |
 | `lv_pmos_row_2`, `lv_pmos_row_16` | 2.56 x 4.04, 9.70 x 4.04 |
 
-The sizes are the outlines printed by `make layout` on 2026-12-20. The four LV rows pass DRC and LVS in `signoff run signoff/primitives.toml --only drc,lvs` of the same day.
+The sizes are the outlines printed by `make layout` on 2026-12-24. All eight rows pass DRC and LVS in `signoff run signoff/primitives.toml` and the kit-rule check in `make rules` of the same day.
 
 A slice of the output leg is a pull-up `sg13_hv_pmos`, a pull-down `sg13_hv_nmos` and one `rppd` ballast segment (b 0) from their shared drain to the output. The clamp `sg13_hv_pmos` ties the output to vdd. The quarter leg has a quarter of the full leg's conductance, not a quarter of its slices, so that every finger stays at 40 um or more. The full leg's ballast is 54 um wide so that the contacts across each of its ends carry the slice current at the kit's 0.3 mA per contact (output-stage study, section Supply and ballast current).
 
@@ -81,7 +82,7 @@ A slice of the output leg is a pull-up `sg13_hv_pmos`, a pull-down `sg13_hv_nmos
 | `output_leg_full` | 4 | 2 x 120 um, L 0.40 um | 2 x 66 um, L 0.8 um | 54 um by 13.06 um | 4 x 45 um, L 0.45 um | 56.0 x 262.2 |
 | `output_leg_quarter` | 2 | 2 x 60 um, L 0.40 um | 2 x 40 um, L 0.8 um | 21 um by 10.1 um | 2 x 40 um, L 0.45 um | 23.0 x 139.7 |
 
-From the bottom up, the leg holds the stack of ballasts under the `out` plate on TopMetal1, the vdd strap with its well tap, the pull-ups with the clamp at their left, the pull-downs and the vss strap with its substrate tap. The vdd and vss straps (Metal2 and Metal3, pins on Metal3) run across the whole cell width, so legs placed side by side join them. The gate straps `gp` and `gn` lie between the pull-ups and the pull-downs, and `gc` lies above the clamp. All three are on Metal1 and reach the left side only. Each slice's drain runs on Metal4 and Metal5 from its pull-down, over its pull-up, down to its own ballast head. The Metal1 of each ballast head and foot is carried 4 um in over the body, under its Metal2 and Metal3 strap, so that it holds rows of Via1 along the whole ballast width. In the full leg the `out` plate would be wider than TopMetal1 may be without a slit, so it is drawn as four bands, one over each ballast, 2 um apart, and the segment unit's output straps follow those bands. Drain columns wider than 10 um keep the 0.6 um wide-metal space, and a source strap between two slices that would be wider than 10 um is split down the middle. The leg's own rows (on-resistance, clamp resistance, resistance spread and leakage) are in `signoff/primitives.toml`.
+From the bottom up, the leg holds the stack of ballasts under the `out` plate on TopMetal1, the vdd strap with its well tap, the pull-ups with the clamp at their left, the pull-downs and the vss strap with its substrate tap. The vdd and vss straps (Metal2 and Metal3, pins on Metal3) run across the whole cell width, so legs placed side by side join them. The gate straps `gp` and `gn` lie between the pull-ups and the pull-downs, and `gc` lies above the clamp. All three are on Metal1 and reach the left side only. Each slice's drain runs on Metal4 and Metal5 from its pull-down, over its pull-up, down to its own ballast head. The Metal1 of each ballast head and foot is carried 4 um in over the body, under its Metal2 and Metal3 strap, so that it holds rows of Via1 along the whole ballast width. In the full leg the `out` plate would be wider than TopMetal1 may be without a slit, so it is drawn as four bands, one over each ballast, 2 um apart, and the segment unit's output straps follow those bands. Drain columns wider than 10 um keep the 0.6 um wide-metal space, and a source strap between two slices that would be wider than 10 um is split down the middle. A substrate tie column 0.5 um wide stands under the vss source strap between every two pull-downs, so that no part of a pull-down lies more than 20 um from a tie (LU.b). The leg's own rows (on-resistance, clamp resistance, resistance spread and leakage) are in `signoff/primitives.toml`.
 
 ## Logic stages
 
@@ -238,7 +239,7 @@ The cell tables that both the layouts and the schematics are drawn from live in 
 
 | Folder | Contents |
 |---|---|
-| `lattx/` | generator: kit facts, templates, grids, exporter, primitives, the cell tables under `lattx/tables/`, the driver's composition under `lattx/driver/`, the benches' post-processors under `lattx/measure/` and the guard-ring check under `lattx/checks/` |
+| `lattx/` | generator: kit facts, templates, grids, exporter, primitives, the cell tables under `lattx/tables/`, the driver's composition under `lattx/driver/`, the benches' post-processors under `lattx/measure/` and the guard-ring and kit-rule checks under `lattx/checks/` |
 | `xschem/` | schematics and symbols |
 | `benches/` | ngspice decks for sign-off, `benches/tx_driver/` for the driver's benches and their hand and second simulations, `benches/study/` for the sizing study and `benches/budget/` for the CI budget probe |
 | `signoff/` | configurations, locked copies of the specification, pending list |
