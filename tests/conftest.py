@@ -12,6 +12,14 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 
+class Outcome:
+    """Exit code and output of a check run in this process."""
+
+    def __init__(self, returncode, stdout):
+        self.returncode = returncode
+        self.stdout = stdout
+
+
 def kit_env():
     env = dict(os.environ)
     env.setdefault("PDK_ROOT", "/opt/pdk")

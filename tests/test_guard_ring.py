@@ -10,7 +10,7 @@ import sys
 import klayout.db as kdb
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, Outcome
 from lattx.checks import guard_ring
 
 sys.path.insert(0, os.path.join(ROOT, "tests", "cases"))
@@ -25,12 +25,6 @@ FIGURES = re.compile(r"contact gap ([\d.]+) um.*Metal1 gap ([\d.]+) um")
 def entry(name, gds, cell, kind="substrate", supply="vss", inside=(5.0, 5.0)):
     return (f'[[ring]]\nname = "{name}"\ngds = "{gds}"\ncell = "{cell}"\nkind = "{kind}"\n'
             f'supply = "{supply}"\ninside = [{inside[0]}, {inside[1]}]\n')
-
-
-class Outcome:
-    def __init__(self, returncode, stdout):
-        self.returncode = returncode
-        self.stdout = stdout
 
 
 def run(directory, rings, pdk_root=None):

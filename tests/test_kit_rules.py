@@ -11,7 +11,7 @@ import sys
 import klayout.db as kdb
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, Outcome
 from lattx.cells import CELLS
 from lattx.checks import kit_rules
 
@@ -25,12 +25,6 @@ TECH = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "klayout", "tech")
 SPACE = re.compile(r"  (\S+): space ([\d.]+) um, run ([\d.]+) um at \(([-\d.]+), ([-\d.]+)\) um")
 FAR = re.compile(r"  LU.b: N\+ active beyond \S+ um of every tie in "
                  r"\(([-\d.]+), ([-\d.]+); ([-\d.]+), ([-\d.]+)\) um")
-
-
-class Outcome:
-    def __init__(self, returncode, stdout):
-        self.returncode = returncode
-        self.stdout = stdout
 
 
 def run(folder, cells, pdk_root=None):

@@ -212,4 +212,4 @@ The group bench costs 1.5 times as much with 15 units as with 9, and the new row
 
 ### Kit-rule check
 
-`make rules` (`doc/kit_rules.md`) checks the 35 cells in about 2 s, and its two faults, `rail_space` and `no_down_ties`, each rebuild every layout in a copy with `make layout`, which took 39 s of wall time and 38 CPU-s in this working tree on 2026-12-24. The tie columns of the output legs add one ptap per column with its contacts and no device. The clean-clone run of commit df248a7 on 2026-12-24 (`HOME=$(mktemp -d) bash .ci/run`, user and system time under `/usr/bin/time`) took 22 min 27 s and 83.9 CPU-minutes on 8 cores, with 1259 s of `make check` and 295 s of the primitives' six faults, and 41 min 58 s and 72.8 CPU-minutes under `taskset -c 0,1`, with 2425 s of `make check` and 334 s of faults. The run of commit b0134c5 took 20 min 35 s and 81.7 CPU-minutes on 8 cores and 43 min 17 s and 76.3 CPU-minutes on 2 cores, so the measured totals moved by +2.2 and -3.5 CPU-minutes. The two faults' builds account for about 1.3 CPU-minutes, and the rest lies within the load variation of this machine, which gave 58 min 48 s on 2 cores for commit af81f36 against 43 min 17 s for b0134c5, whose change touched no build.
+`make rules` (`doc/kit_rules.md`) checks the 35 cells in about 2 s, and its two faults, `rail_space` and `no_down_ties`, each rebuild every layout in a copy with `make layout`, which took 40 s of wall time and 40 CPU-s at commit 82b7aee on 2026-12-24. The tie columns add no device and no simulated time. Each full leg gains three columns with 582 contacts, 5.4 % of its 10,742, so a full unit carries 1,164 more contacts and the 16 units of the driver about 18,600 more, counted in the GDS of that build. The DRC and extraction of the driver are not drawn yet, and their cost of these contacts is not measured. The clean-clone run of commit df248a7 on 2026-12-24 (`HOME=$(mktemp -d) bash .ci/run`, user and system time under `/usr/bin/time`) took 22 min 27 s and 83.9 CPU-minutes on 8 cores, with 1259 s of `make check` and 295 s of the primitives' six faults, and 41 min 58 s and 72.8 CPU-minutes under `taskset -c 0,1`, with 2425 s of `make check` and 334 s of faults. The run of commit b0134c5 took 20 min 35 s and 81.7 CPU-minutes on 8 cores and 43 min 17 s and 76.3 CPU-minutes on 2 cores, so the measured totals moved by +2.2 and -3.5 CPU-minutes. The two faults' builds account for about 1.3 CPU-minutes, and the rest lies within the load variation of this machine, which gave 58 min 48 s on 2 cores for commit af81f36 against 43 min 17 s for b0134c5, whose change touched no build.
